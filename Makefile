@@ -1,0 +1,35 @@
+# sage-ladder
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/sage_ladder.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := sparam noise power powerdown wake stress bias_loop compression
+CORNER ?= typical
+
+.PHONY: all benches sizing test pytest signoff clean
+
+all: sizing benches
+
+sizing:
+	$(PYTHON) model/sizing.py
+
+benches:
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench at $(CORNER)"; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

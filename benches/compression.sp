@@ -1,0 +1,39 @@
+sage-ladder compression at 6 GHz
+.include ../circuits/sage_ladder.spice
+
+* supply grid
+Vsup sup 0 {vdd}
+Rgrid sup grid 0.5
+Lgrid grid vcc 0.5n
+
+* power-down held low
+Vpd pdrive 0 0
+Rpd pdrive pd 100
+
+* reference current on its own supply
+Vref refsup 0 {vdd}
+Iref refsup iref 200u
+Cpin iref 0 20p
+
+* 6 GHz tone from 50 ohm, amplitude set in the sweep
+Vs src 0 dc 0 sin(0 10m 6g)
+Rs src rfin 50
+Rl rfout 0 50
+
+XDUT rfin rfout iref vcc pd 0 sage_ladder
+
+.control
+set wr_singlescale
+set wr_vecnames
+save rfout
+
+* sweep the available input power
+foreach pin -30 -26 -22 -18 -16 -14 -12 -10 -8 -6 -4 -2
+  let amplitude = sqrt(8 * 50 * 1e-3 * 10^($pin / 10))
+  alter @Vs[sin] = [ 0 $&amplitude 6g ]
+  tran 2p 5n 0 2p
+  wrdata compression_$pin.txt v(rfout)
+  destroy all
+end
+.endc
+.end

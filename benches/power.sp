@@ -1,0 +1,31 @@
+sage-ladder active power
+.include ../circuits/sage_ladder.spice
+
+* supply grid
+Vsup sup 0 {vdd}
+Rgrid sup grid 0.5
+Lgrid grid vcc 0.5n
+
+* power-down held low
+Vpd pdrive 0 0
+Rpd pdrive pd 100
+
+* reference current on its own supply
+Vref refsup 0 {vdd}
+Iref refsup iref 200u
+Cpin iref 0 20p
+
+* quiet 50 ohm ports
+Rs rfin 0 50
+Rl rfout 0 50
+
+XDUT rfin rfout iref vcc pd 0 sage_ladder
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(Vsup) i(Vref) sup refsup
+tran 20p 30n
+wrdata power.txt i(Vsup) i(Vref) v(sup) v(refsup)
+.endc
+.end

@@ -1,0 +1,36 @@
+sage-ladder power-down current
+.include ../circuits/sage_ladder.spice
+
+* supply grid
+Vsup sup 0 {vdd}
+Rgrid sup grid 0.5
+Lgrid grid vcc 0.5n
+
+* power-down asserted
+Vpd pdrive 0 {vdd}
+Rpd pdrive pd 100
+
+* reference current on its own supply
+Vref refsup 0 {vdd}
+Iref refsup iref 200u
+Cpin iref 0 20p
+
+* quiet 50 ohm ports
+Rs rfin 0 50
+Rl rfout 0 50
+
+XDUT rfin rfout iref vcc pd 0 sage_ladder
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(Vsup) xdut.vccs
+tran 100p 200n
+wrdata powerdown.txt i(Vsup) v(xdut.vccs)
+
+* let pd float, its driver cut away
+alter Rpd 1e12
+tran 100p 200n
+wrdata powerdown_float.txt i(Vsup) v(xdut.vccs)
+.endc
+.end

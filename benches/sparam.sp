@@ -1,0 +1,36 @@
+sage-ladder S-parameters
+.include ../circuits/sage_ladder.spice
+
+* supply grid
+Vsup sup 0 {vdd}
+Rgrid sup grid 0.5
+Lgrid grid vcc 0.5n
+
+* power-down held low
+Vpd pdrive 0 0
+Rpd pdrive pd 100
+
+* reference current on its own supply
+Vref refsup 0 {vdd}
+Iref refsup iref 200u
+Cpin iref 0 20p
+
+* ports
+V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+V2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+
+XDUT rfin rfout iref vcc pd 0 sage_ladder
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* operating point for headroom
+op
+write op.raw
+
+* S-parameters, 10 MHz to 60 GHz
+sp dec 100 10meg 60g
+wrdata sparam.txt s_1_1 s_2_1 s_1_2 s_2_2
+.endc
+.end

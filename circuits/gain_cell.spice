@@ -1,0 +1,76 @@
+* gain cell
+.subckt gain_cell b c cas vss
+
+* common-emitter stage
+XQE1 casc b e1 vss npn13G2 Nx=1   ; 0.25 mA each, sixteen to hold rb and re under 35 ohm of Rn
+XQE2 casc b e2 vss npn13G2 Nx=1
+XQE3 casc b e3 vss npn13G2 Nx=1
+XQE4 casc b e4 vss npn13G2 Nx=1
+XQE5 casc b e5 vss npn13G2 Nx=1
+XQE6 casc b e6 vss npn13G2 Nx=1
+XQE7 casc b e7 vss npn13G2 Nx=1
+XQE8 casc b e8 vss npn13G2 Nx=1
+XQE9 casc b e9 vss npn13G2 Nx=1
+XQE10 casc b e10 vss npn13G2 Nx=1
+XQE11 casc b e11 vss npn13G2 Nx=1
+XQE12 casc b e12 vss npn13G2 Nx=1
+XQE13 casc b e13 vss npn13G2 Nx=1
+XQE14 casc b e14 vss npn13G2 Nx=1
+XQE15 casc b e15 vss npn13G2 Nx=1
+XQE16 casc b e16 vss npn13G2 Nx=1
+
+* emitter ballast
+XRE1 e1 vss vss rppd w=1u l=0.78u b=0 m=1   ; 270 ohm, 18.7 ohm for the cell with re, 38 mS
+XRE2 e2 vss vss rppd w=1u l=0.78u b=0 m=1
+XRE3 e3 vss vss rppd w=1u l=0.78u b=0 m=1
+XRE4 e4 vss vss rppd w=1u l=0.78u b=0 m=1
+XRE5 e5 vss vss rppd w=1u l=0.78u b=0 m=1
+XRE6 e6 vss vss rppd w=1u l=0.78u b=0 m=1
+XRE7 e7 vss vss rppd w=1u l=0.78u b=0 m=1
+XRE8 e8 vss vss rppd w=1u l=0.78u b=0 m=1
+XRE9 e9 vss vss rppd w=1u l=0.78u b=0 m=1
+XRE10 e10 vss vss rppd w=1u l=0.78u b=0 m=1
+XRE11 e11 vss vss rppd w=1u l=0.78u b=0 m=1
+XRE12 e12 vss vss rppd w=1u l=0.78u b=0 m=1
+XRE13 e13 vss vss rppd w=1u l=0.78u b=0 m=1
+XRE14 e14 vss vss rppd w=1u l=0.78u b=0 m=1
+XRE15 e15 vss vss rppd w=1u l=0.78u b=0 m=1
+XRE16 e16 vss vss rppd w=1u l=0.78u b=0 m=1
+
+* common-base stage
+XQB1 c cas casc vss npn13G2 Nx=1   ; 1 mA each, well under ICMAX
+XQB2 c cas casc vss npn13G2 Nx=1
+XQB3 c cas casc vss npn13G2 Nx=1
+XQB4 c cas casc vss npn13G2 Nx=1
+
+* cascode base decoupling
+XRD cas dcap vss rppd w=8u l=0.5u b=0 m=1     ; 25 ohm, damps 0.5 nH of bias wiring against the 2 pF
+XCD dcap vss cap_cmim w=36.5u l=36.5u m=1   ; 2 pF, holds cas down to a few hundred MHz
+
+* output snubber
+XRS c snub vss rppd w=6u l=0.5u b=0 m=1     ; 33 ohm
+XCS snub vss cap_cmim w=4.1u l=4.1u m=1     ; 25 fF, outweighs the cascode's negative conductance
+
+* wire loads
+XCPB b vss cparasitic c=6f
+XCPC c vss cparasitic c=3f
+XCPM casc vss cparasitic c=6f
+XCPD dcap vss cparasitic c=2f
+XCPS snub vss cparasitic c=0.5f
+XCPE1 e1 vss cparasitic c=0.5f
+XCPE2 e2 vss cparasitic c=0.5f
+XCPE3 e3 vss cparasitic c=0.5f
+XCPE4 e4 vss cparasitic c=0.5f
+XCPE5 e5 vss cparasitic c=0.5f
+XCPE6 e6 vss cparasitic c=0.5f
+XCPE7 e7 vss cparasitic c=0.5f
+XCPE8 e8 vss cparasitic c=0.5f
+XCPE9 e9 vss cparasitic c=0.5f
+XCPE10 e10 vss cparasitic c=0.5f
+XCPE11 e11 vss cparasitic c=0.5f
+XCPE12 e12 vss cparasitic c=0.5f
+XCPE13 e13 vss cparasitic c=0.5f
+XCPE14 e14 vss cparasitic c=0.5f
+XCPE15 e15 vss cparasitic c=0.5f
+XCPE16 e16 vss cparasitic c=0.5f
+.ends gain_cell

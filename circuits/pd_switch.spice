@@ -1,0 +1,97 @@
+* power-down switch
+.subckt pd_switch pd vcc vccs vb1 vb2 iref irefm vss
+
+* pd input buffer
+XMPU pd vss vcc vcc sg13_hv_pmos w=0.3u l=20u ng=1 m=1              ; about 1 uA while pd is driven low, holds a floating pin high
+XMN1 pd_inverted pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMP1 pd_inverted pd vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XMN2 pd_buffered pd_inverted vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMP2 pd_buffered pd_inverted vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+
+* reference current sense
+* The sense pull-up is kept very weak because the pin idles at 1.5 to 1.8 V, so the
+* inverter conducts through it in power-down as well.
+XMNS iref_missing iref vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMPS iref_missing iref vcc vcc sg13_hv_pmos w=0.3u l=20u ng=1 m=1    ; below 0.1 uA crowbar with the pin at 1.5 V
+XMNK iref vcc vss vss sg13_hv_nmos w=0.3u l=20u ng=1 m=1            ; about 2.5 uA pin pull-down, 1.3 percent of iref
+
+* enable logic
+XMNA enable_raw pd_buffered vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMNB enable_raw iref_missing vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMPA nor_middle pd_buffered vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+XMPB enable_raw iref_missing nor_middle vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+XMN3 disable enable_raw vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XMP3 disable enable_raw vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+XMN4 enable disable vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1       ; drives the header driver and switch gates
+XMP4 enable disable vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 m=1
+
+* header gate driver
+* A fast kick takes the header gate down to the header threshold, sensed by a 1/900
+* replica, and a weak pull-down then ramps vccs over about 10 ns to limit inrush
+* through the supply grid. The pull-up is strong so the header opens first at entry.
+XMPD header_gate enable vcc vcc sg13_hv_pmos w=40u l=0.45u ng=4 m=1
+XMND header_gate enable vss vss sg13_hv_nmos w=1u l=1.5u ng=1 m=1
+XMK1 header_gate kick_gate kick_middle vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1
+XMK2 kick_middle enable vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1
+XMR header_sense header_gate vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1   ; header current over 900
+XMRS header_sense vcc vss vss sg13_hv_nmos w=0.3u l=20u ng=1 m=1        ; 2.5 uA trip, about 2 mA in the header
+XMNI kick_gate header_sense vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMPI kick_gate header_sense vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+
+* supply header
+XMH vccs header_gate vcc vcc sg13_hv_pmos w=3600u l=0.45u ng=180 m=1  ; 2 ohm at slow_cold, about 40 mV at 18 mA
+
+* vccs pull-down after the header is off
+XMNH header_on header_gate vss vss sg13_hv_nmos w=1u l=2u ng=1 m=1   ; weak so the trip point sits near the header threshold
+XMPH header_on header_gate vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+XMNE pulldown_gate enable vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMNF pulldown_gate header_on vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMPE pulldown_middle enable vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XMPF pulldown_gate header_on pulldown_middle vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XMPULL vccs pulldown_gate vss vss sg13_hv_nmos w=40u l=0.45u ng=4 m=1 ; 100 pF to below 0.1 V in about 10 ns
+
+* base clamps after vccs is down
+* The vccs input has a strong nMOS against a long pMOS, so the clamp gate stays low
+* until vccs is below the nMOS threshold and then rises slowly.
+XMNG clamp_gate enable vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMNV clamp_gate vccs vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+XMPG clamp_middle enable vcc vcc sg13_hv_pmos w=0.5u l=5u ng=1 m=1
+XMPV clamp_gate vccs clamp_middle vcc sg13_hv_pmos w=0.5u l=5u ng=1 m=1
+XMC1 vb1 clamp_gate vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1
+XMC2 vb2 clamp_gate vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1
+
+* reference pass gate
+XMT irefm disable iref vcc sg13_hv_pmos w=100u l=0.45u ng=10 m=1    ; 200 uA with about 20 mV drop at the pin level
+
+XMIG irefm disable vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1           ; holds the mirror input at ground while off
+
+* dummy load for the pin in power-down
+XMDS dummy_top enable iref vcc sg13_hv_pmos w=20u l=0.45u ng=2 m=1
+* Empty both stack nodes while active, so no npn idles unbiased and neither
+* base-emitter junction is reversed by charge left on the middle node.
+XMDD dummy_top enable vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMDM dummy_middle enable vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XQD1 dummy_top dummy_top dummy_middle vss npn13G2 Nx=1               ; two Vbe hold the pin near its active level
+XQD2 dummy_middle dummy_middle vss vss npn13G2 Nx=1
+
+* wire loads
+XCP1 pd_inverted vss cparasitic c=5f
+XCP2 pd_buffered vss cparasitic c=5f
+XCP3 iref_missing vss cparasitic c=5f
+XCP4 enable_raw vss cparasitic c=5f
+XCP5 disable vss cparasitic c=10f
+XCP6 enable vss cparasitic c=10f
+XCP7 header_gate vss cparasitic c=20f
+XCP8 header_on vss cparasitic c=5f
+XCP9 pulldown_gate vss cparasitic c=5f
+XCP10 clamp_gate vss cparasitic c=10f
+XCP11 dummy_top vss cparasitic c=5f
+XCP12 dummy_middle vss cparasitic c=5f
+XCP13 nor_middle vss cparasitic c=5f
+XCP14 pulldown_middle vss cparasitic c=5f
+XCP15 clamp_middle vss cparasitic c=5f
+XCP16 kick_middle vss cparasitic c=5f
+XCP17 header_sense vss cparasitic c=5f
+XCP18 kick_gate vss cparasitic c=5f
+
+.ends pd_switch

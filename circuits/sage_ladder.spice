@@ -1,0 +1,67 @@
+* sage-ladder distributed amplifier
+.include coil.spice
+
+.subckt sage_ladder rfin rfout iref vcc pd vss
+
+* power-down switch and bias
+XPD pd vcc vccs vb1 vb2 iref irefm vss pd_switch
+XBIAS irefm vb1 vb2 vccs vss bias_mirror
+XRB1 vb1 vb1f vss rppd w=4u l=1.27u b=0 m=1          ; 100 ohm, keeps the mirror loop's phase margin
+XCB1 vb1f vss cap_cmim w=140.8u l=140.8u m=1         ; 30 pF, AC ground of the base termination
+
+* input DC block
+XCIN rfin b0 cap_cmim w=115u l=115u m=1              ; 20 pF, 0.1 dB at 0.5 GHz
+
+* base line, constant-k T-sections
+XLB0 b0 g1 coil l=0.3183n                            ; half section coil
+XLB1 g1 g2 coil l=0.6366n                            ; 50 ohm and 25 GHz from the sizing script
+XLB2 g2 g3 coil l=0.6366n
+XLB3 g3 g4 coil l=0.6366n
+XCG1 g1 vss cap_cmim w=10.6u l=10.6u m=1       ; 170 fF, tap to 255 fF with the cell and wire
+XCG2 g2 vss cap_cmim w=10.6u l=10.6u m=1
+XCG3 g3 vss cap_cmim w=10.6u l=10.6u m=1
+XCG4 g4 vss cap_cmim w=10.6u l=10.6u m=1
+
+* m-derived half section, m = 0.6
+XLB4 g4 gm coil l=0.5093n                            ; last half coil and m L/2
+XCGM gm gmx cap_cmim w=7.11u l=7.11u m=1             ; m C/2, 76 fF
+XLGM gmx vss coil l=0.3395n                          ; (1 - m^2) L / 2m
+XRB gm vb1f vss rppd w=20u l=3.58u b=0 m=1           ; 50 ohm base termination
+
+* gain cells
+XG1 g1 c1 vb2 vss gain_cell
+XG2 g2 c2 vb2 vss gain_cell
+XG3 g3 c3 vb2 vss gain_cell
+XG4 g4 c4 vb2 vss gain_cell
+
+* collector line, fed through its termination
+XRC vccs d0 vss rppd w=20u l=3.58u b=0 m=1           ; 50 ohm, 16 mA needs 13 um of width
+XLD0 d0 c1 coil l=0.3183n
+XLD1 c1 c2 coil l=0.6366n
+XLD2 c2 c3 coil l=0.6366n
+XLD3 c3 c4 coil l=0.6366n
+XLD4 c4 d5 coil l=0.3183n
+XCD1 c1 vss cap_cmim w=11.7u l=11.7u m=1
+XCD2 c2 vss cap_cmim w=11.7u l=11.7u m=1
+XCD3 c3 vss cap_cmim w=11.7u l=11.7u m=1
+XCD4 c4 vss cap_cmim w=11.7u l=11.7u m=1
+
+* output DC block
+XCOUT d5 rfout cap_cmim w=115u l=115u m=1            ; 20 pF
+
+* decoupling
+XCS vccs vss cap_cmim w=257u l=257u m=1              ; 100 pF, AC ground of the collector termination
+XCV vcc vss cap_cmim w=115u l=115u m=1               ; 20 pF on the pin side of the header
+
+* estimated wire loads
+XW1 g1 vss cparasitic c=5f
+XW2 g2 vss cparasitic c=5f
+XW3 g3 vss cparasitic c=5f
+XW4 g4 vss cparasitic c=5f
+XW5 c1 vss cparasitic c=5f
+XW6 c2 vss cparasitic c=5f
+XW7 c3 vss cparasitic c=5f
+XW8 c4 vss cparasitic c=5f
+XW9 vb2 vss cparasitic c=20f
+XW10 vb1f vss cparasitic c=10f
+.ends sage_ladder

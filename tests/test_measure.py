@@ -1,0 +1,303 @@
+"""Bench measurements"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+FREQUENCY = np.logspace(7, np.log10(60e9), 400)
+
+
+def flat_sparams(gain_db=10.0, s11=0.1, s22=0.2, delay=100e-12):
+    s21 = 10 ** (gain_db / 20) * np.exp(-2j * np.pi * FREQUENCY * delay)
+    return (np.full(FREQUENCY.size, s11, complex), s21, np.full(FREQUENCY.size, 0.01, complex),
+            np.full(FREQUENCY.size, s22, complex))
+
+
+# stability factor
+
+def test_mu_known_answer():
+    # s11 = 0, s22 = 0.5, s12 s21 = 0.25: mu = 1 / (0.5 + 0.25)
+    assert measure.stability_mu(np.array([0j]), np.array([0.5 + 0j]), np.array([0.5 + 0j]), np.array([0.5 + 0j]))[0] \
+        == pytest.approx(4 / 3)
+
+
+def test_mu_is_not_the_output_side_factor():
+    # the same two-port seen from the other port gives mu' = 2, so a swap of ports is caught
+    assert measure.stability_mu(np.array([0.5 + 0j]), np.array([0.5 + 0j]), np.array([0.5 + 0j]), np.array([0j]))[0] \
+        == pytest.approx(2.0)
+
+
+# S-parameter figures
+
+def test_sparam_figures_of_a_flat_amplifier():
+    figures = measure.sparam_figures(FREQUENCY, *flat_sparams())
+    assert figures["s21_min_db"] == pytest.approx(10.0)
+    assert figures["s21_ripple_db"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["s11_max_db"] == pytest.approx(-20.0)
+    assert figures["s22_max_db"] == pytest.approx(-13.98, abs=0.01)
+    assert figures["gd_var_ps"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("worst_at", [0.6e9, 11e9])
+def test_sparam_picks_the_worst_at_either_end(worst_at):
+    s11, s21, s12, s22 = flat_sparams()
+    dip = np.argmin(np.abs(FREQUENCY - worst_at))
+    s21[dip] *= 10 ** (-2 / 20)
+    s11[dip] = 0.5
+    figures = measure.sparam_figures(FREQUENCY, s11, s21, s12, s22)
+    assert figures["s21_min_db"] == pytest.approx(8.0)
+    assert figures["s21_ripple_db"] == pytest.approx(2.0)
+    assert figures["s11_max_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_sparam_ignores_points_outside_the_band():
+    s11, s21, s12, s22 = flat_sparams()
+    outside = np.argmin(np.abs(FREQUENCY - 20e9))
+    s21[outside] = 0.01
+    assert measure.sparam_figures(FREQUENCY, s11, s21, s12, s22)["s21_min_db"] == pytest.approx(10.0)
+
+
+def test_group_delay_variation_has_its_sign_and_size():
+    # delay rising linearly by 20 ps from 1 to 12 GHz
+    slope = 20e-12 / 11e9
+    phase = -2 * np.pi * (100e-12 * FREQUENCY + slope * FREQUENCY ** 2 / 2)
+    delay = measure.group_delay(FREQUENCY, np.exp(1j * phase))
+    assert delay[np.argmin(np.abs(FREQUENCY - 6e9))] == pytest.approx(100e-12 + slope * 6e9, rel=0.01)
+    s11, _, s12, s22 = flat_sparams()
+    assert measure.sparam_figures(FREQUENCY, s11, np.exp(1j * phase), s12, s22)["gd_var_ps"] == pytest.approx(20.0, rel=0.03)
+
+
+def test_sparam_rejects_a_short_sweep():
+    s11, s21, s12, s22 = flat_sparams()
+    with pytest.raises(MeasureError, match="span"):
+        measure.sparam_figures(FREQUENCY[:300], s11[:300], s21[:300], s12[:300], s22[:300])
+
+
+def test_sparam_rejects_vectors_of_other_lengths():
+    s11, s21, s12, s22 = flat_sparams()
+    with pytest.raises(MeasureError, match="length"):
+        measure.sparam_figures(FREQUENCY, s11, s21[:-1], s12, s22)
+
+
+# noise figure
+
+def test_noise_figure_of_a_3_db_amplifier():
+    density = np.sqrt(2 * 4 * measure.BOLTZMANN * 290 * 50) * np.ones(3)
+    assert measure.noise_figure(np.array([2e9, 6e9, 12e9]), density) == pytest.approx([3.0103] * 3, abs=1e-3)
+
+
+def test_noise_figure_rejects_a_zero_density():
+    with pytest.raises(MeasureError):
+        measure.noise_figure(np.array([2e9, 3e9]), np.array([1e-9, 0.0]))
+
+
+# tone settling
+
+def wake_waveform(tau=5e-9, start=30e-9, amplitude=0.2):
+    time = np.linspace(0, 200e-9, 20001)
+    envelope = np.where(time < start, 0.0, amplitude * (1 - np.exp(-(time - start) / tau)))
+    return time, envelope * np.sin(2 * np.pi * 2e9 * time)
+
+
+def test_settling_known_answer():
+    time, signal = wake_waveform()
+    wake, final = measure.settling(time, signal, 2e9, 20e-9, 200e-9)
+    # within 1 dB once 1 - exp(-t / tau) reaches 0.891, 2.216 tau after the start
+    assert wake == pytest.approx(10e-9 + 2.216 * 5e-9, abs=0.6e-9)
+    assert final == pytest.approx(0.2, rel=3e-3)
+
+
+def test_settling_tracks_a_slower_start():
+    time, signal = wake_waveform(tau=10e-9)
+    wake, _ = measure.settling(time, signal, 2e9, 20e-9, 200e-9)
+    assert wake == pytest.approx(10e-9 + 2.216 * 10e-9, abs=0.6e-9)
+
+
+def test_settling_sees_a_late_dip():
+    time, signal = wake_waveform()
+    signal = np.where((time > 120e-9) & (time < 125e-9), signal * 0.5, signal)
+    wake, _ = measure.settling(time, signal, 2e9, 20e-9, 200e-9)
+    assert wake == pytest.approx(105e-9, abs=0.6e-9)
+
+
+def test_settling_fails_on_a_run_that_never_settles():
+    time = np.linspace(0, 200e-9, 20001)
+    signal = np.sin(2 * np.pi * 2e9 * time) * (time / 200e-9) ** 4
+    signal[-200:] *= 0.1
+    with pytest.raises(MeasureError, match="never settles"):
+        measure.settling(time, signal, 2e9, 20e-9, 200e-9)
+
+
+def test_settling_fails_on_a_short_waveform():
+    time, signal = wake_waveform()
+    with pytest.raises(MeasureError, match="cover"):
+        measure.settling(time[:5000], signal[:5000], 2e9, 20e-9, 200e-9)
+
+
+def test_settle_time_of_a_level():
+    time = np.linspace(0, 100e-9, 10001)
+    level = np.where(time < 20e-9, 0.0, 0.9 * (1 - np.exp(-(time - 20e-9) / 4e-9)))
+    # within 1 % after ln(100) time constants
+    assert measure.settle_time(time, level, 20e-9) == pytest.approx(4e-9 * math.log(100), abs=0.05e-9)
+
+
+def test_average_known_answer():
+    time = np.linspace(0, 10e-9, 101)
+    assert measure.average(time, 2 * time / 10e-9, 0, 10e-9) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        measure.average(time, time, 20e-9, 30e-9)
+
+
+# compression
+
+def test_compression_point_known_answer():
+    powers = [-30, -20, -10, -5, 0]
+    gains = [10.0, 10.0, 10.0, 9.5, 8.5]
+    assert measure.compression_point(powers, gains) == pytest.approx(-2.5)
+
+
+def test_compression_point_takes_the_first_crossing():
+    powers = [-30, -20, -10, -5, 0]
+    assert measure.compression_point(powers, [10.0, 9.0, 9.6, 8.0, 7.0]) == pytest.approx(-20.0)
+
+
+def test_compression_point_rejects_a_sweep_that_never_compresses():
+    with pytest.raises(MeasureError):
+        measure.compression_point([-30, -20, -10], [10.0, 10.0, 9.8])
+    with pytest.raises(MeasureError):
+        measure.compression_point([-10, -20, -30], [10.0, 9.0, 8.0])
+
+
+# loop gain
+
+def two_pole_loop(frequency):
+    return 100.0 / ((1 + 1j * frequency / 1e6) * (1 + 1j * frequency / 1e8))
+
+
+def test_loop_gain_recovers_the_loop_from_both_injections():
+    frequency = np.logspace(3, 10, 700)
+    loop, ratio = two_pole_loop(frequency), 0.3
+    tv = loop * (1 + ratio) + ratio
+    ti = loop * (1 + 1 / ratio) + 1 / ratio
+    recovered = measure.loop_gain(np.ones_like(tv), -tv, np.ones_like(ti), -ti)
+    assert np.allclose(recovered, loop)
+
+
+def test_phase_margin_known_answer():
+    frequency = np.logspace(3, 10, 2000)
+    low, high = 1e6, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(two_pole_loop(middle)) > 1 else (low, middle)
+    expected = 180 - math.degrees(math.atan(low / 1e6) + math.atan(low / 1e8))
+    margin, crossing = measure.phase_margin(frequency, two_pole_loop(frequency))
+    assert margin == pytest.approx(expected, abs=0.2)
+    assert crossing == pytest.approx(low, rel=0.01)
+
+
+def test_phase_margin_rejects_positive_feedback_and_no_crossing():
+    frequency = np.logspace(3, 10, 200)
+    with pytest.raises(MeasureError, match="negative"):
+        measure.phase_margin(frequency, -two_pole_loop(frequency))
+    with pytest.raises(MeasureError, match="unity"):
+        measure.phase_margin(frequency, two_pole_loop(frequency) / 1e4)
+
+
+# device stress
+
+NETLIST = """
+.subckt cell b c vss
+XQ1 c b e vss npn13G2 Nx=1
+XR1 e vss vss rppd w=1u l=1u
+.ends cell
+.subckt top in out vss
+X1 in mid vss cell
+X2 mid out vss cell
+.ends top
+XDUT a y 0 top
+"""
+
+
+def test_bipolar_terminals_follow_the_hierarchy():
+    found = measure.bipolar_terminals(NETLIST)
+    assert found == [("xdut.x1.xq1", "xdut.mid", "a", "xdut.x1.e"), ("xdut.x2.xq1", "y", "xdut.mid", "xdut.x2.e")]
+
+
+def test_bipolar_terminals_reject_a_wrong_port_count():
+    with pytest.raises(MeasureError, match="ports"):
+        measure.bipolar_terminals(NETLIST.replace("X2 mid out vss cell", "X2 mid out cell"))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_junction_stress_picks_the_worst_device_in_either_order(order):
+    vectors = {"time": np.array([0.0, 1e-9, 2e-9]),
+               "c1": np.array([1.0, 1.2, 1.1]), "e1": np.zeros(3), "b1": np.array([0.8, 0.8, -0.3]),
+               "c2": np.array([1.0, 1.6, 1.0]), "e2": np.array([0.1, 0.1, 0.1]), "b2": np.array([0.9, 0.9, 0.9])}
+    devices = [("q1", "c1", "b1", "e1"), ("q2", "c2", "b2", "e2")]
+    if order:
+        devices.reverse()
+    (vce, vce_path), (vbe, vbe_path) = measure.junction_stress(vectors, devices)
+    assert (vce, vce_path) == (pytest.approx(1.5), "q2")
+    assert (vbe, vbe_path) == (pytest.approx(0.3), "q1")
+
+
+def test_junction_stress_fails_on_a_missing_node():
+    with pytest.raises(MeasureError, match="no vector"):
+        measure.junction_stress({"c1": np.ones(2)}, [("q1", "c1", "b1", "e1")])
+
+
+# waveform files
+
+def test_read_table_pairs_complex_columns(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" frequency s_2_1 s_2_1 v(a)\n 1e9 0.5 -0.5 2.0\n 2e9 0.25 0.0 3.0\n")
+    table = measure.read_table(path)
+    assert table["s_2_1"][0] == pytest.approx(0.5 - 0.5j)
+    assert table["v(a)"][1] == pytest.approx(3.0)
+
+
+def test_read_table_rejects_missing_and_garbled_files(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.read_table(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" time v(a)\n 0 1.0\n 1e-9 nonsense\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        measure.read_table(garbled)
+
+
+def write_raw(path, names, rows):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.array(rows, "<f8").tobytes())
+
+
+def test_read_raw_known_answer(tmp_path):
+    path = tmp_path / "run.raw"
+    write_raw(path, ["time", "V(A)", "xdut.b"], [[0.0, 1.0, 2.0], [1e-9, 1.5, 2.5]])
+    vectors = measure.read_raw(path)
+    assert vectors["v(a)"][1] == pytest.approx(1.5)
+    assert vectors["xdut.b"][0] == pytest.approx(2.0)
+
+
+def test_read_raw_rejects_a_cut_file(tmp_path):
+    path = tmp_path / "run.raw"
+    write_raw(path, ["time", "a"], [[0.0, 1.0], [1e-9, 1.5]])
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(MeasureError, match="cut short"):
+        measure.read_raw(path)
+
+
+def test_command_fails_without_its_folder(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["wake"]) == 1
+    assert measure.main(["nonsense"]) == 2
