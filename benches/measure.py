@@ -78,10 +78,11 @@ def read_raw(path):
 
 
 def vector(vectors, name):
-    try:
-        return vectors[name.lower()]
-    except KeyError:
-        raise MeasureError(f"no vector {name}") from None
+    """A vector by name, where a node voltage may also be saved as v(name)."""
+    for key in (name.lower(), f"v({name.lower()})"):
+        if key in vectors:
+            return vectors[key]
+    raise MeasureError(f"no vector {name}")
 
 
 # band helpers
@@ -118,6 +119,7 @@ def sparam_figures(frequency, s11, s21, s12, s22):
     if frequency[0] > 10e6 * 1.001 or frequency[-1] < 60e9 * 0.999:
         raise MeasureError("the sweep does not span 10 MHz to 60 GHz")
     main = band(frequency, 0.5e9, 12e9)
+    # mu is taken over the whole sweep, which ends at or just past 60 GHz
     gain = db(s21[main])
     delay = group_delay(frequency, s21)[band(frequency, 1e9, 12e9)]
     return {
@@ -217,6 +219,40 @@ def loop_gain(voltage_forward, voltage_return, current_forward, current_return):
     """Loop gain from a voltage and a current injection at one break (Middlebrook's general form)."""
     tv = -voltage_return / voltage_forward
     ti = -current_return / current_forward
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def loop_at_stopper(mirror_a, follower_a, mirror_b, follower_b, stopper):
+    """Loop gain broken at the follower's side of a base stopper, from unit current injections.
+
+    Injection a drives the stopper's mirror end (A), injection b its follower end (B). The rest of
+    the circuit is the two-port left once the stopper's conductance is taken out, and the loop is
+    then opened with a series voltage and with a shunt current at B."""
+    determinant = mirror_a * follower_b - mirror_b * follower_a
+    if np.any(np.abs(determinant) == 0):
+        raise MeasureError("the injections give a singular two-port")
+    g = stopper
+    y_aa = follower_b / determinant - g
+    y_ab = -mirror_b / determinant + g
+    y_ba = -follower_a / determinant + g
+    y_bb = mirror_a / determinant - g
+
+    # series voltage between the stopper's end B' and B, vB - vB' = 1
+    tv = np.empty_like(determinant)
+    ti = np.empty_like(determinant)
+    for index in range(determinant.size):
+        matrix = np.array([[y_aa[index] + g[index], y_ab[index], -g[index]],
+                           [y_ba[index] - g[index], y_bb[index], g[index]],
+                           [0, 1, -1]])
+        volts_a, volts_b, volts_end = np.linalg.solve(matrix, [0, 0, 1])
+        tv[index] = -volts_end / volts_b
+
+        # shunt unit current into B, stopper in place
+        matrix = np.array([[y_aa[index] + g[index], y_ab[index] - g[index]],
+                           [y_ba[index] - g[index], y_bb[index] + g[index]]])
+        volts_a, volts_b = np.linalg.solve(matrix, [0, 1])
+        returned = g[index] * (volts_a - volts_b)
+        ti[index] = -returned / (1 + returned)
     return (tv * ti - 1.0) / (tv + ti + 2.0)
 
 
@@ -404,7 +440,22 @@ def bench_stress(folder):
     print(f"worst vce at {vce_path}, worst reverse vbe at {vbe_path}")
 
 
-COMMANDS = {"sparam": bench_sparam, "noise": bench_noise, "wake": bench_wake, "stress": bench_stress,
+def bench_bias_loop(folder):
+    first = read_table(folder / "loop_mirror.txt")
+    second = read_table(folder / "loop_follower.txt")
+    frequency = vector(first, "frequency").real
+    if not np.array_equal(frequency, vector(second, "frequency").real):
+        raise MeasureError("the two injections ran on other frequencies")
+    loop = loop_at_stopper(vector(first, "v(xdut.irefm)"), vector(first, "v(xdut.xbias.follower_base)"),
+                           vector(second, "v(xdut.irefm)"), vector(second, "v(xdut.xbias.follower_base)"),
+                           vector(first, "i(vsense)"))
+    margin, crossing = phase_margin(frequency, loop)
+    bypass = read_table(folder / "bypass.txt")
+    _print({"phase_margin_deg": margin, "loop_unity_mhz": crossing / 1e6, "loop_dc_gain_db": db(loop[0]),
+            "vb1_impedance_max_ohm": np.abs(vector(bypass, "v(xdut.vb1f)")).max()})
+
+
+COMMANDS = {"bias_loop": bench_bias_loop, "sparam": bench_sparam, "noise": bench_noise, "wake": bench_wake, "stress": bench_stress,
             "power": bench_power, "powerdown": bench_powerdown, "compression": bench_compression}
 
 

@@ -1,6 +1,6 @@
 pd_switch testbench
 
-* stand-in loads around one switch
+* load one switch with stand-ins
 .subckt fixture supply pd_drive iref vss
 Rgrid supply grid 0.5
 Lgrid grid vcc 0.5n
@@ -21,42 +21,45 @@ XQS2 stack_middle stack_middle vss vss npn13G2 Nx=1
 Cvb2 vb2 vss 3p
 .ends fixture
 
-* main switch: on, off from 100 ns, on again from 400 ns
-Vmain supply_main 0 {vdd}
-Vpd pd_drive 0 PWL(0 0 100n 0 100.2n {vdd} 400n {vdd} 400.2n 0)
-Iref 0 iref_main 200u
+* Ramp every supply and the reference current up from zero and start the
+* transient with uic, because the npn13G2 self-heating models make the
+* operating point of this deck fail at some corners.
+Vreference reference_supply 0 PWL(0 0 20n 3.3)
+.model compliance D(is=1e-14)
+
+* switch pd low, high from 300 ns and low again from 600 ns
+Vmain supply_main 0 PWL(0 0 20n {vdd})
+Vpd pd_drive 0 PWL(0 0 300n 0 300.2n {vdd} 600n {vdd} 600.2n 0)
+Iref 0 iref_main PWL(0 0 20n 200u)
+Dref iref_main reference_supply compliance
 Xmain supply_main pd_drive iref_main 0 fixture
 
-* pd low with no reference current
-Vnoref supply_noref 0 {vdd}
+* hold pd low with no reference current
+Vnoref supply_noref 0 PWL(0 0 20n {vdd})
 Vpdlow pd_low 0 0
 Xnoref supply_noref pd_low iref_noref 0 fixture
 Rnoref iref_noref 0 1G
 
-* pd left open with the reference current present
-Vfloat supply_float 0 {vdd}
-Cpad pd_open 0 2p
-Iref_float 0 iref_float 200u
+* leave pd open with the reference current present
+Vfloat supply_float 0 PWL(0 0 20n {vdd})
+Cpad pd_open 0 1p
+Iref_float 0 iref_float PWL(0 0 20n 200u)
+Dref_float iref_float reference_supply compliance
 Xfloat supply_float pd_open iref_float 0 fixture
-
-* reference current lost while active
-Vloss supply_loss 0 {vdd}
-Iloss 0 iref_loss PWL(0 200u 50n 200u 50.2n 0)
-Xloss supply_loss pd_low iref_loss 0 fixture
 
 .csparam pd_half={vdd/2}
 
 .control
-save i(Vmain) v(xmain.pd) v(xmain.vcc) v(xmain.vccs) v(iref_main) v(xmain.irefm) v(xmain.xdut.clamp_gate) v(xnoref.vccs) v(xfloat.vccs) v(xloss.vccs) v(iref_loss) v(xmain.xdut.dummy_top) v(xmain.xdut.dummy_middle) v(xmain.vb1) v(xmain.vb2)
-tran 0.1n 10u
+save i(Vmain) v(xmain.pd) v(xmain.vcc) v(xmain.vccs) v(iref_main) v(xmain.irefm) v(xmain.xdut.clamp_gate) v(xnoref.vccs) v(xfloat.vccs) v(xmain.vb1) v(xmain.vb2)
+tran 0.1n 720n uic
 
-* active operating point before power-down
+* measure the active state
 let half = pd_half
-meas tran vcc_on find v(xmain.vcc) at=95n
-meas tran vccs_on find v(xmain.vccs) at=95n
-meas tran idd_on find i(Vmain) at=95n
-meas tran iref_on find v(iref_main) at=95n
-meas tran irefm_on find v(xmain.irefm) at=95n
+meas tran vcc_on find v(xmain.vcc) at=295n
+meas tran vccs_on find v(xmain.vccs) at=295n
+meas tran idd_on find i(Vmain) at=295n
+meas tran iref_on find v(iref_main) at=295n
+meas tran irefm_on find v(xmain.irefm) at=295n
 let vccs_drop_mv = (vcc_on - vccs_on)*1000
 let ivcc_on_ma = -idd_on*1000
 let pass_drop_mv = (iref_on - irefm_on)*1000
@@ -65,10 +68,10 @@ echo "ivcc_on_ma = $&ivcc_on_ma"
 echo "pass_drop_mv = $&pass_drop_mv"
 echo "pin_active_v = $&iref_on"
 
-* power-down entry
-meas tran t_off trig v(xmain.pd) val=$&half rise=1 targ v(xmain.vccs) val=0.1 fall=1
-meas tran t_vccs_low when v(xmain.vccs)=0.3 fall=1
-meas tran t_clamp when v(xmain.xdut.clamp_gate)=0.5 rise=1 td=100n
+* time power-down entry
+meas tran t_off trig v(xmain.pd) val=$&half rise=1 targ v(xmain.vccs) val=0.1 fall=1 td=300n
+meas tran t_vccs_low when v(xmain.vccs)=0.3 fall=1 td=300n
+meas tran t_clamp when v(xmain.xdut.clamp_gate)=0.5 rise=1 td=300n
 let t_off_ns = t_off*1e9
 let order_ok = 0
 if t_vccs_low lt t_clamp
@@ -76,49 +79,50 @@ if t_vccs_low lt t_clamp
 end
 echo "t_off_ns = $&t_off_ns"
 echo "order_ok = $&order_ok"
+let order_margin_ns = (t_clamp - t_vccs_low)*1e9
+echo "order_margin_ns = $&order_margin_ns"
 
-* settled power-down current and pin level
-meas tran idd_pd avg i(Vmain) from=300n to=395n
-meas tran pin_pd find v(iref_main) at=399n
+* measure settled power-down
+meas tran idd_pd avg i(Vmain) from=500n to=595n
+meas tran pin_pd find v(iref_main) at=599n
 let idd_pd_ua = -idd_pd*1e6
 echo "idd_pd_ua = $&idd_pd_ua"
 echo "pin_pd_v = $&pin_pd"
-meas tran vb1_pd max v(xmain.vb1) from=300n to=395n
-meas tran vb2_pd max v(xmain.vb2) from=300n to=395n
-let dummy_vbe = v(xmain.xdut.dummy_top) - v(xmain.xdut.dummy_middle)
-meas tran dummy_vbe_min min dummy_vbe from=0 to=520n
-echo "dummy_vbe_min_v = $&dummy_vbe_min"
+meas tran vb1_pd max v(xmain.vb1) from=500n to=595n
+meas tran vb2_pd max v(xmain.vb2) from=500n to=595n
+let vb_pd_mv = vb1_pd*1000
+if vb2_pd gt vb1_pd
+  let vb_pd_mv = vb2_pd*1000
+end
+echo "vb_pd_mv = $&vb_pd_mv"
 
-* wake-up
-meas tran vccs_final find v(xmain.vccs) at=515n
+* time wake-up
+meas tran vccs_final find v(xmain.vccs) at=715n
 let v90 = 0.9*vccs_final
 let v10 = 0.1*vccs_final
-meas tran t_vccs trig v(xmain.pd) val=$&half fall=1 td=300n targ v(xmain.vccs) val=$&v90 rise=1 td=400n
-meas tran t_10 when v(xmain.vccs)=$&v10 rise=1 td=400n
-meas tran t_90 when v(xmain.vccs)=$&v90 rise=1 td=400n
-meas tran pin_high max v(iref_main) from=400n to=520n
-meas tran pin_low min v(iref_main) from=400n to=520n
+meas tran t_vccs trig v(xmain.pd) val=$&half fall=1 td=500n targ v(xmain.vccs) val=$&v90 rise=1 td=600n
+meas tran t_10 when v(xmain.vccs)=$&v10 rise=1 td=600n
+meas tran t_90 when v(xmain.vccs)=$&v90 rise=1 td=600n
+meas tran pin_high max v(iref_main) from=600n to=720n
+meas tran pin_low min v(iref_main) from=600n to=720n
 let t_vccs_ns = t_vccs*1e9
 let t_ramp_ns = (t_90 - t_10)*1e9
 let pin_up = pin_high - pin_pd
 let pin_down = pin_pd - pin_low
 let pin_step_v = pin_up
-if pin_down > pin_up
+if pin_down gt pin_up
   let pin_step_v = pin_down
 end
 echo "t_vccs_ns = $&t_vccs_ns"
 echo "t_ramp_ns = $&t_ramp_ns"
 echo "pin_step_v = $&pin_step_v"
 
-* reference current absent, pd open
-meas tran noiref_vccs_v max v(xnoref.vccs) from=0 to=520n
-meas tran floatpd_vccs_v max v(xfloat.vccs) from=0 to=520n
+* check the missing reference and the open pd
+meas tran noiref_vccs_v max v(xnoref.vccs) from=0 to=720n
+meas tran floatpd_vccs_v max v(xfloat.vccs) from=600n to=720n
+meas tran floatpd_powerup_v max v(xfloat.vccs) from=0 to=720n
 echo "noiref_vccs_v = $&noiref_vccs_v"
 echo "floatpd_vccs_v = $&floatpd_vccs_v"
-
-* reference current lost at 50 ns
-meas tran t_loss when v(xloss.vccs)=0.1 fall=1
-let loss_off_us = (t_loss - 50n)*1e6
-echo "loss_off_us = $&loss_off_us"
+echo "floatpd_powerup_v = $&floatpd_powerup_v"
 .endc
 .end

@@ -29,8 +29,8 @@ set wr_vecnames
 op
 write op.raw
 
-* S-parameters, 10 MHz to 60 GHz
-sp dec 100 10meg 60g
+* S-parameters, 10 MHz to just past 60 GHz
+sp dec 100 10meg 61g
 wrdata sparam.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end

@@ -2,29 +2,31 @@
 .subckt bias_mirror iref vb1 vb2 vccs vss
 
 * reference leg
+* XRE matches the gain cell's emitter ballast and current density, so change it with them.
 XQD iref iref ref_collector vss npn13G2 Nx=1              ; diode takes one Vbe off the reference's Vce
 XQR ref_collector ref_base ref_emitter vss npn13G2 Nx=1   ; unit device at 0.2 mA, ratio 80 to the cells
-XRE ref_emitter vss vss rppd w=1u l=1.15u b=0 m=1         ; 365 ohm: the cells' 67 mV plus the Vbe step from 0.2 to 0.25 mA
+XRE ref_emitter vss vss rppd w=1u l=1.22u b=0 m=1         ; 380 ohm: the cells' 67 mV plus the Vbe step from 0.2 to 0.25 mA
 XRB vb1 ref_base vss rppd w=1u l=48u b=0 m=1              ; 12.4 kohm, 80 times the resistance feeding the cells' bases
 
 * follower onto vb1
+* The follower sees all of vccs less vb1 once its current stops, so vccs must be down before iref is cut.
 XCC iref vss cap_cmim w=26u l=26u m=1                     ; 1 pF sets the loop crossover near 100 MHz
 XRS iref follower_base vss rppd w=1u l=4u b=0 m=1         ; 1.1 kohm base stopper
 XQF1 follower_collector follower_base vb1 vss npn13G2 Nx=1  ; two emitters carry up to 4 mA at wake-up
 XQF2 follower_collector follower_base vb1 vss npn13G2 Nx=1
-XRF vccs follower_collector vss rppd w=4u l=6.6u b=0 m=1  ; 450 ohm drops 0.45 V at the standing 1 mA
+XRF vccs follower_collector vss rppd w=4u l=7.8u b=0 m=1  ; 520 ohm drops 0.55 V at the standing 1.05 mA
 
 * standing bleed
-XQB1 vb1 vb1 bleed_emitter1 vss npn13G2 Nx=1              ; cell devices at 0.5 mA each
+XQB1 vb1 vb1 bleed_emitter1 vss npn13G2 Nx=1              ; 0.5 mA each
 XQB2 vb1 vb1 bleed_emitter2 vss npn13G2 Nx=1
-XRB1 bleed_emitter1 vss vss rppd w=2u l=1u b=0 m=1        ; 160 ohm, the cells' ballast
-XRB2 bleed_emitter2 vss vss rppd w=2u l=1u b=0 m=1
+XRB1 bleed_emitter1 vss vss rppd w=2u l=0.5u b=0 m=1      ; 100 ohm, the cells' emitter voltage at twice their density
+XRB2 bleed_emitter2 vss vss rppd w=2u l=0.5u b=0 m=1
 
 * cascode bias
 XRT vccs vb2 vss rppd w=1u l=4.27u b=0 m=1                ; 1.17 kohm feed, 0.7 mA
 XQS vb2 vb2 stack_emitter vss npn13G2 Nx=1                ; one Vbe, tracks the cascode devices
 XRR stack_emitter vss vss rppd w=1u l=4.43u b=0 m=1       ; 1.2 kohm puts the cascode node near 0.77 V
-XCS vb2 vss cap_cmim w=60u l=60u m=1                      ; 5.4 pF, small enough to settle with vccs
+XCS vb2 vss cap_cmim w=36.5u l=36.5u m=1                  ; 2 pF beside the cells' own 8 pF, settles with vccs
 
 * wire load
 XCP1 ref_collector vss cparasitic c=5f

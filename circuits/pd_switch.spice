@@ -2,25 +2,27 @@
 .subckt pd_switch pd vcc vccs vb1 vb2 iref irefm vss
 
 * pd input buffer
-XMPU pd vss vcc vcc sg13_hv_pmos w=0.3u l=20u ng=1 m=1              ; about 1 uA while pd is driven low, holds a floating pin high
-XMN1 pd_inverted pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMPU pd vss vcc vcc sg13_hv_pmos w=0.3u l=1u ng=1 m=1               ; about 20 uA while pd is driven low, lifts a 1 pF open pad in about 60 ns
+XMN1 pd_inverted pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1           ; small logic, 2:1 for a mid-rail trip
 XMP1 pd_inverted pd vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 XMN2 pd_buffered pd_inverted vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMP2 pd_buffered pd_inverted vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 
 * reference current sense
 * The sense pull-up is kept very weak because the pin idles at 1.5 to 1.8 V, so the
-* inverter conducts through it in power-down as well.
+* inverter conducts through it in power-down as well. It is too slow to follow a
+* supply ramp, so a small cap from vcc holds the output high until the pin rises.
 XMNS iref_missing iref vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMPS iref_missing iref vcc vcc sg13_hv_pmos w=0.3u l=20u ng=1 m=1    ; below 0.1 uA crowbar with the pin at 1.5 V
+XCS vcc iref_missing cap_cmim w=6u l=6u m=1                          ; 54 fF lifts the sense output with vcc at power-up
 XMNK iref vcc vss vss sg13_hv_nmos w=0.3u l=20u ng=1 m=1            ; about 2.5 uA pin pull-down, 1.3 percent of iref
 
 * enable logic
-XMNA enable_raw pd_buffered vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMNA enable_raw pd_buffered vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1    ; nor of pd and a missing iref, pMOS doubled for the stack
 XMNB enable_raw iref_missing vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMPA nor_middle pd_buffered vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
 XMPB enable_raw iref_missing nor_middle vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
-XMN3 disable enable_raw vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XMN3 disable enable_raw vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1        ; drives the pass gate and the next stage
 XMP3 disable enable_raw vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
 XMN4 enable disable vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1       ; drives the header driver and switch gates
 XMP4 enable disable vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 m=1
@@ -29,13 +31,13 @@ XMP4 enable disable vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 m=1
 * A fast kick takes the header gate down to the header threshold, sensed by a 1/900
 * replica, and a weak pull-down then ramps vccs over about 10 ns to limit inrush
 * through the supply grid. The pull-up is strong so the header opens first at entry.
-XMPD header_gate enable vcc vcc sg13_hv_pmos w=40u l=0.45u ng=4 m=1
-XMND header_gate enable vss vss sg13_hv_nmos w=1u l=1.5u ng=1 m=1
-XMK1 header_gate kick_gate kick_middle vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1
+XMPD header_gate enable vcc vcc sg13_hv_pmos w=40u l=0.45u ng=4 m=1      ; opens the header in about 2 ns
+XMND header_gate enable vss vss sg13_hv_nmos w=1u l=1.5u ng=1 m=1        ; sets the vccs ramp, about 9 ns from 10 to 90 percent
+XMK1 header_gate kick_gate kick_middle vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1 ; a few mA, gate to threshold in 2 to 3 ns
 XMK2 kick_middle enable vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1
 XMR header_sense header_gate vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1   ; header current over 900
 XMRS header_sense vcc vss vss sg13_hv_nmos w=0.3u l=20u ng=1 m=1        ; 2.5 uA trip, about 2 mA in the header
-XMNI kick_gate header_sense vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMNI kick_gate header_sense vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1   ; small logic
 XMPI kick_gate header_sense vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 
 * supply header
@@ -44,33 +46,31 @@ XMH vccs header_gate vcc vcc sg13_hv_pmos w=3600u l=0.45u ng=180 m=1  ; 2 ohm at
 * vccs pull-down after the header is off
 XMNH header_on header_gate vss vss sg13_hv_nmos w=1u l=2u ng=1 m=1   ; weak so the trip point sits near the header threshold
 XMPH header_on header_gate vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
-XMNE pulldown_gate enable vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMNE pulldown_gate enable vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1    ; small nor, pMOS doubled for the stack
 XMNF pulldown_gate header_on vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMPE pulldown_middle enable vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 XMPF pulldown_gate header_on pulldown_middle vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-XMPULL vccs pulldown_gate vss vss sg13_hv_nmos w=40u l=0.45u ng=4 m=1 ; 100 pF to below 0.1 V in about 10 ns
+XMPULL vccs pulldown_gate vss vss sg13_hv_nmos w=40u l=0.45u ng=4 m=1 ; vccs below 0.1 V about 20 ns after pd rises
 
 * base clamps after vccs is down
 * The vccs input has a strong nMOS against a long pMOS, so the clamp gate stays low
 * until vccs is below the nMOS threshold and then rises slowly.
-XMNG clamp_gate enable vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMNV clamp_gate vccs vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
-XMPG clamp_middle enable vcc vcc sg13_hv_pmos w=0.5u l=5u ng=1 m=1
+XMNG clamp_gate enable vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1       ; releases the clamps at once on wake-up
+XMNV clamp_gate vccs vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1          ; holds the gate low down to its threshold
+XMPG clamp_middle enable vcc vcc sg13_hv_pmos w=0.5u l=5u ng=1 m=1       ; clamp gate past 0.5 V about 8 ns after vccs is below 0.3 V
 XMPV clamp_gate vccs clamp_middle vcc sg13_hv_pmos w=0.5u l=5u ng=1 m=1
-XMC1 vb1 clamp_gate vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1
+XMC1 vb1 clamp_gate vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1          ; empties 30 pF behind 100 ohm within a few hundred ns
 XMC2 vb2 clamp_gate vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1
 
 * reference pass gate
-XMT irefm disable iref vcc sg13_hv_pmos w=100u l=0.45u ng=10 m=1    ; 200 uA with about 20 mV drop at the pin level
-
-XMIG irefm disable vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1           ; holds the mirror input at ground while off
+XMT irefm disable iref vcc sg13_hv_pmos w=100u l=0.45u ng=10 m=1    ; 200 uA with 25 to 40 mV drop at the pin level
+XMIG irefm disable vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1        ; holds the mirror input at ground while off
 
 * dummy load for the pin in power-down
-XMDS dummy_top enable iref vcc sg13_hv_pmos w=20u l=0.45u ng=2 m=1
-* Empty both stack nodes while active, so no npn idles unbiased and neither
-* base-emitter junction is reversed by charge left on the middle node.
-XMDD dummy_top enable vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMDM dummy_middle enable vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMDS dummy_top enable iref vcc sg13_hv_pmos w=20u l=0.45u ng=2 m=1      ; its 0.1 V drop puts the pin just above the mirror input
+* Keep about 1 uA in the stack while active, so no npn sits unbiased at the
+* operating point and the stack is already near the pin level at entry.
+XMDB dummy_top disable vcc vcc sg13_hv_pmos w=0.3u l=20u ng=1 m=1
 XQD1 dummy_top dummy_top dummy_middle vss npn13G2 Nx=1               ; two Vbe hold the pin near its active level
 XQD2 dummy_middle dummy_middle vss vss npn13G2 Nx=1
 

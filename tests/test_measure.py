@@ -301,3 +301,17 @@ def test_command_fails_without_its_folder(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["wake"]) == 1
     assert measure.main(["nonsense"]) == 2
+
+
+def test_loop_at_stopper_gives_the_return_ratio():
+    # node A: admittance ya, fed -gm vB by the loop; node B: admittance yb; stopper g from A to B
+    frequency = np.logspace(5, 10, 50)
+    ya, yb, g, gm = 1e-4 + 2j * np.pi * frequency * 1e-12, 1e-5 + 2j * np.pi * frequency * 0.2e-12, 1 / 1100.0, 5e-2
+    expected = gm * g / (ya * (g + yb) + g * yb)
+    values = {}
+    for name, injected in (("a", [1, 0]), ("b", [0, 1])):
+        volts = np.array([np.linalg.solve([[ya[k] + g, gm - g], [-g, yb[k] + g]], injected) for k in range(frequency.size)])
+        values[name] = volts
+    loop = measure.loop_at_stopper(values["a"][:, 0], values["a"][:, 1], values["b"][:, 0], values["b"][:, 1],
+                                   np.full(frequency.size, g, complex))
+    assert np.allclose(loop, expected, rtol=1e-6)

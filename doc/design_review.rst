@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had not written it and who were given only the
+requirements and the plan. Each finding below was shown with a failing case. The plan was then fixed, and
+each fix is covered by the bench or run named in the last column. A second reading of the plan and the
+specification raised the two cases at the end of the first table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - serious
+     - The bypass of vb1 placed right on the follower's emitter leaves the mirror loop 14 to 30 degrees
+       of phase margin, and the impedance of vb1 peaks at 20 to 70 ohm, which spoils S11 near 0.5 GHz.
+     - About 100 ohm of rppd between the follower's emitter and the bypass (XRB1 in the top level).
+     - ``bias_loop`` prints ``phase_margin_deg`` with the real cells, bypass, bleed and a 20 pF reference
+       pin, and ``vb1_impedance_max_ohm`` from 10 MHz to 2 GHz. ``sparam`` covers S11.
+   * - 2
+     - serious
+     - The follower's collector on vccs gives it 1.55 to 1.73 V collector-emitter at 2.625 V.
+     - An rppd in the follower's collector (520 ohm) drops about 0.55 V.
+     - ``stress``: ``vce_max_v`` over every npn13G2 of the macro, bias network included.
+   * - 3
+     - minor
+     - The collector-substrate capacitance of the CB devices was taken as 22 fF. It is about 1 fF.
+     - The collector taps are padded to the cell's measured output capacitance.
+     - ``gain_cell`` prints ``cout_ff``, and the padding in the top level follows it.
+   * - 4
+     - minor
+     - The coils' series resistance drops 128 mV along the collector line.
+     - j = 4 CB devices, and vb2 as one Vbe over a resistor.
+     - ``sparam`` prints ``cell_vce_min_v`` and ``cell_vbc_fwd_max_v`` from its operating point at every
+       corner.
+   * - 5
+     - serious
+     - The noise budget left out the coils and the rise of Rn at 85 C.
+     - 16 CE emitters a cell, Rn of 32 ohm.
+     - ``noise`` at every corner, with every resistor and coil noisy. ``gain_cell`` prints ``rn_ohm``.
+   * - 6
+     - serious
+     - vb2 from an npn follower needs a base above what vccs gives at slow_cold.
+     - vb2 is a diode-connected npn over an rppd, fed from vccs through rppd.
+     - ``stress`` and the headroom figures of ``sparam`` at slow_cold.
+   * - 7
+     - minor
+     - A stray wire in the block diagram joined the input DC block to the collector line.
+     - Diagram redrawn.
+     - None needed.
+   * - 8
+     - serious
+     - At slow_cold the CB's base-collector junction is forward-biased by 0.52 V, 0.8 V at the -14 dBm
+       peak.
+     - Cascode node near 0.75 V, a headroom rule of 0.55 V Vce and 0.45 V forward Vbc.
+     - ``sparam`` headroom figures at every corner, ``sparam`` and ``wake`` at slow_cold.
+   * - 9
+     - serious
+     - With iref missing and pd low, the follower's base floats with its collector at vccs, past BVceo.
+     - The header is enabled only while pd is low and the reference current flows.
+     - ``stress`` holds iref at zero with pd low for its first 100 ns.
+   * - 10
+     - serious
+     - A follower idling on the cells' base current charges the 55 pC of the bypass and the input DC
+       block in 70 to 180 ns at slow_cold.
+     - A standing bleed of about 1 mA on vb1, two follower emitters.
+     - ``wake`` prints ``wake_ns`` and ``vb1_settle_ns`` at every corner.
+   * - 11
+     - minor
+     - During the wake-up ramp the CB sees about 1.42 V at fast_hot while its cell is off.
+     - vb1 and vb2 rise with vccs, and vccs is never up without the reference current.
+     - ``stress`` through wake-up at 2.625 V, every npn13G2 against time.
+   * - 12
+     - serious
+     - The same weak follower as finding 10, found from the wake-up budget.
+     - As finding 10.
+     - As finding 10, and ``bias_loop`` with the bleed.
+   * - 13
+     - minor
+     - Equal base resistance on the reference device does not match the drops, so the cells run 5 to 23
+       percent low.
+     - The reference's base resistor is 12.4 kohm, 80 times the resistance that feeds the cells' bases.
+     - ``bias_mirror`` prints ``icells_ma`` at each corner, and ``power`` runs 16 mismatch samples.
+   * - 14
+     - minor
+     - The DC table left out the first half coil's drop and took the CE emitter 20 mV low.
+     - Table corrected.
+     - The README's headroom table comes from the ``sparam`` operating point.
+   * - 15
+     - serious
+     - With pd low and the reference current absent, late or lost, the follower and the CB devices see
+       well over 1.5 V, while the stress bench always supplied 200 uA.
+     - The header turns on only while the reference current flows, and vccs is pulled down when it is
+       lost.
+     - ``stress`` holds iref at zero for 100 ns with pd low, brings it in late, and removes it at 500 ns.
+   * - 16
+     - serious
+     - In power-down a shunt holds the reference pin near 0 V, so at wake-up 200 uA must charge the pin's
+       pad and lead capacitance to about 1.7 V. With 20 pF this alone takes about 170 ns.
+     - In power-down the reference current is diverted into a dummy load that holds the pin near its
+       active level, and the mirror is cut from the pin. The largest pin capacitance is 20 pF.
+     - ``wake`` and ``bias_loop`` carry 20 pF on the reference pin. ``pd_switch`` prints ``pin_step_v``.
+
+Open cases
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Run that covers it
+   * - pd left floating leaves the macro off
+     - ``powerdown`` prints ``idd_float_ua`` with the driver cut away, at fast_hot.
+   * - Reference current absent: every cell off, no npn13G2 over 1.5 V
+     - ``stress`` with iref at zero for its first 100 ns.
+   * - Power-down entry: vccs falls before the base clamps close, and no base-emitter junction sees more
+       than 1 V reverse
+     - ``stress`` through power-down entry at 2.625 V prints ``vbe_reverse_max_v`` beside ``vce_max_v``.
+       ``pd_switch`` prints ``order_ok``.
+   * - Wake-up at slow_cold within 100 ns
+     - ``wake`` at slow_cold.
+   * - -14 dBm at fast_hot: swing on top of the DC stays under 1.5 V
+     - ``stress`` carries a -14 dBm tone throughout at 2.625 V.
+   * - CI time within 30 minutes on 8 cores
+     - The whole CI run, its time recorded in the README.
