@@ -10,9 +10,11 @@ Lgrid grid vcc 0.5n
 Vpd pdrive 0 0
 Rpd pdrive pd 100
 
-* reference current on its own supply
+* reference current on its own supply, with the compliance of a real source
 Vref refsup 0 {vdd}
 Iref refsup iref 200u
+Dref iref refsup compliance
+.model compliance d is=1e-14 n=1
 Cpin iref 0 20p
 
 * 6 GHz tone from 50 ohm, amplitude set in the sweep
@@ -21,6 +23,7 @@ Rs src rfin 50
 Rl rfout 0 50
 
 XDUT rfin rfout iref vcc pd 0 sage_ladder
+.include nodeset.inc
 
 .control
 set wr_singlescale

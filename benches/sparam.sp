@@ -10,9 +10,11 @@ Lgrid grid vcc 0.5n
 Vpd pdrive 0 0
 Rpd pdrive pd 100
 
-* reference current on its own supply
+* reference current on its own supply, with the compliance of a real source
 Vref refsup 0 {vdd}
 Iref refsup iref 200u
+Dref iref refsup compliance
+.model compliance d is=1e-14 n=1
 Cpin iref 0 20p
 
 * ports
@@ -20,6 +22,7 @@ V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
 XDUT rfin rfout iref vcc pd 0 sage_ladder
+.include nodeset.inc
 
 .control
 set wr_singlescale

@@ -13,6 +13,8 @@ Rpd pdrive pd 100
 * reference current absent until 100 ns, lost at 500 ns
 Vref refsup 0 {vdd}
 Iref refsup iref pwl(0 0 100n 0 102n 200u 500n 200u 502n 0)
+Dref iref refsup compliance
+.model compliance d is=1e-14 n=1
 Cpin iref 0 20p
 
 * -14 dBm tone at 2 GHz from 50 ohm

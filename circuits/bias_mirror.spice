@@ -14,18 +14,18 @@ XCC iref vss cap_cmim w=26u l=26u m=1                     ; 1 pF sets the loop c
 XRS iref follower_base vss rppd w=1u l=4u b=0 m=1         ; 1.1 kohm base stopper
 XQF1 follower_collector follower_base vb1 vss npn13G2 Nx=1  ; two emitters carry up to 4 mA at wake-up
 XQF2 follower_collector follower_base vb1 vss npn13G2 Nx=1
-XRF vccs follower_collector vss rppd w=4u l=7.8u b=0 m=1  ; 520 ohm drops 0.55 V at the standing 1.05 mA
+XRF vccs follower_collector vss rppd w=4u l=3.7u b=0 m=1  ; 250 ohm drops 0.5 V at the standing 2 mA, and lets vb1 lead vccs at wake-up
 
 * standing bleed
-XQB1 vb1 vb1 bleed_emitter1 vss npn13G2 Nx=1              ; 0.5 mA each
+XQB1 vb1 vb1 bleed_emitter1 vss npn13G2 Nx=1              ; 1 mA each
 XQB2 vb1 vb1 bleed_emitter2 vss npn13G2 Nx=1
-XRB1 bleed_emitter1 vss vss rppd w=2u l=0.5u b=0 m=1      ; 100 ohm, the cells' emitter voltage at twice their density
-XRB2 bleed_emitter2 vss vss rppd w=2u l=0.5u b=0 m=1
+XRB1 bleed_emitter1 vss vss rppd w=4u l=0.5u b=0 m=1      ; 50 ohm
+XRB2 bleed_emitter2 vss vss rppd w=4u l=0.5u b=0 m=1
 
 * cascode bias
-XRT vccs vb2 vss rppd w=1u l=4.27u b=0 m=1                ; 1.17 kohm feed, 0.7 mA
+XRT vccs vb2 vss rppd w=2u l=4.27u b=0 m=1                ; 590 ohm feed, 1.4 mA, so vb2 keeps up with vccs at wake-up
 XQS vb2 vb2 stack_emitter vss npn13G2 Nx=1                ; one Vbe, tracks the cascode devices
-XRR stack_emitter vss vss rppd w=1u l=4.43u b=0 m=1       ; 1.2 kohm puts the cascode node near 0.77 V
+XRR stack_emitter vss vss rppd w=2u l=4.43u b=0 m=1       ; 600 ohm puts the cascode node near 0.77 V
 XCS vb2 vss cap_cmim w=36.5u l=36.5u m=1                  ; 2 pF beside the cells' own 8 pF, settles with vccs
 
 * wire load

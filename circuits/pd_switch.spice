@@ -9,12 +9,16 @@ XMN2 pd_buffered pd_inverted vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMP2 pd_buffered pd_inverted vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 
 * reference current sense
-* The sense pull-up is kept very weak because the pin idles at 1.5 to 1.8 V, so the
-* inverter conducts through it in power-down as well. It is too slow to follow a
-* supply ramp, so a small cap from vcc holds the output high until the pin rises.
-XMNS iref_missing iref vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMPS iref_missing iref vcc vcc sg13_hv_pmos w=0.3u l=20u ng=1 m=1    ; below 0.1 uA crowbar with the pin at 1.5 V
-XCS vcc iref_missing cap_cmim w=6u l=6u m=1                          ; 54 fF lifts the sense output with vcc at power-up
+* The first inverter trips near 1.25 V, just under the pin's active level, so the
+* header is not enabled while a late reference current is still charging the pin.
+* The second stage lets the enable rise only after the pin has settled, and falls at once.
+XMNS iref_low iref vss vss sg13_hv_nmos w=0.3u l=10u ng=1 m=1        ; weak against the pMOS for a 1.25 V trip
+XMPS iref_low iref vcc vcc sg13_hv_pmos w=1u l=10u ng=1 m=1          ; off with the pin at its 1.5 to 1.9 V level
+XMNO iref_ok_slow iref_low vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1  ; drops the enable fast when the current is lost
+XMPO iref_ok_slow iref_low vcc vcc sg13_hv_pmos w=0.3u l=10u ng=1 m=1  ; a few uA into the cap below
+XCO iref_ok_slow vss cap_cmim w=8u l=8u m=1                          ; 97 fF, about 60 ns for the pin to settle first
+XMNM iref_missing iref_ok_slow vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMPM iref_missing iref_ok_slow vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 XMNK iref vcc vss vss sg13_hv_nmos w=0.3u l=20u ng=1 m=1            ; about 2.5 uA pin pull-down, 1.3 percent of iref
 
 * enable logic
@@ -32,11 +36,11 @@ XMP4 enable disable vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 m=1
 * replica, and a weak pull-down then ramps vccs over about 10 ns to limit inrush
 * through the supply grid. The pull-up is strong so the header opens first at entry.
 XMPD header_gate enable vcc vcc sg13_hv_pmos w=40u l=0.45u ng=4 m=1      ; opens the header in about 2 ns
-XMND header_gate enable vss vss sg13_hv_nmos w=1u l=1.5u ng=1 m=1        ; sets the vccs ramp, about 9 ns from 10 to 90 percent
-XMK1 header_gate kick_gate kick_middle vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1 ; a few mA, gate to threshold in 2 to 3 ns
-XMK2 kick_middle enable vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1
-XMR header_sense header_gate vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1   ; header current over 900
-XMRS header_sense vcc vss vss sg13_hv_nmos w=0.3u l=20u ng=1 m=1        ; 2.5 uA trip, about 2 mA in the header
+XMND header_gate enable vss vss sg13_hv_nmos w=1u l=4u ng=1 m=1          ; sets the vccs ramp, slow enough for vb1 to follow
+XMK1 header_gate kick_gate kick_middle vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 ; about 1 mA, gate to threshold in a few ns
+XMK2 kick_middle enable vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+XMR header_sense header_gate vcc vcc sg13_hv_pmos w=16u l=0.45u ng=2 m=1  ; header current over 225
+XMRS header_sense vcc vss vss sg13_hv_nmos w=0.3u l=20u ng=1 m=1        ; 2.5 uA trip, about 0.6 mA in the header
 XMNI kick_gate header_sense vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1   ; small logic
 XMPI kick_gate header_sense vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 
@@ -63,14 +67,18 @@ XMC1 vb1 clamp_gate vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1          ; empti
 XMC2 vb2 clamp_gate vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1
 
 * reference pass gate
-XMT irefm disable iref vcc sg13_hv_pmos w=100u l=0.45u ng=10 m=1    ; 200 uA with 25 to 40 mV drop at the pin level
-XMIG irefm disable vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1        ; holds the mirror input at ground while off
+* The mirror keeps its reference until vccs is down, because the follower sees vccs
+* less vb1 once its current stops. So the pass gate follows the clamps, not the enable.
+XMT irefm clamp_gate iref vcc sg13_hv_pmos w=100u l=0.45u ng=10 m=1   ; 200 uA with 25 to 40 mV drop at the pin level
+XMIG irefm clamp_gate vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1      ; holds the mirror input at ground while off
+XMNC clamp_open clamp_gate vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMPC clamp_open clamp_gate vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 
-* dummy load for the pin in power-down
-XMDS dummy_top enable iref vcc sg13_hv_pmos w=20u l=0.45u ng=2 m=1      ; its 0.1 V drop puts the pin just above the mirror input
+* dummy load for the pin while off
+XMDS dummy_top clamp_open iref vcc sg13_hv_pmos w=20u l=0.45u ng=2 m=1   ; its 0.1 V drop puts the pin just above the mirror input
 * Keep about 1 uA in the stack while active, so no npn sits unbiased at the
 * operating point and the stack is already near the pin level at entry.
-XMDB dummy_top disable vcc vcc sg13_hv_pmos w=0.3u l=20u ng=1 m=1
+XMDB dummy_top clamp_gate vcc vcc sg13_hv_pmos w=0.3u l=20u ng=1 m=1
 XQD1 dummy_top dummy_top dummy_middle vss npn13G2 Nx=1               ; two Vbe hold the pin near its active level
 XQD2 dummy_middle dummy_middle vss vss npn13G2 Nx=1
 
@@ -78,6 +86,8 @@ XQD2 dummy_middle dummy_middle vss vss npn13G2 Nx=1
 XCP1 pd_inverted vss cparasitic c=5f
 XCP2 pd_buffered vss cparasitic c=5f
 XCP3 iref_missing vss cparasitic c=5f
+XCP19 iref_low vss cparasitic c=5f
+XCP20 clamp_open vss cparasitic c=5f
 XCP4 enable_raw vss cparasitic c=5f
 XCP5 disable vss cparasitic c=10f
 XCP6 enable vss cparasitic c=10f
