@@ -388,7 +388,12 @@ def bench_noise(folder):
     frequency = vector(table, "frequency").real
     figure = noise_figure(frequency, np.abs(vector(table, "inoise_spectrum")))
     inside = band(frequency, 2e9, 12e9)
-    _print({"nf_max_db": figure[inside].max(), "nf_min_db": figure[inside].min()})
+    # share of the output noise power from the rppd base termination, at the lowest point in band
+    first = np.nonzero(inside)[0][0]
+    termination = np.abs(vector(table, "onoise_n.xdut.xrb.nr1"))[first] ** 2
+    total = np.abs(vector(table, "onoise_spectrum"))[first] ** 2
+    _print({"nf_max_db": figure[inside].max(), "nf_min_db": figure[inside].min(),
+            "base_termination_share_pct": 100.0 * termination / total})
 
 
 def bench_wake(folder):
@@ -432,8 +437,8 @@ def bench_compression(folder):
     _print({"p1db_in_dbm": compression_point(powers, gains), "small_signal_gain_db": gains[0]})
 
 
-def bench_stress(folder):
-    vectors = read_raw(folder / "stress.raw")
+def bench_stress(folder, name="stress"):
+    vectors = read_raw(folder / f"{name}.raw")
     devices = bipolar_terminals(_circuit_text(folder))
     (vce, vce_path), (vbe, vbe_path) = junction_stress(vectors, devices, start=1e-9)
     _print({"vce_max_v": vce, "vbe_reverse_max_v": vbe, "npn_count": float(len(devices))})
@@ -456,7 +461,7 @@ def bench_bias_loop(folder):
 
 
 COMMANDS = {"bias_loop": bench_bias_loop, "sparam": bench_sparam, "noise": bench_noise, "wake": bench_wake, "stress": bench_stress,
-            "power": bench_power, "powerdown": bench_powerdown, "compression": bench_compression}
+            "stress_iref_lost": lambda folder: bench_stress(folder, "stress_iref_lost"), "power": bench_power, "powerdown": bench_powerdown, "compression": bench_compression}
 
 
 def main(argv):

@@ -6,13 +6,13 @@ Vsup sup 0 {vdd}
 Rgrid sup grid 0.5
 Lgrid grid vcc 0.5n
 
-* power-down: low, entry at 250 ns, release at 350 ns
-Vpd pdrive 0 pwl(0 0 250n 0 250.2n {vdd} 350n {vdd} 350.2n 0)
+* power-down: low, entry at 400 ns, release at 500 ns
+Vpd pdrive 0 pwl(0 0 400n 0 400.2n {vdd} 500n {vdd} 500.2n 0)
 Rpd pdrive pd 100
 
-* reference current absent until 100 ns, lost at 500 ns
+* reference current absent until 50 ns, from a source with compliance
 Vref refsup 0 {vdd}
-Iref refsup iref pwl(0 0 100n 0 102n 200u 500n 200u 502n 0)
+Iref refsup iref pwl(0 0 50n 0 52n 200u)
 Dref iref refsup compliance
 .model compliance d is=1e-14 n=1
 Cpin iref 0 20p
@@ -25,7 +25,7 @@ Rl rfout 0 50
 XDUT rfin rfout iref vcc pd 0 sage_ladder
 
 .control
-tran 20p 600n 0 20p
+tran 20p 620n 0 20p
 write stress.raw
 .endc
 .end

@@ -32,11 +32,13 @@ XMN4 enable disable vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1       ; drives th
 XMP4 enable disable vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 m=1
 
 * header gate driver
-* A fast kick takes the header gate down to the header threshold, sensed by a 1/900
-* replica, and a weak pull-down then ramps vccs over about 10 ns to limit inrush
-* through the supply grid. The pull-up is strong so the header opens first at entry.
+* A fast kick takes the header gate down to the header threshold, sensed by a 1/225
+* replica, and a weak pull-down then ramps vccs over about 30 ns. The ramp limits
+* inrush through the supply grid and lets vb1 and vb2 rise with vccs, so no cascode
+* device stands at full vccs with its cell off. The pull-up is strong so the header
+* opens first at entry.
 XMPD header_gate enable vcc vcc sg13_hv_pmos w=40u l=0.45u ng=4 m=1      ; opens the header in about 2 ns
-XMND header_gate enable vss vss sg13_hv_nmos w=1u l=4u ng=1 m=1          ; sets the vccs ramp, slow enough for vb1 to follow
+XMND header_gate enable vss vss sg13_hv_nmos w=1u l=8u ng=1 m=1          ; sets the vccs ramp, slow enough for vb1 to follow
 XMK1 header_gate kick_gate kick_middle vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 ; about 1 mA, gate to threshold in a few ns
 XMK2 kick_middle enable vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 XMR header_sense header_gate vcc vcc sg13_hv_pmos w=16u l=0.45u ng=2 m=1  ; header current over 225

@@ -1,0 +1,32 @@
+sage-ladder junction stress with the reference current lost
+.include ../circuits/sage_ladder.spice
+
+* supply grid
+Vsup sup 0 {vdd}
+Rgrid sup grid 0.5
+Lgrid grid vcc 0.5n
+
+* power-down held low
+Vpd pdrive 0 0
+Rpd pdrive pd 100
+
+* reference current lost at 50 ns, from a source with compliance
+Vref refsup 0 {vdd}
+Iref refsup iref pwl(0 200u 50n 200u 52n 0)
+Dref iref refsup compliance
+.model compliance d is=1e-14 n=1
+Cpin iref 0 20p
+
+* -14 dBm tone at 2 GHz from 50 ohm
+Vs src 0 dc 0 sin(0 126.2m 2g)
+Rs src rfin 50
+Rl rfout 0 50
+
+XDUT rfin rfout iref vcc pd 0 sage_ladder
+.include nodeset.inc
+
+.control
+tran 20p 400n 0 20p
+write stress_iref_lost.raw
+.endc
+.end

@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each failure met while the amplifier was brought up is kept here with its cause and fix. Figures are
+from the schematic, in the runs named.
+
+Negative output conductance of the cascode
+------------------------------------------
+
+The gain cell's cascode, with its base decoupled through a damping resistor, showed an output
+conductance of -1.2 mS at 52 GHz in the ``gain_cell`` bench, which would pull mu below 1 near the top of
+the sweep. The resistive base lets the CB stage's output conductance fall with the square of
+frequency. A snubber of 25 fF and 33 ohm from the collector to ground now outweighs it above about
+1 GHz. A residual dip of a fraction of a microsiemens remains at 30 to 400 MHz (``gout_min_ms``), from
+self-heating and from the bias wiring, which is listed as open.
+
+Sweep ending short of 60 GHz
+----------------------------
+
+The first ``sparam`` run stopped its decade sweep at 58.9 GHz, so mu was not taken up to 60 GHz and the
+measurement refused the run. The sweep now runs to 61 GHz, and mu is taken over the whole sweep.
+
+Header enabled by a late reference current
+------------------------------------------
+
+In ``stress`` at typical, the reference current arriving late charged the 20 pF pin at 10 V/us. The
+sense inverter tripped near 0.7 V, so the header came up while the mirror input was still far below its
+level, and the follower saw 2.6 V collector-emitter. The sense now trips near 1.25 V, and a second stage
+lets the enable rise about 60 ns after the pin, and fall at once.
+
+Reference cut before vccs was down
+----------------------------------
+
+At power-down entry the pass gate cut the mirror from the pin together with the header, so the follower
+lost its current while vccs was still falling, and saw 2.15 V (``stress``, typical). The pass gate and
+the dummy load now follow the clamp gate, which rises only once vccs is below the nMOS threshold.
+
+Cascode devices at full vccs during wake-up
+-------------------------------------------
+
+The header brought vccs up in about 8 ns, faster than the follower could charge the 50 pF on vb1 and
+the feed could charge the 10 pF on vb2. The cells stayed off while the collector line sat at vccs, and
+the CB devices saw 1.86 to 2.0 V (``stress``, typical, 2.625 V). The header's kick now stops at about
+0.6 mA (a 1/225 replica), and a weak pull-down ramps vccs over about 30 to 40 ns. The follower's collector
+resistor was cut to 250 ohm and its bleed raised to 2 mA, and the vb2 feed was halved to 590 ohm, so
+vb1 and vb2 rise with vccs. At slow_cold the ramp had to be slowed once more (pull-down length 8 um),
+because the cells turn on later there. Wake-up takes 62.5 ns at slow_cold as a result.
+
+Operating point lost in NaN
+---------------------------
+
+At slow_cold and in some mismatch samples the operating point failed, with ngspice reporting that the
+npn13G2 self-heating network received NaN. The diode-connected dummy stack of the power-down switch
+was the first device to blow up while the solver searched. The benches now give the reference source
+a compliance diode to its own supply, set the logic nodes of the power-down switch and the main bias
+nodes by ``.nodeset``, and add a 10 Gohm shunt on every node. All three corners and their mismatch
+samples then converge in ``sparam``.
+
+Reference current lost while active
+-----------------------------------
+
+When the reference current is removed while the macro is on, the 20 pF pin falls only slowly, because
+the mirror loop eases its own pull as vb1 sags. The sense sees the loss after several hundred
+nanoseconds, while the follower's current collapses within about 15 ns, so it sees vccs less vb1
+(1.84 to 1.99 V in ``stress_iref_lost``). Three remedies were worked through by hand and none was
+simulated, because each fails on paper: a higher sense threshold cannot sit within 0.1 V of a pin level
+that moves 0.25 V over the corners, a cascode on the follower's collector saturates the follower at
+slow_cold, and a clamp of two diodes across it holds it at 1.7 V. A detector of the follower's own
+current, which would act within a few nanoseconds, is the next step. The case stays open as the row
+``vce_iref_lost``.
