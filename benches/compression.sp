@@ -35,7 +35,8 @@ foreach pin -30 -26 -22 -18 -16 -14 -12 -10 -8 -6 -4 -2
   let amplitude = sqrt(8 * 50 * 1e-3 * 10^($pin / 10))
   alter @Vs[sin] = [ 0 $&amplitude 6g ]
   tran 2p 5n 0 2p
-  wrdata compression_$pin.txt v(rfout)
+  set file = compression{$pin}.txt
+  wrdata $file v(rfout)
   destroy all
 end
 .endc

@@ -380,6 +380,9 @@ def bench_sparam(folder):
         forward = max(forward, level[base] - level[collector])
     figures["cell_vce_min_v"] = least
     figures["cell_vbc_fwd_max_v"] = forward
+    for cell in range(1, 5):
+        figures[f"collector{cell}_v"] = vector(point, f"xdut.c{cell}").real[0]
+        figures[f"cascode{cell}_v"] = vector(point, f"xdut.xg{cell}.casc").real[0]
     _print(figures)
 
 
@@ -423,10 +426,10 @@ def bench_powerdown(folder):
 
 def bench_compression(folder):
     runs = []
-    for path in folder.glob("compression_*.txt"):
+    for path in folder.glob("compression*.txt"):
         table = read_table(path)
         time, output = vector(table, "time").real, vector(table, "v(rfout)").real
-        power = float(path.stem.split("_", 1)[1])
+        power = float(path.stem[len("compression"):])
         source = math.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))
         _, amplitude = tone_envelope(time, output, 6e9, time[-1] - 2e-9, time[-1])
         runs.append((power, 20 * math.log10(amplitude.mean() / (source / 2.0))))

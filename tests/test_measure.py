@@ -297,10 +297,16 @@ def test_read_raw_rejects_a_cut_file(tmp_path):
         measure.read_raw(path)
 
 
-def test_command_fails_without_its_folder(monkeypatch, tmp_path):
+@pytest.mark.parametrize("command", sorted(measure.COMMANDS))
+def test_every_command_fails_on_an_empty_folder(monkeypatch, tmp_path, command):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["wake"]) == 1
+    assert measure.main([command]) == 1
+
+
+def test_command_rejects_an_unknown_bench_and_a_missing_folder(monkeypatch):
     assert measure.main(["nonsense"]) == 2
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["wake"]) == 1
 
 
 def test_loop_at_stopper_gives_the_return_ratio():
