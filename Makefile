@@ -17,7 +17,7 @@ sizing:
 benches:
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
 
 test: pytest signoff

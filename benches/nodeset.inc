@@ -11,3 +11,4 @@
 + v(xdut.xpd.disable)=0 v(xdut.xpd.enable)={vdd} v(xdut.xpd.header_gate)=0
 + v(xdut.xpd.header_on)={vdd} v(xdut.xpd.pulldown_gate)=0 v(xdut.xpd.clamp_gate)=0
 + v(xdut.xpd.clamp_open)={vdd} v(xdut.xpd.dummy_top)=1.3 v(xdut.xpd.dummy_middle)=0.65
++ v(xdut.xpd.enable_late_b)=0 v(xdut.xpd.enable_late)={vdd}

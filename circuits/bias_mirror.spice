@@ -14,7 +14,7 @@ XCC iref vss cap_cmim w=26u l=26u m=1                     ; 1 pF sets the loop c
 XRS iref follower_base vss rppd w=1u l=4u b=0 m=1         ; 1.1 kohm base stopper
 XQF1 follower_collector follower_base vb1 vss npn13G2 Nx=1  ; two emitters carry up to 4 mA at wake-up
 XQF2 follower_collector follower_base vb1 vss npn13G2 Nx=1
-XRF vccs follower_collector vss rppd w=4u l=3.7u b=0 m=1  ; 250 ohm drops 0.5 V at the standing 2 mA, and lets vb1 lead vccs at wake-up
+XRF vccs follower_collector vss rppd w=4u l=4.48u b=0 m=1 ; 300 ohm drops 0.6 V at the standing 2 mA, and lets vb1 lead vccs at wake-up
 
 * standing bleed
 XQB1 vb1 vb1 bleed_emitter1 vss npn13G2 Nx=1              ; 1 mA each

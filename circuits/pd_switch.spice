@@ -46,6 +46,16 @@ XMRS header_sense vcc vss vss sg13_hv_nmos w=0.3u l=20u ng=1 m=1        ; 2.5 uA
 XMNI kick_gate header_sense vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1   ; small logic
 XMPI kick_gate header_sense vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 
+* full turn-on once the ramp is done
+* The ramp's pull-down is weak, so a second one closes the header fully about 120 ns
+* after the enable, once vccs is up and the cells carry their current.
+XMNY enable_late_b enable vss vss sg13_hv_nmos w=0.3u l=30u ng=1 m=1   ; about 1 uA out of the cap below
+XMPY enable_late_b enable vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1     ; lets go at once at entry
+XCY enable_late_b vss cap_cmim w=8u l=8u m=1                            ; 97 fF, about 120 ns
+XMNZ enable_late enable_late_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMPZ enable_late enable_late_b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XMNL header_gate enable_late vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1  ; header fully on, 35 mV at 18 mA
+
 * supply header
 XMH vccs header_gate vcc vcc sg13_hv_pmos w=3600u l=0.45u ng=180 m=1  ; 2 ohm at slow_cold, about 40 mV at 18 mA
 
@@ -88,6 +98,8 @@ XQD2 dummy_middle dummy_middle vss vss npn13G2 Nx=1
 XCP1 pd_inverted vss cparasitic c=5f
 XCP2 pd_buffered vss cparasitic c=5f
 XCP3 iref_missing vss cparasitic c=5f
+XCP21 enable_late_b vss cparasitic c=5f
+XCP22 enable_late vss cparasitic c=5f
 XCP19 iref_low vss cparasitic c=5f
 XCP20 clamp_open vss cparasitic c=5f
 XCP4 enable_raw vss cparasitic c=5f

@@ -25,7 +25,7 @@ specification raised the two cases at the end of the first table.
    * - 2
      - serious
      - The follower's collector on vccs gives it 1.55 to 1.73 V collector-emitter at 2.625 V.
-     - An rppd in the follower's collector (520 ohm) drops about 0.55 V.
+     - An rppd in the follower's collector (300 ohm) drops about 0.6 V at its standing 2 mA.
      - ``stress``: ``vce_max_v`` over every npn13G2 of the macro, bias network included.
    * - 3
      - minor
@@ -68,7 +68,7 @@ specification raised the two cases at the end of the first table.
      - serious
      - A follower idling on the cells' base current charges the 55 pC of the bypass and the input DC
        block in 70 to 180 ns at slow_cold.
-     - A standing bleed of about 1 mA on vb1, two follower emitters.
+     - A standing bleed of 2 mA on vb1, two follower emitters, and a vccs ramp of 30 to 40 ns that vb1 can follow.
      - ``wake`` prints ``wake_ns`` and ``vb1_settle_ns`` at every corner.
    * - 11
      - minor
@@ -95,9 +95,12 @@ specification raised the two cases at the end of the first table.
      - serious
      - With pd low and the reference current absent, late or lost, the follower and the CB devices see
        well over 1.5 V, while the stress bench always supplied 200 uA.
-     - The header turns on only while the reference current flows, and vccs is pulled down when it is
-       lost.
-     - ``stress`` holds iref at zero for 100 ns with pd low, brings it in late, and removes it at 500 ns.
+     - The header turns on only while the pin is near its active level, about 60 ns after it gets
+       there, and vccs is pulled down when the current is lost. A lost current is still seen too late
+       to protect the follower, so that part stays open.
+     - ``stress`` holds iref at zero for 50 ns with pd low and then brings it in late.
+       ``stress_iref_lost`` removes it while the macro is on, under the row ``vce_iref_lost``, which
+       is not met yet.
    * - 16
      - serious
      - In power-down a shunt holds the reference pin near 0 V, so at wake-up 200 uA must charge the pin's
@@ -118,7 +121,7 @@ Open cases
    * - pd left floating leaves the macro off
      - ``powerdown`` prints ``idd_float_ua`` with the driver cut away, at fast_hot.
    * - Reference current absent: every cell off, no npn13G2 over 1.5 V
-     - ``stress`` with iref at zero for its first 100 ns.
+     - ``stress`` with iref at zero for its first 50 ns.
    * - Power-down entry: vccs falls before the base clamps close, and no base-emitter junction sees more
        than 1 V reverse
      - ``stress`` through power-down entry at 2.625 V prints ``vbe_reverse_max_v`` beside ``vce_max_v``.

@@ -42,9 +42,23 @@ The header brought vccs up in about 8 ns, faster than the follower could charge 
 the feed could charge the 10 pF on vb2. The cells stayed off while the collector line sat at vccs, and
 the CB devices saw 1.86 to 2.0 V (``stress``, typical, 2.625 V). The header's kick now stops at about
 0.6 mA (a 1/225 replica), and a weak pull-down ramps vccs over about 30 to 40 ns. The follower's collector
-resistor was cut to 250 ohm and its bleed raised to 2 mA, and the vb2 feed was halved to 590 ohm, so
+resistor was cut to 300 ohm and its bleed raised to 2 mA, and the vb2 feed was halved to 590 ohm, so
 vb1 and vb2 rise with vccs. At slow_cold the ramp had to be slowed once more (pull-down length 8 um),
-because the cells turn on later there. Wake-up takes 62.5 ns at slow_cold as a result.
+because the cells turn on later there. Wake-up takes about 63 ns at slow_cold as a result.
+
+Header left half on
+-------------------
+
+With the slow ramp the header gate crept down for hundreds of nanoseconds, and the ``pd_switch`` bench
+still saw 82 mV across the header 300 ns after the release. A second pull-down now closes the header
+fully about 120 ns after the enable (35 mV at 18 mA). A first try at about 35 ns snapped vccs up before
+the cells were on at slow_cold, and the CB devices saw 1.75 V in ``stress``.
+
+Follower near the limit at fast_hot
+-----------------------------------
+
+With a 250 ohm collector feed the follower sat at 1.48 V collector-emitter once vccs was fully up at
+fast_hot and 2.625 V. The feed is now 300 ohm, which leaves 1.42 V.
 
 Operating point lost in NaN
 ---------------------------
