@@ -1,11 +1,8 @@
 sage-ladder noise figure
 .include ../circuits/sage_ladder.spice
+.include supply.inc
 .options sparse
 
-* supply grid
-Vsup sup 0 {vdd}
-Rgrid sup grid 0.5
-Lgrid grid vcc 0.5n
 
 * power-down held low
 Vpd pdrive 0 0
@@ -15,7 +12,6 @@ Rpd pdrive pd 100
 Vref refsup 0 {vdd}
 Iref refsup iref 200u
 Dref iref refsup compliance
-.model compliance d is=1e-14 n=1
 Cpin iref 0 20p
 
 * source resistor at 290 K, load at the corner's temperature

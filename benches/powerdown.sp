@@ -1,10 +1,6 @@
 sage-ladder power-down current
 .include ../circuits/sage_ladder.spice
-
-* supply grid
-Vsup sup 0 {vdd}
-Rgrid sup grid 0.5
-Lgrid grid vcc 0.5n
+.include supply.inc
 
 * power-down asserted
 Vpd pdrive 0 {vdd}
@@ -14,7 +10,6 @@ Rpd pdrive pd 100
 Vref refsup 0 {vdd}
 Iref refsup iref 200u
 Dref iref refsup compliance
-.model compliance d is=1e-14 n=1
 Cpin iref 0 20p
 
 * quiet 50 ohm ports

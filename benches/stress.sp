@@ -1,10 +1,6 @@
 sage-ladder junction stress
 .include ../circuits/sage_ladder.spice
-
-* supply grid
-Vsup sup 0 {vdd}
-Rgrid sup grid 0.5
-Lgrid grid vcc 0.5n
+.include supply.inc
 
 * power-down: low, entry at 400 ns, release at 500 ns
 Vpd pdrive 0 pwl(0 0 400n 0 400.2n {vdd} 500n {vdd} 500.2n 0)
@@ -14,7 +10,6 @@ Rpd pdrive pd 100
 Vref refsup 0 {vdd}
 Iref refsup iref pwl(0 0 50n 0 52n 200u)
 Dref iref refsup compliance
-.model compliance d is=1e-14 n=1
 Cpin iref 0 20p
 
 * -14 dBm tone at 2 GHz from 50 ohm

@@ -1,10 +1,6 @@
 sage-ladder junction stress with the reference current lost
 .include ../circuits/sage_ladder.spice
-
-* supply grid
-Vsup sup 0 {vdd}
-Rgrid sup grid 0.5
-Lgrid grid vcc 0.5n
+.include supply.inc
 
 * power-down held low
 Vpd pdrive 0 0
@@ -14,7 +10,6 @@ Rpd pdrive pd 100
 Vref refsup 0 {vdd}
 Iref refsup iref pwl(0 200u 50n 200u 52n 0)
 Dref iref refsup compliance
-.model compliance d is=1e-14 n=1
 Cpin iref 0 20p
 
 * -14 dBm tone at 2 GHz from 50 ohm

@@ -1,0 +1,7 @@
+* supply grid
+Vsup sup 0 {vdd}
+Rgrid sup grid 0.5
+Lgrid grid vcc 0.5n
+
+* compliance of the reference source to its own supply
+.model compliance d is=1e-14 n=1
