@@ -109,6 +109,14 @@ specification raised the two cases at the end of the first table.
        active level, and the mirror is cut from the pin. The largest pin capacitance is 20 pF.
      - ``wake`` and ``bias_loop`` carry 20 pF on the reference pin. ``pd_switch`` prints ``pin_step_v``.
 
+Changes after the review
+------------------------
+
+The fix of finding 16 changes the plan's ports. The power-down switch gained the port irefm, the
+bias mirror's input, so that the switch can hold the reference pin on a dummy load and cut the mirror
+from it while the macro is off. The new sequence was checked by the same runs as the findings above
+(``stress``, ``wake`` and ``bias_loop`` at every corner), not by a second review of its own.
+
 Open cases
 ----------
 

@@ -19,7 +19,7 @@ vcc --[pd_switch: header, clamps, iref pass and dummy]-- vccs --[bias_mirror]-- 
 ## Results
 
 Every figure below is from the schematic (no cell is drawn yet), with coils as lumped models of Q 10 at
-10 GHz, from the run `signoff run signoff/sage_ladder.toml` of 2026-12-22. Worst is the worst of the
+10 GHz, from the run `signoff run signoff/sage_ladder.toml` inside `.ci/run` on a clean clone, 2026-12-22. Worst is the worst of the
 typical, slow_cold and fast_hot corners that the row is judged at.
 
 | Row | Limit | Typical | Worst | Status |
@@ -30,18 +30,18 @@ typical, slow_cold and fast_hot corners that the row is judged at.
 | S22 | at most -8 dB | -12.7 dB | -12.0 dB (slow_cold) | met |
 | Noise figure, 2 to 12 GHz | at most 5.5 dB | 4.78 dB | 5.33 dB (fast_hot) | met |
 | Stability factor mu, 10 MHz to 60 GHz | above 1 | 1.011 | 1.008 (fast_hot) | met |
-| Active power | at most 60 mW | 46.6 mW | 49.0 mW (mismatch sample) | met |
+| Active power | at most 60 mW | 46.6 mW | 49.1 mW (mismatch sample) | met |
 | Power-down current at 2.625 V, 85 C, fast | at most 10 uA | | 0.26 uA | met |
-| Wake-up to within 1 dB of the 2 GHz tone | at most 100 ns | 53 ns | 68.5 ns (fast_hot) | met |
-| Collector-emitter voltage of any npn13G2 at 2.625 V | at most 1.5 V | 1.20 V | 1.44 V (slow_cold) | met |
+| Wake-up to within 1 dB of the 2 GHz tone | at most 100 ns | 54.5 ns | 67 ns (fast_hot) | met |
+| Collector-emitter voltage of any npn13G2 at 2.625 V | at most 1.5 V | 1.28 V | 1.46 V (slow_cold) | met |
 | Settled 2 GHz tone gain after wake-up | at least 9 dB | 11.22 dB | 10.95 dB (fast_hot) | met |
-| Phase margin of the bias loop | at least 45 deg | 141.5 deg | 136.1 deg (fast_hot) | met |
+| Phase margin of the bias loop | at least 45 deg | 141.8 deg | 139.1 deg (fast_hot) | met |
 | Model against transistors, S21 at 6 GHz | at most 1 dB | | | not built |
-| S21 least, 16 mismatch samples | at least 9 dB | 10.29 dB | | met |
-| S21 flatness, 16 mismatch samples | at most 3 dB | 1.04 dB | | met |
-| Active power, 16 mismatch samples | at most 60 mW | 49.0 mW | | met |
+| S21 least, 16 mismatch samples | at least 9 dB | 10.25 dB | | met |
+| S21 flatness, 16 mismatch samples | at most 3 dB | 1.05 dB | | met |
+| Active power, 16 mismatch samples | at most 60 mW | 49.1 mW | | met |
 | Input 1 dB compression at 6 GHz (stretch) | at least -14 dBm | -6.0 dBm | | met |
-| Group delay variation, 1 to 12 GHz (stretch) | at most 20 ps | 14.8 ps | | met |
+| Group delay variation, 1 to 12 GHz (stretch) | at most 20 ps | 14.9 ps | | met |
 
 The project adds rows of its own to the same configuration.
 
@@ -54,6 +54,8 @@ The project adds rows of its own to the same configuration.
 | Greatest forward Vbc of the cell devices | at most 0.45 V | 0.31 V (slow_cold) | met |
 
 ![S-parameters at the typical corner](doc/sparam_typical.png)
+
+The plot is made by `doc/plot_sparam.py` from the `sparam` bench's typical run (schematic).
 
 ## Use
 
@@ -72,7 +74,12 @@ of the specification over the corners and mismatch, ngspice 45, and the IHP SG13
 `$PDK_ROOT`. The last line of a signoff run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end.
 
-The whole CI run took TIME_HERE on 8 cores.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, 2026-12-22) took 4 min 14 s on 8
+cores, of which `make test` took 230 s.
+
+The noise bench also prints the share of the output noise that comes from the rppd base termination
+(26 to 33 percent at 2 GHz over the corners), which shows that the poly resistors are noisy in
+`.noise`.
 
 ## Pins
 
@@ -90,7 +97,7 @@ The whole CI run took TIME_HERE on 8 cores.
 | Block | File | Contents |
 |---|---|---|
 | gain_cell | circuits/gain_cell.spice | 16 CE npn13G2 at 0.25 mA, each with a 270 ohm rppd ballast, 4 CB npn13G2, cascode base decoupling behind 25 ohm, output snubber |
-| bias_mirror | circuits/bias_mirror.spice | reference device with a series diode, 12.4 kohm base feed, two-emitter follower with 250 ohm collector feed and a 2 mA bleed, vb2 from one Vbe over rppd |
+| bias_mirror | circuits/bias_mirror.spice | reference device with a series diode, 12.4 kohm base feed, two-emitter follower with 300 ohm collector feed and a 2 mA bleed, vb2 from one Vbe over rppd |
 | pd_switch | circuits/pd_switch.spice | pd buffer with pull-up, reference sense at 1.25 V with a delayed enable, pMOS header with a ramped gate, vccs pull-down, base clamps, reference pass gate and dummy load |
 | coil | circuits/coil.spice | L with series R for Q 10 at 10 GHz |
 | sage_ladder | circuits/sage_ladder.spice | both lines, m-derived half section, terminations, padding and DC blocks, vb1 bypass behind 100 ohm, decoupling |
@@ -103,8 +110,8 @@ In power-down the reference current is diverted into a dummy stack that holds th
 level, so a wake-up does not wait for the pin capacitance to charge. The header is enabled only while
 pd is low and the pin is above about 1.25 V, and the enable rises about 60 ns after the pin does. A
 reference current that arrives late therefore turns the macro on 100 to 250 ns after it starts. The
-header ramps vccs over 30 to 40 ns, so that vb1 and vb2 rise with it, and vccs reaches its final level
-about 200 ns after the release.
+header ramps vccs over 30 to 40 ns, so that vb1 and vb2 rise with it, and is closed fully about 120 ns
+after the release.
 
 ## Operating point
 
