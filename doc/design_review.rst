@@ -85,7 +85,8 @@ specification raised the two cases at the end of the first table.
      - Equal base resistance on the reference device does not match the drops, so the cells run 5 to 23
        percent low.
      - The reference's base resistor is 12.4 kohm, 80 times the resistance that feeds the cells' bases.
-     - ``bias_mirror`` prints ``icells_ma`` at each corner, and ``power`` runs 16 mismatch samples.
+     - ``bias_mirror`` prints ``icells_ma`` (a block bench, run by hand, outside CI), and ``power`` runs 16
+       mismatch samples in CI.
    * - 14
      - minor
      - The DC table left out the first half coil's drop and took the CE emitter 20 mV low.
