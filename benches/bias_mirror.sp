@@ -49,48 +49,22 @@ echo "vcascode_v = $&v(xcell1.casc)"
 echo "viref_v = $&v(iref)"
 
 * Break the loop at the follower's base by Middlebrook's method. Current is injected at each end
-* of the cell's base stopper in turn, the stopper (measured on a replica at the same bias) is taken
-* out of the two-port, and the voltage and current return ratios are combined.
+* of the cell's base stopper in turn, and the stopper is measured on a replica at the same bias.
+* benches/measure.py takes the stopper out of the two-port and combines the return ratios.
 echo "loop gain"
 let top = v(iref)
 let bottom = v(xdut.follower_base)
 alter @Vreplica[dc] = top
 alter @Vreplica_sense[dc] = bottom
 op
+set wr_singlescale
+set wr_vecnames
 ac dec 40 1e5 1e10
-let mirror_a = v(iref)
-let follower_a = v(xdut.follower_base)
-let stopper = i(Vreplica_sense)
-set first = $curplot
+wrdata loop_mirror.txt v(iref) v(xdut.follower_base) i(Vreplica_sense)
 alter @Imirror[acmag] = 0
 alter @Ifollower[acmag] = 1
 ac dec 40 1e5 1e10
-let mirror_b = v(iref)
-let follower_b = v(xdut.follower_base)
-let g = {$first}.stopper
-let det = {$first}.mirror_a*follower_b - mirror_b*{$first}.follower_a
-let y11 = follower_b/det - g
-let y12 = -mirror_b/det + g
-let y21 = -{$first}.follower_a/det + g
-let y22 = {$first}.mirror_a/det - g
-
-* return ratios with a series source and with a shunt current at the follower's base
-let vmirror = -(y12 + y22)/(y11 + y21)
-let vstopper = vmirror - (y21*vmirror + y22)/g
-let tv = -vstopper
-let ratio = (g - y12)/(y11 + g)
-let ti = g*(1 - ratio)/(y21*ratio + y22)
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac funity when tdb=0 fall=1
-meas ac phunity find tph at=funity
-let pm = 180 + phunity
-let funity_mhz = funity/1e6
-let tdc = tdb[0]
-echo "loop_dc_gain_db = $&tdc"
-echo "loop_unity_mhz = $&funity_mhz"
-echo "phase_margin_deg = $&pm"
+wrdata loop_follower.txt v(iref) v(xdut.follower_base)
 
 * wake-up with vccs ramped from 5 to 20 ns, power-down entry at 300 ns
 echo "wake-up and power-down entry"

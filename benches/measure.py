@@ -448,22 +448,35 @@ def bench_stress(folder, name="stress"):
     print(f"worst vce at {vce_path}, worst reverse vbe at {vbe_path}")
 
 
-def bench_bias_loop(folder):
+def _stopper_loop(folder):
+    """Loop gain from the two injection runs, whose files hold the stopper's mirror end, its
+    follower end and, in the first file, the replica stopper's current, in that order."""
     first = read_table(folder / "loop_mirror.txt")
     second = read_table(folder / "loop_follower.txt")
     frequency = vector(first, "frequency").real
     if not np.array_equal(frequency, vector(second, "frequency").real):
         raise MeasureError("the two injections ran on other frequencies")
-    loop = loop_at_stopper(vector(first, "v(xdut.irefm)"), vector(first, "v(xdut.xbias.follower_base)"),
-                           vector(second, "v(xdut.irefm)"), vector(second, "v(xdut.xbias.follower_base)"),
-                           vector(first, "i(vsense)"))
+    one = [value for name, value in first.items() if name != "frequency"]
+    two = [value for name, value in second.items() if name != "frequency"]
+    if len(one) != 3 or len(two) < 2:
+        raise MeasureError("the injection files lack a node or the stopper current")
+    loop = loop_at_stopper(one[0], one[1], two[0], two[1], one[2])
     margin, crossing = phase_margin(frequency, loop)
+    return {"phase_margin_deg": margin, "loop_unity_mhz": crossing / 1e6, "loop_dc_gain_db": db(loop[0])}
+
+
+def bench_bias_loop(folder):
+    figures = _stopper_loop(folder)
     bypass = read_table(folder / "bypass.txt")
-    _print({"phase_margin_deg": margin, "loop_unity_mhz": crossing / 1e6, "loop_dc_gain_db": db(loop[0]),
-            "vb1_impedance_max_ohm": np.abs(vector(bypass, "v(xdut.vb1f)")).max()})
+    figures["vb1_impedance_max_ohm"] = np.abs(vector(bypass, "v(xdut.vb1f)")).max()
+    _print(figures)
 
 
-COMMANDS = {"bias_loop": bench_bias_loop, "sparam": bench_sparam, "noise": bench_noise, "wake": bench_wake, "stress": bench_stress,
+def bench_mirror_loop(folder):
+    _print(_stopper_loop(folder))
+
+
+COMMANDS = {"bias_loop": bench_bias_loop, "mirror_loop": bench_mirror_loop, "sparam": bench_sparam, "noise": bench_noise, "wake": bench_wake, "stress": bench_stress,
             "stress_iref_lost": lambda folder: bench_stress(folder, "stress_iref_lost"), "power": bench_power, "powerdown": bench_powerdown, "compression": bench_compression}
 
 

@@ -26,7 +26,7 @@ XMNA enable_raw pd_buffered vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1    ; nor 
 XMNB enable_raw iref_missing vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMPA nor_middle pd_buffered vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
 XMPB enable_raw iref_missing nor_middle vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
-XMN3 disable enable_raw vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1        ; drives the pass gate and the next stage
+XMN3 disable enable_raw vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 XMP3 disable enable_raw vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
 XMN4 enable disable vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1       ; drives the header driver and switch gates
 XMP4 enable disable vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 m=1

@@ -82,3 +82,11 @@ that moves 0.25 V over the corners, a cascode on the follower's collector satura
 slow_cold, and a clamp of two diodes across it holds it at 1.7 V. A detector of the follower's own
 current, which would act within a few nanoseconds, is the next step. The case stays open as the row
 ``vce_iref_lost``.
+
+Two loop-gain calculations
+--------------------------
+
+The ``bias_mirror`` block bench computed its loop gain in ngspice's control language and gave 80.0
+degrees of phase margin at typical, while ``measure.py`` gave 83.7 degrees from the same two injections.
+A copy of the cell with a real series source and a shunt current at the follower's base gave 83.7
+degrees (run by hand at typical). Both benches now use the tested calculation in ``measure.py``.
