@@ -74,8 +74,8 @@ of the specification over the corners and mismatch, ngspice 45, and the IHP SG13
 `$PDK_ROOT`. The last line of a signoff run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, 2026-12-22) took 4 min 14 s on 8
-cores, of which `make test` took 230 s.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, 2026-12-22) took 3 min 48 s on 8
+cores.
 
 The noise bench also prints the share of the output noise that comes from the rppd base termination
 (26 to 33 percent at 2 GHz over the corners), which shows that the poly resistors are noisy in
