@@ -7,10 +7,15 @@
 XPD pd vcc vccs vb1 vb2 iref irefm vss pd_switch
 XBIAS irefm vb1 vb2 vccs vss bias_mirror
 XRB1 vb1 vb1f vss rppd w=4u l=1.27u b=0 m=1          ; 100 ohm, keeps the mirror loop's phase margin
-XCB1 vb1f vss cap_cmim w=140.8u l=140.8u m=1         ; 30 pF, AC ground of the base termination
+XCB1 vb1f vss cap_cmim w=70.40u l=70.40u m=1 ; 30 pF, AC ground of the base termination
+XCB2 vb1f vss cap_cmim w=70.40u l=70.40u m=1
+XCB3 vb1f vss cap_cmim w=70.40u l=70.40u m=1
+XCB4 vb1f vss cap_cmim w=70.40u l=70.40u m=1
 
 * input DC block
-XCIN rfin b0 cap_cmim w=115u l=115u m=1              ; 20 pF, 0.1 dB at 0.5 GHz
+XCIN1 rfin b0 cap_cmim w=66.40u l=66.40u m=1 ; 20 pF, 0.1 dB at 0.5 GHz
+XCIN2 rfin b0 cap_cmim w=66.40u l=66.40u m=1
+XCIN3 rfin b0 cap_cmim w=66.40u l=66.40u m=1
 
 * base line, constant-k T-sections
 XLB0 b0 g1 coil l=0.3183n                            ; half section coil
@@ -47,11 +52,27 @@ XCD3 c3 vss cap_cmim w=11.7u l=11.7u m=1
 XCD4 c4 vss cap_cmim w=11.7u l=11.7u m=1
 
 * output DC block
-XCOUT d5 rfout cap_cmim w=115u l=115u m=1            ; 20 pF
+XCOUT1 d5 rfout cap_cmim w=66.40u l=66.40u m=1 ; 20 pF
+XCOUT2 d5 rfout cap_cmim w=66.40u l=66.40u m=1
+XCOUT3 d5 rfout cap_cmim w=66.40u l=66.40u m=1
 
 * decoupling
-XCS vccs vss cap_cmim w=257u l=257u m=1              ; 100 pF, AC ground of the collector termination
-XCV vcc vss cap_cmim w=115u l=115u m=1               ; 20 pF on the pin side of the header
+XCS1 vccs vss cap_cmim w=71.28u l=71.28u m=1 ; 100 pF, AC ground of the collector termination
+XCS2 vccs vss cap_cmim w=71.28u l=71.28u m=1
+XCS3 vccs vss cap_cmim w=71.28u l=71.28u m=1
+XCS4 vccs vss cap_cmim w=71.28u l=71.28u m=1
+XCS5 vccs vss cap_cmim w=71.28u l=71.28u m=1
+XCS6 vccs vss cap_cmim w=71.28u l=71.28u m=1
+XCS7 vccs vss cap_cmim w=71.28u l=71.28u m=1
+XCS8 vccs vss cap_cmim w=71.28u l=71.28u m=1
+XCS9 vccs vss cap_cmim w=71.28u l=71.28u m=1
+XCS10 vccs vss cap_cmim w=71.28u l=71.28u m=1
+XCS11 vccs vss cap_cmim w=71.28u l=71.28u m=1
+XCS12 vccs vss cap_cmim w=71.28u l=71.28u m=1
+XCS13 vccs vss cap_cmim w=71.28u l=71.28u m=1
+XCV1 vcc vss cap_cmim w=66.40u l=66.40u m=1 ; 20 pF on the pin side of the header
+XCV2 vcc vss cap_cmim w=66.40u l=66.40u m=1
+XCV3 vcc vss cap_cmim w=66.40u l=66.40u m=1
 
 * estimated wire loads
 XW1 g1 vss cparasitic c=5f
@@ -64,4 +85,11 @@ XW7 c3 vss cparasitic c=5f
 XW8 c4 vss cparasitic c=5f
 XW9 vb2 vss cparasitic c=20f
 XW10 vb1f vss cparasitic c=10f
+
+* MIM bottom plates to substrate
+* Metal5 at 7.1 aF/um2 and 27.5 aF/um of edge, from the kit's extraction rules; the
+* shunt MIMs have theirs on vss.
+XBP1 b0 vss cparasitic c=116f                         ; input DC block
+XBP2 rfout vss cparasitic c=116f                      ; output DC block
+XBP3 gmx vss cparasitic c=1.2f                        ; m-derived shunt
 .ends sage_ladder
