@@ -12,8 +12,7 @@ XRB vb1 ref_base vss rppd w=1u l=48u b=0 m=1              ; 12.4 kohm, 80 times 
 * The follower sees all of vccs less vb1 once its current stops, so vccs must be down before iref is cut.
 XCC iref vss cap_cmim w=26u l=26u m=1                     ; 1 pF sets the loop crossover near 100 MHz
 XRS iref follower_base vss rppd w=1u l=4u b=0 m=1         ; 1.1 kohm base stopper
-XQF1 follower_collector follower_base vb1 vss npn13G2 Nx=1  ; two emitters carry up to 4 mA at wake-up
-XQF2 follower_collector follower_base vb1 vss npn13G2 Nx=1
+XMF follower_collector follower_base vb1 vss sg13_hv_nmos w=200u l=0.45u ng=20 m=1  ; thick oxide, so vccs less vb1 is no stress when its current stops
 XRF vccs follower_collector vss rppd w=4u l=4.48u b=0 m=1 ; 300 ohm drops 0.6 V at the standing 2 mA, and lets vb1 lead vccs at wake-up
 
 * standing bleed
