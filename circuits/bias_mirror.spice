@@ -4,8 +4,8 @@
 * reference leg
 * XRE matches the gain cell's emitter ballast and current density, so change it with them.
 XQD iref iref ref_collector vss npn13G2 Nx=1              ; diode takes one Vbe off the reference's Vce
-XQR ref_collector ref_base ref_emitter vss npn13G2 Nx=1   ; unit device at 0.2 mA, ratio 80 to the cells
-XRE ref_emitter vss vss rppd w=1u l=1.22u b=0 m=1         ; 380 ohm: the cells' 67 mV plus the Vbe step from 0.2 to 0.25 mA
+XQR ref_collector ref_base ref_emitter vss npn13G2 Nx=1   ; one of the cells' 80 CE devices, at 0.2 mA
+XRE ref_emitter vss vss rppd w=1u l=0.78u b=0 m=1         ; exactly a CE ballast of the cells
 XRB vb1 ref_base vss rppd w=1u l=48u b=0 m=1              ; 12.4 kohm, 80 times the resistance feeding the cells' bases
 
 * follower onto vb1

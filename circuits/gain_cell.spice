@@ -2,7 +2,7 @@
 .subckt gain_cell b c cas vss
 
 * common-emitter stage
-XQE1 casc b e1 vss npn13G2 Nx=1   ; 0.25 mA each, sixteen to hold rb and re under 35 ohm of Rn
+XQE1 casc b e1 vss npn13G2 Nx=1   ; 0.2 mA each, the bias reference's own emitter and current
 XQE2 casc b e2 vss npn13G2 Nx=1
 XQE3 casc b e3 vss npn13G2 Nx=1
 XQE4 casc b e4 vss npn13G2 Nx=1
@@ -18,9 +18,13 @@ XQE13 casc b e13 vss npn13G2 Nx=1
 XQE14 casc b e14 vss npn13G2 Nx=1
 XQE15 casc b e15 vss npn13G2 Nx=1
 XQE16 casc b e16 vss npn13G2 Nx=1
+XQE17 casc b e17 vss npn13G2 Nx=1
+XQE18 casc b e18 vss npn13G2 Nx=1
+XQE19 casc b e19 vss npn13G2 Nx=1
+XQE20 casc b e20 vss npn13G2 Nx=1
 
 * emitter ballast
-XRE1 e1 vss vss rppd w=1u l=0.78u b=0 m=1   ; 270 ohm, 18.7 ohm for the cell with re, 38 mS
+XRE1 e1 vss vss rppd w=1u l=0.78u b=0 m=1   ; 270 ohm, the bias reference's own ballast
 XRE2 e2 vss vss rppd w=1u l=0.78u b=0 m=1
 XRE3 e3 vss vss rppd w=1u l=0.78u b=0 m=1
 XRE4 e4 vss vss rppd w=1u l=0.78u b=0 m=1
@@ -36,6 +40,10 @@ XRE13 e13 vss vss rppd w=1u l=0.78u b=0 m=1
 XRE14 e14 vss vss rppd w=1u l=0.78u b=0 m=1
 XRE15 e15 vss vss rppd w=1u l=0.78u b=0 m=1
 XRE16 e16 vss vss rppd w=1u l=0.78u b=0 m=1
+XRE17 e17 vss vss rppd w=1u l=0.78u b=0 m=1
+XRE18 e18 vss vss rppd w=1u l=0.78u b=0 m=1
+XRE19 e19 vss vss rppd w=1u l=0.78u b=0 m=1
+XRE20 e20 vss vss rppd w=1u l=0.78u b=0 m=1
 
 * common-base stage
 XQB1 c cas casc vss npn13G2 Nx=1   ; 1 mA each, well under ICMAX
@@ -73,4 +81,8 @@ XCPE13 e13 vss cparasitic c=0.5f
 XCPE14 e14 vss cparasitic c=0.5f
 XCPE15 e15 vss cparasitic c=0.5f
 XCPE16 e16 vss cparasitic c=0.5f
+XCPE17 e17 vss cparasitic c=0.5f
+XCPE18 e18 vss cparasitic c=0.5f
+XCPE19 e19 vss cparasitic c=0.5f
+XCPE20 e20 vss cparasitic c=0.5f
 .ends gain_cell
