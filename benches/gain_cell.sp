@@ -1,36 +1,63 @@
 gain cell testbench
-* Figures from the cell alone, both ports AC-shorted for the Y parameters:
-*   icell_ma       DC current into the collector port c
-*   gm_ms, gm12_ms |Y21| at 1 GHz and 12 GHz
-*   cin_ff, gin_ms Im(Y11)/omega and Re(Y11) at 6 GHz
-*   cout_ff, gout_ms Im(Y22)/omega and Re(Y22) at 6 GHz
-*   gout_min_ms    least Re(Y22) from 10 MHz to 60 GHz, at gout_min_ghz
-*   vce_min_v      least collector-emitter voltage over every npn13G2
-*   vbc_fwd_max_v  largest forward base-collector voltage over every npn13G2
-*   rn_ohm         input noise voltage density at 2 GHz with the base shorted,
-*                  as 4 k T0 Rn with T0 = 290 K (the collector current is the output)
-* vbase gives 4.0 mA at typical and is held at the other corners.
-
-.param vbase=0.8875 vcollector=1.5 vcascode=1.63
-.param rcas_source=100 lcas_source=0.5n
+.include ../circuits/coil.spice
+.include supply.inc
 .options sparse
 
-* feed the base through the base termination
-Vbase bdc 0 {vbase}
-Rterm bdc bfeed 50
-Lchoke bfeed b 1
-Cblock b bport 1
+* macro's bias and DC paths around the cell under test
+* The cell under test sits on the last tap (the least headroom), and the other three cells load
+* the shared base and collector paths as in the macro, so the mirror sets the macro's own current.
+* Chokes and blocks take the cell's base and collector out to the AC ports.
+.subckt macro_bias b c iref vcc pd vss
+XPD pd vcc vccs vb1 vb2 iref irefm vss pd_switch
+XBIAS irefm vb1 vb2 vccs vss bias_mirror
+XRB1 vb1 vb1f vss rppd w=4u l=1.27u b=0 m=1
+XCB1 vb1f vss cap_cmim w=70.40u l=70.40u m=1
+XW9 vb2 vss cparasitic c=20f
+
+* base line at DC
+XRB gm vb1f vss rppd w=20u l=3.58u b=0 m=1
+XLB4 g4 gm coil l=0.5093n
+XLB3 g3 g4 coil l=0.6366n
+XLB2 g2 g3 coil l=0.6366n
+XLB1 g1 g2 coil l=0.6366n
+
+* collector line at DC
+XRC vccs d0 vss rppd w=20u l=3.58u b=0 m=1
+XLD0 d0 c1 coil l=0.3183n
+XLD1 c1 c2 coil l=0.6366n
+XLD2 c2 c3 coil l=0.6366n
+XLD3 c3 c4 coil l=0.6366n
+
+* neighbouring cells
+XG1 g1 c1 vb2 vss gain_cell
+XG2 g2 c2 vb2 vss gain_cell
+XG3 g3 c3 vb2 vss gain_cell
+
+* cell under test
+Lbase g4 b 1
+Vsense c4 collector_feed 0
+Lcollector collector_feed c 1
+XG4 b c vb2 vss gain_cell
+.ends macro_bias
+
+* power-down held low
+Vpd pdrive 0 0
+Rpd pdrive pd 100
+
+* reference current on its own supply, with the compliance of a real source
+Vref refsup 0 {vdd}
+Iref refsup iref 200u
+Dref iref refsup compliance
+Cpin iref 0 20p
+
+XDUT b c iref vcc pd 0 macro_bias
+.include nodeset.inc
+
+* AC ports, both shorted for the Y parameters
+Cbase b bport 1
 Vbport bport 0 dc 0 ac 1
-
-* hold the collector line at its DC level
-Vcport c 0 dc {vcollector} ac 0
-
-* bias the cascode through a stand-in for the diode stack and its wiring
-Vcas cdc 0 {vcascode}
-Rcas cdc cwire {rcas_source}
-Lcas cwire cas {lcas_source}
-
-X1 b c cas 0 gain_cell
+Ccollector c cport 1
+Vcport cport 0 dc 0 ac 0
 
 * sense the collector current for .noise
 Hsense nout 0 Vcport 1
@@ -38,20 +65,29 @@ Hsense nout 0 Vcport 1
 .control
 * take the operating point
 op
-let icell_ma = -i(Vcport)*1e3
+let icell_ma = i(v.xdut.vsense)*1e3
 echo "icell_ma = $&icell_ma"
+let vcollector_v = v(c)
+let vcascode_node_v = v(xdut.xg4.casc)
+let vcascode_base_v = v(xdut.vb2)
+echo "vcollector_v = $&vcollector_v"
+echo "vcascode_node_v = $&vcascode_node_v"
+echo "vcascode_base_v = $&vcascode_base_v"
 
-* check the headroom of every npn13G2
-let vce_min_v = v(c) - v(x1.casc)
-let vbc_fwd_max_v = max(v(b) - v(x1.casc), v(cas) - v(c))
-foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let vce_min_v = min(vce_min_v, v(x1.casc) - v(x1.e$n))
+* check the headroom of every npn13G2 of the cell
+let vce_min_v = v(c) - v(xdut.xg4.casc)
+let vbc_fwd_max_v = max(v(b) - v(xdut.xg4.casc), v(xdut.vb2) - v(c))
+let emitters = 0
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let vce_min_v = min(vce_min_v, v(xdut.xg4.casc) - v(xdut.xg4.e$n))
+  let emitters = emitters + 1
 end
-echo "vcascode_node_v = $&v(x1.casc)"
+echo "ce_devices = $&emitters"
 echo "vce_min_v = $&vce_min_v"
 echo "vbc_fwd_max_v = $&vbc_fwd_max_v"
 
 * drive the base port, 1 to 12 GHz in 1 GHz steps
+* gm is |Y21| at 1 and 12 GHz, cin and gin are Im(Y11)/omega and Re(Y11) at 6 GHz.
 ac lin 12 1g 12g
 let y11 = -i(Vbport)
 let y21 = -i(Vcport)
@@ -59,10 +95,12 @@ let gm_ms = mag(y21[0])*1e3
 let gm12_ms = mag(y21[11])*1e3
 let cin_ff = imag(y11[5])/(2*pi*6e9)*1e15
 let gin_ms = real(y11[5])*1e3
+let gin12_ms = real(y11[11])*1e3
 echo "gm_ms = $&gm_ms"
 echo "gm12_ms = $&gm12_ms"
 echo "cin_ff = $&cin_ff"
 echo "gin_ms = $&gin_ms"
+echo "gin12_ms = $&gin12_ms"
 
 * drive the collector port
 alter Vbport acmag=0
@@ -71,8 +109,10 @@ ac lin 12 1g 12g
 let y22 = -i(Vcport)
 let cout_ff = imag(y22[5])/(2*pi*6e9)*1e15
 let gout_ms = real(y22[5])*1e3
+let gout12_ms = real(y22[11])*1e3
 echo "cout_ff = $&cout_ff"
 echo "gout_ms = $&gout_ms"
+echo "gout12_ms = $&gout12_ms"
 
 * find the least output conductance over the whole band
 ac dec 50 10meg 60g
@@ -90,7 +130,8 @@ end
 echo "gout_min_ms = $&gout_min_ms"
 echo "gout_min_ghz = $&gout_min_ghz"
 
-* refer the noise to the input at 2 GHz
+* refer the noise to the input at 2 GHz with the base shorted
+* rn_ohm is the input noise voltage density as 4 k T0 Rn, T0 = 290 K.
 alter Vcport acmag=0
 alter Vbport acmag=1
 noise v(nout) Vbport lin 2 2e9 2.001e9

@@ -60,9 +60,11 @@ XRS c snub vss rppd w=6u l=0.5u b=0 m=1     ; 33 ohm
 XCS snub vss cap_cmim w=4.1u l=4.1u m=1     ; 25 fF, outweighs the cascode's negative conductance
 
 * wire loads
-XCPB b vss cparasitic c=6f
-XCPC c vss cparasitic c=3f
-XCPM casc vss cparasitic c=6f
+* These stand for the drawn cell's wiring: a base bus along one row of 24 devices at
+* 4.5 um pitch, a short collector bus over the centred CB devices, and the cascode bus.
+XCPB b vss cparasitic c=15f
+XCPC c vss cparasitic c=8f
+XCPM casc vss cparasitic c=10f
 XCPD dcap vss cparasitic c=2f
 XCPS snub vss cparasitic c=0.5f
 XCPE1 e1 vss cparasitic c=0.5f
