@@ -1,13 +1,14 @@
 # sage-ladder
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIG := signoff/sage_ladder.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise power powerdown wake stress bias_loop compression
 CORNER ?= typical
 
-.PHONY: all benches sizing test pytest signoff clean
+.PHONY: all benches sizing layout test pytest signoff clean
 
 all: sizing benches
 
@@ -19,6 +20,10 @@ benches:
 	  echo "== $$bench at $(CORNER)"; \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
+
+layout:
+	@test -n "$(LAYOUT_PYTHON)" || { echo "no Python with the klayout module: set PYTHON_EXE" >&2; exit 1; }
+	$(LAYOUT_PYTHON) layout/core.py
 
 test: pytest signoff
 
