@@ -51,40 +51,17 @@ XQB2 c cas casc vss npn13G2 Nx=1
 XQB3 c cas casc vss npn13G2 Nx=1
 XQB4 c cas casc vss npn13G2 Nx=1
 
+* row-end dummies
+* Their collectors sit on the cascode node, so the end CE devices see a neighbour at
+* their own collector level. Base and emitter are grounded, so they stay off.
+XQX1 casc vss vss vss npn13G2 Nx=1
+XQX2 casc vss vss vss npn13G2 Nx=1
+
 * cascode base decoupling
 XRD cas dcap vss rppd w=8u l=0.5u b=0 m=1     ; 25 ohm, damps 0.5 nH of bias wiring against the 2 pF
-XCD dcap vss cap_cmim w=36.5u l=36.5u m=1   ; 2 pF, holds cas down to a few hundred MHz
+XCD dcap vss cap_cmim w=56u l=23.8u m=1     ; 2 pF, holds cas down to a few hundred MHz, wide to fit under the row
 
 * output snubber
 XRS c snub vss rppd w=6u l=0.5u b=0 m=1     ; 33 ohm
 XCS snub vss cap_cmim w=4.1u l=4.1u m=1     ; 25 fF, outweighs the cascode's negative conductance
-
-* wire loads
-* These stand for the drawn cell's wiring: a base bus along one row of 24 devices at
-* 4.5 um pitch, a short collector bus over the centred CB devices, and the cascode bus.
-XCPB b vss cparasitic c=15f
-XCPC c vss cparasitic c=8f
-XCPM casc vss cparasitic c=10f
-XCPD dcap vss cparasitic c=2f
-XCPS snub vss cparasitic c=0.5f
-XCPE1 e1 vss cparasitic c=0.5f
-XCPE2 e2 vss cparasitic c=0.5f
-XCPE3 e3 vss cparasitic c=0.5f
-XCPE4 e4 vss cparasitic c=0.5f
-XCPE5 e5 vss cparasitic c=0.5f
-XCPE6 e6 vss cparasitic c=0.5f
-XCPE7 e7 vss cparasitic c=0.5f
-XCPE8 e8 vss cparasitic c=0.5f
-XCPE9 e9 vss cparasitic c=0.5f
-XCPE10 e10 vss cparasitic c=0.5f
-XCPE11 e11 vss cparasitic c=0.5f
-XCPE12 e12 vss cparasitic c=0.5f
-XCPE13 e13 vss cparasitic c=0.5f
-XCPE14 e14 vss cparasitic c=0.5f
-XCPE15 e15 vss cparasitic c=0.5f
-XCPE16 e16 vss cparasitic c=0.5f
-XCPE17 e17 vss cparasitic c=0.5f
-XCPE18 e18 vss cparasitic c=0.5f
-XCPE19 e19 vss cparasitic c=0.5f
-XCPE20 e20 vss cparasitic c=0.5f
 .ends gain_cell

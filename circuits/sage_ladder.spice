@@ -23,9 +23,9 @@ XLB1 g1 g2 coil l=0.6366n                            ; 50 ohm and 25 GHz from th
 XLB2 g2 g3 coil l=0.6366n
 XLB3 g3 g4 coil l=0.6366n
 XCG1 g1 vss cap_cmim w=8.0u l=8.0u m=1         ; 97 fF, lighter to offset the input DC block's bottom plate
-XCG2 g2 vss cap_cmim w=9.45u l=9.45u m=1       ; 135 fF, tap to 255 fF with the cell's 115 fF and 5 fF of wire
-XCG3 g3 vss cap_cmim w=9.45u l=9.45u m=1
-XCG4 g4 vss cap_cmim w=9.45u l=9.45u m=1
+XCG2 g2 vss cap_cmim w=9.42u l=9.42u m=1       ; 135 fF, tap to 255 fF with the drawn cell's 116 fF and 5 fF of wire
+XCG3 g3 vss cap_cmim w=9.42u l=9.42u m=1
+XCG4 g4 vss cap_cmim w=9.42u l=9.42u m=1
 
 * m-derived half section, m = 0.6
 XLB4 g4 gm coil l=0.5093n                            ; last half coil and m L/2
@@ -46,10 +46,10 @@ XLD1 c1 c2 coil l=0.6366n
 XLD2 c2 c3 coil l=0.6366n
 XLD3 c3 c4 coil l=0.6366n
 XLD4 c4 d5 coil l=0.3183n
-XCD1 c1 vss cap_cmim w=11.55u l=11.55u m=1     ; 202 fF, tap to 255 fF with the cell's 48 fF and 5 fF of wire
-XCD2 c2 vss cap_cmim w=11.55u l=11.55u m=1
-XCD3 c3 vss cap_cmim w=11.55u l=11.55u m=1
-XCD4 c4 vss cap_cmim w=8.0u l=8.0u m=1         ; 97 fF, lighter by the output DC block's bottom plate
+XCD1 c1 vss cap_cmim w=11.63u l=11.63u m=1     ; 205 fF, tap to 255 fF with the drawn cell's 45 fF and 5 fF of wire
+XCD2 c2 vss cap_cmim w=11.63u l=11.63u m=1
+XCD3 c3 vss cap_cmim w=11.63u l=11.63u m=1
+XCD4 c4 vss cap_cmim w=8.0u l=8.0u m=1         ; 97 fF, lighter to offset the output DC block's bottom plate
 
 * output DC block
 XCOUT1 d5 rfout cap_cmim w=66.40u l=66.40u m=1 ; 20 pF
