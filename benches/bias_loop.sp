@@ -43,13 +43,13 @@ alter @Vsense[dc] = bottom
 
 * inject at the mirror's side of the stopper
 alter @Imirror[acmag] = 1
-ac dec 40 100k 10g
+ac dec 40 10 10g
 wrdata loop_mirror.txt v(xdut.irefm) v(xdut.xbias.follower_base) i(Vsense)
 
 * inject at the follower's side
 alter @Imirror[acmag] = 0
 alter @Ifollower[acmag] = 1
-ac dec 40 100k 10g
+ac dec 40 10 10g
 wrdata loop_follower.txt v(xdut.irefm) v(xdut.xbias.follower_base)
 
 * impedance of the bypassed vb1

@@ -7,9 +7,8 @@ Iref reference_supply iref DC 200u PWL(0 0 0.2n 200u 305n 200u 305.2n 0)
 Vcollector collector 0 DC 1.5
 
 * iref shunt of the power-down switch, closed once vccs is down
-Vshunt shunt_control 0 DC 0 PWL(0 0 305n 0 305.2n 1)
-Sshunt iref 0 shunt_control 0 shunt_switch
-.model shunt_switch sw vt=0.5 ron=200 roff=1e12
+Vshunt shunt_control 0 DC 0 PWL(0 0 305n 0 305.2n 2.5)
+XMshunt iref shunt_control 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 
 * pass gate and pin load on iref
 Cpass iref 0 100f
@@ -48,7 +47,7 @@ echo "vb2_v = $&v(vb2)"
 echo "vcascode_v = $&v(xcell1.casc)"
 echo "viref_v = $&v(iref)"
 
-* Break the loop at the follower's base by Middlebrook's method. Current is injected at each end
+* Break the loop at the follower's gate by Middlebrook's method. Current is injected at each end
 * of the cell's base stopper in turn, and the stopper is measured on a replica at the same bias.
 * benches/measure.py takes the stopper out of the two-port and combines the return ratios.
 echo "loop gain"
@@ -59,16 +58,16 @@ alter @Vreplica_sense[dc] = bottom
 op
 set wr_singlescale
 set wr_vecnames
-ac dec 40 1e5 1e10
+ac dec 40 10 1e10
 wrdata loop_mirror.txt v(iref) v(xdut.follower_base) i(Vreplica_sense)
 alter @Imirror[acmag] = 0
 alter @Ifollower[acmag] = 1
-ac dec 40 1e5 1e10
+ac dec 40 10 1e10
 wrdata loop_follower.txt v(iref) v(xdut.follower_base)
 
 * wake-up with vccs ramped from 5 to 20 ns, power-down entry at 300 ns
 echo "wake-up and power-down entry"
-save v(bypass) v(vb1) v(vb2) v(iref) v(xdut.follower_base) v(xdut.follower_collector) v(xdut.ref_collector) v(xdut.ref_emitter) v(xdut.ref_base) v(xdut.bleed_emitter1) v(xdut.stack_emitter)
+save v(bypass) v(vb1) v(vb2) v(iref) v(xdut.ref_collector) v(xdut.ref_emitter) v(xdut.ref_base) v(xdut.bleed_emitter1) v(xdut.stack_emitter)
 tran 0.1n 400n 0 0.2n
 meas tran bypass_final find v(bypass) at=295n
 let bypass_error = abs(v(bypass) - bypass_final) - 0.01*bypass_final
@@ -82,15 +81,14 @@ let wake_vb2 = (vb2_settled - 5e-9)*1e9
 echo "wake_vb2_ns = $&wake_vb2"
 
 * device stress through the whole transient
-let vce_follower = v(xdut.follower_collector) - v(vb1)
-let vce_diode = v(iref) - v(xdut.ref_collector)
 let vce_reference = v(xdut.ref_collector) - v(xdut.ref_emitter)
 let vce_bleed = v(vb1) - v(xdut.bleed_emitter1)
 let vce_stack = v(vb2) - v(xdut.stack_emitter)
-let vce_max = max(max(max(vecmax(vce_follower), vecmax(vce_diode)), max(vecmax(vce_reference), vecmax(vce_bleed))), vecmax(vce_stack))
-let vbe_follower = v(xdut.follower_base) - v(vb1)
+let vce_max = max(max(vecmax(vce_reference), vecmax(vce_bleed)), vecmax(vce_stack))
 let vbe_reference = v(xdut.ref_base) - v(xdut.ref_emitter)
-let vbe_min = min(vecmin(vbe_follower), vecmin(vbe_reference))
+let vbe_bleed = v(vb1) - v(xdut.bleed_emitter1)
+let vbe_stack = v(vb2) - v(xdut.stack_emitter)
+let vbe_min = min(min(vecmin(vbe_reference), vecmin(vbe_bleed)), vecmin(vbe_stack))
 echo "vce_max_v = $&vce_max"
 echo "vbe_min_v = $&vbe_min"
 .endc

@@ -415,12 +415,27 @@ def bench_power(folder):
     _print({"active_mw": average(time, drawn, 20e-9, 30e-9) * 1e3})
 
 
+def supply_current_ua(time, current, start, settle=100e-9):
+    """Mean current drawn from a supply source from start to the end of the run, in uA.
+
+    ngspice gives a source's current as flowing into its positive node, so a drawn current is
+    negative. The run must go on for at least settle after start."""
+    if time[-1] < start + settle * (1 - 1e-9):
+        raise MeasureError(f"the run ends at {time[-1]:g} s, short of {start + settle:g} s")
+    return -average(time, current, start, time[-1]) * 1e6
+
+
 def bench_powerdown(folder):
-    figures = {}
-    for name, file in (("idd_pd_ua", "powerdown.txt"), ("idd_float_ua", "powerdown_float.txt")):
-        table = read_table(folder / file)
-        time = vector(table, "time").real
-        figures[name] = -average(time, vector(table, "i(vsup)").real, 100e-9, 200e-9) * 1e6
+    table = read_table(folder / "powerdown.txt")
+    time = vector(table, "time").real
+    _print({"idd_pd_ua": -average(time, vector(table, "i(vsup)").real, 100e-9, 200e-9) * 1e6})
+
+
+def bench_powerdown_float(folder):
+    table = read_table(folder / "powerdown_float.txt")
+    time = vector(table, "time").real
+    figures = {"idd_float_ua": supply_current_ua(time, vector(table, "i(vsup)").real, 200e-9)}
+    figures["pd_final_v"] = vector(table, "v(pd)").real[-1]
     _print(figures)
 
 
@@ -477,7 +492,8 @@ def bench_mirror_loop(folder):
 
 
 COMMANDS = {"bias_loop": bench_bias_loop, "mirror_loop": bench_mirror_loop, "sparam": bench_sparam, "noise": bench_noise, "wake": bench_wake, "stress": bench_stress,
-            "stress_iref_lost": lambda folder: bench_stress(folder, "stress_iref_lost"), "power": bench_power, "powerdown": bench_powerdown, "compression": bench_compression}
+            "stress_iref_lost": lambda folder: bench_stress(folder, "stress_iref_lost"), "power": bench_power, "powerdown": bench_powerdown,
+            "powerdown_float": bench_powerdown_float, "compression": bench_compression}
 
 
 def main(argv):

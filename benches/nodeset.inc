@@ -3,7 +3,7 @@
 * searched. A 10 Gohm shunt on every node steers clear of it and loads nothing here.
 .options rshunt=1e10
 .nodeset v(xdut.vccs)={vdd-0.06} v(xdut.vb1)=0.9 v(xdut.vb1f)=0.9 v(xdut.vb2)=1.65
-+ v(xdut.irefm)=1.72 v(iref)=1.75 v(xdut.xbias.follower_base)=1.72
++ v(xdut.irefm)=1.81 v(iref)=1.83 v(xdut.xbias.follower_base)=1.81 v(xdut.xbias.ref_collector)=0.8
 + v(xdut.g1)=0.9 v(xdut.g2)=0.9 v(xdut.g3)=0.9 v(xdut.g4)=0.9
 + v(xdut.c1)={vdd-0.9} v(xdut.c2)={vdd-0.92} v(xdut.c3)={vdd-0.94} v(xdut.c4)={vdd-0.96}
 + v(xdut.xpd.pd_inverted)={vdd} v(xdut.xpd.pd_buffered)=0 v(xdut.xpd.iref_low)=0

@@ -24,10 +24,5 @@ set wr_vecnames
 save i(Vsup) xdut.vccs
 tran 100p 200n
 wrdata powerdown.txt i(Vsup) v(xdut.vccs)
-
-* let pd float, its driver cut away
-alter Rpd 1e12
-tran 100p 200n
-wrdata powerdown_float.txt i(Vsup) v(xdut.vccs)
 .endc
 .end

@@ -321,3 +321,54 @@ def test_loop_at_stopper_gives_the_return_ratio():
     loop = measure.loop_at_stopper(values["a"][:, 0], values["a"][:, 1], values["b"][:, 0], values["b"][:, 1],
                                    np.full(frequency.size, g, complex))
     assert np.allclose(loop, expected, rtol=1e-6)
+
+
+# supply current with pd floating
+
+def test_supply_current_known_answer():
+    time = np.linspace(0, 1e-6, 1001)
+    # 40 uA drawn until 150 ns, 2 uA after, as ngspice signs a drawn current
+    current = np.where(time < 150e-9, -40e-6, -2e-6)
+    assert measure.supply_current_ua(time, current, 200e-9) == pytest.approx(2.0, rel=1e-6)
+    # a window that reaches back into the entry sees the larger current
+    assert measure.supply_current_ua(time, current, 100e-9) == pytest.approx((40 * 50 + 2 * 850) / 900, rel=0.01)
+
+
+def test_supply_current_keeps_its_sign():
+    time = np.linspace(0, 1e-6, 1001)
+    assert measure.supply_current_ua(time, np.full(time.size, 3e-6), 200e-9) == pytest.approx(-3.0)
+
+
+def test_supply_current_rejects_a_short_run():
+    time = np.linspace(0, 250e-9, 251)
+    with pytest.raises(MeasureError, match="short"):
+        measure.supply_current_ua(time, np.full(time.size, -1e-6), 200e-9)
+
+
+def write_float_table(folder, rows):
+    lines = [" time i(vsup) v(pd) v(xdut.vccs)"] + [" ".join(f"{value:g}" for value in row) for row in rows]
+    (folder / "powerdown_float.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_powerdown_float_bench_prints_its_figures(monkeypatch, tmp_path, capsys):
+    rows = [(step * 1e-9, -5e-6 if step < 200 else -0.5e-6, min(2.5, step * 0.02), 0.0) for step in range(0, 1001, 5)]
+    write_float_table(tmp_path, rows)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["powerdown_float"]) == 0
+    printed = capsys.readouterr().out
+    assert "idd_float_ua = 0.5" in printed
+    assert "pd_final_v = 2.5" in printed
+
+
+def test_powerdown_float_bench_fails_on_a_garbled_table(monkeypatch, tmp_path):
+    write_float_table(tmp_path, [(0.0, -1e-6, 0.0, 0.0), (1e-6, -1e-6, 2.5, 0.0)])
+    text = (tmp_path / "powerdown_float.txt").read_text().replace("2.5", "nan?")
+    (tmp_path / "powerdown_float.txt").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["powerdown_float"]) == 1
+
+
+def test_powerdown_float_bench_fails_without_the_supply_current(monkeypatch, tmp_path):
+    (tmp_path / "powerdown_float.txt").write_text(" time v(pd)\n 0 0\n 1e-6 2.5\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["powerdown_float"]) == 1

@@ -1,0 +1,29 @@
+sage-ladder supply current with pd floating
+.include ../circuits/sage_ladder.spice
+.include supply.inc
+
+* pd on its pad alone, from 0 V
+Cpad pd 0 1p
+.ic v(pd)=0
+
+* reference current on its own supply, with the compliance of a real source
+Vref refsup 0 {vdd}
+Iref refsup iref 200u
+Dref iref refsup compliance
+Cpin iref 0 20p
+
+* quiet 50 ohm ports
+Rs rfin 0 50
+Rl rfout 0 50
+
+XDUT rfin rfout iref vcc pd 0 sage_ladder
+.include nodeset.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(Vsup) pd xdut.vccs
+tran 100p 1u
+wrdata powerdown_float.txt i(Vsup) v(pd) v(xdut.vccs)
+.endc
+.end
