@@ -59,7 +59,7 @@ XQX2 casc vss vss vss npn13G2 Nx=1
 
 * cascode base decoupling
 XRD cas dcap vss rppd w=8u l=0.5u b=0 m=1     ; 25 ohm, damps 0.5 nH of bias wiring against the 2 pF
-XCD dcap vss cap_cmim w=56u l=23.8u m=1     ; 2 pF, holds cas down to a few hundred MHz, wide to fit under the row
+XCD dcap vss cap_cmim w=110u l=12.11u m=1   ; 2 pF, holds cas down to a few hundred MHz, as wide as the row
 
 * output snubber
 XRS c snub vss rppd w=6u l=0.5u b=0 m=1     ; 33 ohm

@@ -113,7 +113,7 @@ def draw_gain_cell(layout):
     ballast = device(layout, "rppd", w=1.0, l=0.78, b=0)
     damping = device(layout, "rppd", w=8.0, l=0.5, b=0)
     snubber = device(layout, "rppd", w=6.0, l=0.5, b=0)
-    decoupling = device(layout, "cmim", w=56.0, l=23.8)
+    decoupling = device(layout, "cmim", w=110.0, l=12.11)
     snubber_cap = device(layout, "cmim", w=4.1, l=4.1)
     pitch = GAIN_CELL_PITCH
     last = (len(GAIN_CELL_ROW) - 1) * pitch
@@ -191,19 +191,19 @@ def draw_gain_cell(layout):
         place(top, tap(layout, "ptap1", w=6.0, l=0.6), -1.5 + index * 9.9, ground_bus[0] + 0.5)
 
     # cascode base damping and decoupling
-    # The MIM sits right under the CB devices, because inductance between it and their
-    # bases above about 0.1 nH turns mu below 1 near 50 GHz.
+    # Feed the MIM's top plate right under the CB devices, because inductance above about
+    # 0.1 nH between it and their bases turns mu below 1.
     damping_y = -7.98
     place(top, damping, centre - 4.0, damping_y)
     for x in (centre - 3.0, centre, centre + 3.0):
         gain_cell_stack(top, "Metal1", "Metal3", x, damping_y + 0.78)
         rect(top, "Metal3", x - 0.35, damping_y + 0.78, x + 0.35, cas_bus[1])
     decoupling_top = -12.0
-    place(top, decoupling, centre - 28.0, decoupling_top - 23.8)
+    place(top, decoupling, centre - 55.0, decoupling_top - 12.11)
     gain_cell_stack(top, "Metal1", "TopMetal1", centre - 2.0, damping_y - 0.28, 3, 1)
     rect(top, "TopMetal1", centre - 2.82, damping_y - 1.1, centre - 1.18, decoupling_top - 1.0)
-    rect(top, "Metal5", centre - 28.6, decoupling_top, centre + 28.6, ground_bus[1])
-    for x in range(-24, 25, 6):
+    rect(top, "Metal5", centre - 55.6, decoupling_top, centre + 55.6, ground_bus[1])
+    for x in range(-48, 49, 8):
         gain_cell_stack(top, "Metal1", "Metal5", centre + x, sum(ground_bus) / 2)
 
     # output snubber
