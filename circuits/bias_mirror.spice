@@ -33,13 +33,4 @@ XRT vccs vb2 vss rppd w=2u l=4.27u b=0 m=1                ; 590 ohm feed, 1.4 mA
 XQS vb2 vb2 stack_emitter vss npn13G2 Nx=1                ; one Vbe, tracks the cascode devices
 XRR stack_emitter vss vss rppd w=2u l=4.43u b=0 m=1       ; 600 ohm puts the cascode node near 0.8 V
 XCS vb2 vss cap_cmim w=36.5u l=36.5u m=1                  ; 2 pF beside the cells' own 8 pF, settles with vccs
-
-* wire load
-XCP1 ref_collector vss cparasitic c=5f
-XCP2 ref_base vss cparasitic c=5f
-XCP3 ref_emitter vss cparasitic c=5f
-XCP4 follower_base vss cparasitic c=5f
-XCP6 bleed_emitter1 vss cparasitic c=5f
-XCP7 bleed_emitter2 vss cparasitic c=5f
-XCP8 stack_emitter vss cparasitic c=5f
 .ends bias_mirror

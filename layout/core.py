@@ -105,8 +105,210 @@ def draw_gain_cell(layout):
 
 # bias_mirror
 
+BIAS_MIRROR_PITCH = 4.5
+BIAS_MIRROR_ROW = ["dummy", "reference", "dummy", "bleed", "stack", "bleed"]
+
+
+def bias_mirror_stack(cell, bottom, top, x, y, columns=2, rows=2):
+    place(cell, via(cell.layout(), bottom, top, columns, rows), x, y)
+
+
+def bias_mirror_mos(cell, x, y, fingers, length):
+    """An nmosHV of 10 um fingers at (x, y), with its even strips joined on a Metal1 bar
+    below, its odd strips on a Metal2 bar near the top and its gates on a poly bar above.
+    Returns the bars' spans as (x1, x2, y)."""
+    place(cell, device(cell.layout(), "nmosHV", w=10.0 * fingers, l=length, ng=fingers), x, y)
+    pitch = length + 0.38
+    strips = [x + 0.15 + index * pitch for index in range(fingers + 1)]
+    even, odd = strips[0::2], strips[1::2]
+
+    # join the even strips below
+    for strip in even:
+        rect(cell, "Metal1", strip - 0.08, y - 0.75, strip + 0.08, y)
+    rect(cell, "Metal1", even[0] - 0.08, y - 0.9, even[-1] + 0.08, y - 0.6)
+
+    # take the odd strips up to Metal2
+    for strip in odd:
+        bias_mirror_stack(cell, "Metal1", "Metal2", strip, y + 8.8, 1, 3)
+    rect(cell, "Metal2", odd[0] - 0.1, y + 8.3, odd[-1] + 0.1, y + 9.3)
+
+    # contact the gates on a poly bar
+    left, right = x + 0.34, x + 0.34 + (fingers - 1) * pitch + length
+    rect(cell, "GatPoly", left, y + 10.1, right, y + 10.5)
+    columns = max(1, int((right - left + 0.04) / 0.34) - 1)
+    bias_mirror_stack(cell, "GatPoly", "Metal1", (left + right) / 2, y + 10.3, columns, 1)
+    rect(cell, "Metal1", left, y + 10.195, right, y + 10.405)
+    return {"even": (even[0], even[-1], y - 0.75), "odd": (odd[0], odd[-1], y + 8.8),
+            "gate": (left, right, y + 10.3)}
+
+
 def draw_bias_mirror(layout):
-    raise NotImplementedError("bias_mirror is not drawn yet")
+    top = layout.create_cell("bias_mirror")
+    transistor = npn(layout)
+    pitch = BIAS_MIRROR_PITCH
+    row = {kind: [] for kind in BIAS_MIRROR_ROW}
+    for index, kind in enumerate(BIAS_MIRROR_ROW):
+        row[kind].append(index * pitch)
+
+    # set the heights
+    ground_bus = (-13.6, -12.0)
+    ballast_contact = -6.04
+    base_link = -3.5
+    mos_y = 6.0
+    buses = {"vb2": 18.0, "vccs": 19.2, "vb1": 20.4, "iref": 21.6}
+    upper_y = 23.0
+    base_line = -16.0
+
+    # place the npn row
+    # XQR is drawn as a CE device of the gain cell: same cell, orientation and pitch,
+    # the same ballast below its emitter, and a device on either side.
+    for index, kind in enumerate(BIAS_MIRROR_ROW):
+        x = index * pitch
+        place(top, transistor, x, 0)
+        line = x - 1.7
+        if kind == "dummy":
+            # tie every terminal to vss
+            rect(top, "Metal1", x - 0.975, -1.26, line - 0.2, -1.02)
+            rect(top, "Metal1", line - 0.2, 1.01, x - 0.925, 1.25)
+            rect(top, "Metal1", line - 0.2, ground_bus[1], line + 0.2, 1.25)
+            rect(top, "Metal2", x - 0.4, -0.5, x + 0.4, sum(ground_bus) / 2)
+            bias_mirror_stack(top, "Metal1", "Metal2", x, sum(ground_bus) / 2, 2, 1)
+            continue
+
+        # take the collector up to Metal2
+        bias_mirror_stack(top, "Metal1", "Metal2", x, 1.13, 2, 1)
+        if kind == "reference":
+            rect(top, "Metal1", x - 0.975, -1.26, line - 0.2, -1.02)
+            rect(top, "Metal1", line - 0.2, base_link - 0.31, line + 0.2, -1.02)
+            bias_mirror_stack(top, "Metal1", "Metal3", line, base_link)
+            rect(top, "Metal2", x - 0.35, 1.03, x + 0.35, mos_y - 0.75)
+            bias_mirror_stack(top, "Metal1", "Metal2", x, mos_y - 0.75, 2, 1)
+        else:
+            # tie the base to the collector
+            rect(top, "Metal1", x - 0.975, -1.26, line - 0.2, -1.02)
+            rect(top, "Metal1", line - 0.2, 1.01, x - 0.925, 1.25)
+            rect(top, "Metal1", line - 0.2, -1.26, line + 0.2, 1.25)
+            if kind == "bleed":
+                rect(top, "Metal2", x - 0.35, 1.03, x + 0.35, mos_y - 0.75)
+                bias_mirror_stack(top, "Metal1", "Metal2", x, mos_y - 0.75, 2, 1)
+            else:
+                rect(top, "Metal2", x - 0.35, 1.03, x + 0.35, 3.0)
+                bias_mirror_stack(top, "Metal2", "Metal4", x, 3.0)
+                rect(top, "Metal4", x - 0.3, 3.0, x + 0.3, buses["vb2"])
+                bias_mirror_stack(top, "Metal3", "Metal4", x, buses["vb2"])
+
+        # run the emitter down to its resistor, whose top contact sits where a CE ballast's does
+        rect(top, "Metal2", x - 0.4, -0.5, x + 0.4, ballast_contact)
+        bias_mirror_stack(top, "Metal1", "Metal2", x, ballast_contact, 2, 1)
+        width, length = {"reference": (1.0, 0.78), "bleed": (4.0, 0.5), "stack": (2.0, 4.43)}[kind]
+        bottom = ballast_contact - 0.28 - length
+        place(top, device(layout, "rppd", w=width, l=length, b=0), x - width / 2, bottom)
+        rect(top, "Metal1", x - width / 2 + 0.02, bottom - 0.43, x + width / 2 - 0.02, ground_bus[1])
+
+    # lay the ground bus and substrate ties
+    rect(top, "Metal1", -3.5, ground_bus[0], 31.0, ground_bus[1])
+    for index in range(5):
+        place(top, tap(layout, "ptap1", w=6.0, l=0.6), -3.0 + index * 6.6, ground_bus[0] + 0.5)
+
+    # place the cascode and the follower
+    cascode = bias_mirror_mos(top, 1.0, mos_y, 10, 0.45)
+    follower = bias_mirror_mos(top, 12.0, mos_y, 20, 0.45)
+    rect(top, "Metal1", follower["even"][1], mos_y - 0.9, 29.9, mos_y - 0.6)
+
+    # draw the buses
+    spans = {"vb2": (4.8, 36.5), "vccs": (12.6, 24.0), "vb1": (13.8, 29.9), "iref": (1.6, 35.0)}
+    for net, (left, right) in spans.items():
+        rect(top, "Metal3", left, buses[net] - 0.25, right, buses[net] + 0.25)
+
+    # join the cascode's gate to vb2 and its drain to iref
+    gate = cascode["gate"]
+    bias_mirror_stack(top, "Metal1", "Metal3", 5.3, gate[2], 2, 1)
+    rect(top, "Metal2", 4.95, gate[2] - 0.15, 5.65, gate[2] + 0.15)
+    rect(top, "Metal3", 5.0, gate[2], 5.6, buses["vb2"])
+    rect(top, "Metal2", 1.8, cascode["odd"][2], 2.2, buses["iref"])
+    bias_mirror_stack(top, "Metal2", "Metal3", 2.0, buses["iref"])
+
+    # join the follower's drain to vccs
+    rect(top, "Metal2", 12.8, follower["odd"][2], 13.2, buses["vccs"])
+    bias_mirror_stack(top, "Metal2", "Metal3", 13.0, buses["vccs"])
+
+    # raise vb1 from the base resistor past the follower's source to its bus
+    riser = 29.5
+    bias_mirror_stack(top, "Metal1", "Metal4", riser, mos_y - 0.75)
+    rect(top, "Metal4", riser - 0.3, base_line, riser + 0.3, buses["vb1"])
+    bias_mirror_stack(top, "Metal3", "Metal4", riser, buses["vb1"])
+    bias_mirror_stack(top, "Metal3", "Metal4", riser, base_line)
+
+    # lay the base resistor along the bottom
+    # Its left end feeds XQR's base and its right end hangs from vb1.
+    right_end = 46.56
+    place(top, device(layout, "rppd", w=1.0, l=48.0, b=0), right_end - 0.28, base_line - 0.5, rotation=90)
+    left_end = right_end - 48.56
+    bias_mirror_stack(top, "Metal1", "Metal3", left_end, base_line, 1, 3)
+    bias_mirror_stack(top, "Metal1", "Metal3", right_end, base_line, 1, 3)
+    rect(top, "Metal3", riser, base_line - 0.2, right_end, base_line + 0.2)
+    line = row["reference"][0] - 1.7
+    rect(top, "Metal3", left_end, base_line - 0.2, line + 0.3, base_line + 0.2)
+    rect(top, "Metal3", line - 0.3, base_line, line + 0.3, base_link)
+
+    # place the gate stopper with its iref end down
+    stopper = 27.0
+    place(top, device(layout, "rppd", w=1.0, l=4.0, b=0), stopper - 0.5, upper_y)
+    rect(top, "Metal1", stopper + 0.48, upper_y - 0.43, stopper + 1.6, upper_y - 0.13)
+    bias_mirror_stack(top, "Metal1", "Metal3", stopper + 1.3, upper_y - 0.28, 2, 1)
+    rect(top, "Metal2", stopper + 0.95, upper_y - 0.43, stopper + 1.65, upper_y - 0.13)
+    rect(top, "Metal3", stopper + 1.0, buses["iref"], stopper + 1.6, upper_y - 0.28)
+    gate = follower["gate"]
+    bias_mirror_stack(top, "Metal1", "Metal2", stopper - 0.2, gate[2], 2, 1)
+    bias_mirror_stack(top, "Metal1", "Metal2", stopper - 0.2, upper_y + 4.28, 2, 1)
+    rect(top, "Metal2", stopper - 0.4, gate[2], stopper, upper_y + 4.28)
+
+    # feed vb2 from vccs
+    feed = 23.0
+    place(top, device(layout, "rppd", w=2.0, l=4.27, b=0), feed - 1.0, upper_y)
+    bias_mirror_stack(top, "Metal1", "Metal2", feed - 0.5, upper_y - 0.28, 1, 1)
+    rect(top, "Metal2", feed - 0.7, buses["vb2"], feed - 0.3, upper_y - 0.28)
+    bias_mirror_stack(top, "Metal2", "Metal3", feed - 0.5, buses["vb2"], 1, 2)
+    bias_mirror_stack(top, "Metal1", "Metal2", feed + 0.5, upper_y + 4.55, 1, 1)
+    rect(top, "Metal2", feed + 0.3, buses["vccs"], feed + 0.7, upper_y + 4.55)
+    bias_mirror_stack(top, "Metal2", "Metal3", feed + 0.5, buses["vccs"], 1, 2)
+
+    # place the mirror node's conductance between iref and vb1
+    node = 14.0
+    place(top, device(layout, "nmosHV", w=1.0, l=4.0, ng=1), node, upper_y)
+    rect(top, "GatPoly", node + 0.34, upper_y + 1.1, node + 4.34, upper_y + 1.5)
+    bias_mirror_stack(top, "GatPoly", "Metal1", node + 2.34, upper_y + 1.3, 8, 1)
+    rect(top, "Metal1", node + 2.3, upper_y + 1.195, node + 4.61, upper_y + 1.405)
+    rect(top, "Metal1", node + 4.45, upper_y + 0.5, node + 4.61, upper_y + 1.405)
+    for strip, net in ((node + 0.15, "vb1"), (node + 4.53, "iref")):
+        rect(top, "Metal1", strip - 0.105, upper_y - 0.8, strip + 0.105, upper_y + 0.5)
+        bias_mirror_stack(top, "Metal1", "Metal2", strip, upper_y - 0.55, 1, 2)
+        rect(top, "Metal2", strip - 0.2, buses[net], strip + 0.2, upper_y - 0.55)
+        bias_mirror_stack(top, "Metal2", "Metal3", strip, buses[net], 1, 2)
+
+    # place the bypass MIMs with their bottom plates on the ground bus
+    caps = {"iref": (32.5, 26.0), "vb2": (60.5, 36.5)}
+    rect(top, "Metal1", 31.0, -15.0, 98.0, ground_bus[1])
+    for net, (x, size) in caps.items():
+        place(top, device(layout, "cmim", w=size, l=size), x, -13.5)
+        rect(top, "Metal5", x - 0.6, -14.85, x + size + 0.6, -14.0)
+        for column in range(int(size // 6) + 1):
+            bias_mirror_stack(top, "Metal1", "Metal5", x + 1.0 + column * 6.0, -14.5)
+
+    # join the top plates to iref and vb2
+    rect(top, "TopMetal1", 33.1, 11.0, 34.9, 22.4)
+    bias_mirror_stack(top, "Metal3", "TopMetal1", 34.0, buses["iref"], 3, 3)
+    rect(top, "TopMetal1", 61.1, 22.0, 62.9, 25.4)
+    bias_mirror_stack(top, "Metal3", "TopMetal1", 62.0, 24.6, 3, 3)
+    rect(top, "Metal4", 35.8, 24.3, 62.0, 24.9)
+    rect(top, "Metal4", 35.8, buses["vb2"], 36.4, 24.9)
+    bias_mirror_stack(top, "Metal3", "Metal4", 36.1, buses["vb2"])
+
+    # label the ports
+    for net in buses:
+        label(top, "Metal3", net, spans[net][0] + 0.5, buses[net])
+    label(top, "Metal1", "vss", 0.0, sum(ground_bus) / 2)
+    return top
 
 
 # pd_switch
