@@ -19,12 +19,12 @@ Rl rfout 0 50
 XDUT rfin rfout iref vcc pd 0 sage_ladder
 .include nodeset.inc
 
-* current probes at both ends of the follower's base stopper, and on the bypassed vb1
+* current probes at both ends of the follower's gate stopper, and on the bypassed vb1
 Imirror 0 xdut.irefm dc 0 ac 0
 Ifollower 0 xdut.xbias.follower_base dc 0 ac 0
 Ibypass 0 xdut.vb1f dc 0 ac 0
 
-* replica of the base stopper, biased as the real one
+* replica of the gate stopper, biased as the real one
 * It must stay the same device as XRS in the bias mirror.
 Vreplica replica_top 0 dc 0 ac 1
 Vsense replica_bottom 0 dc 0

@@ -27,7 +27,7 @@ Xcell2 bases collector vb2 0 gain_cell
 Xcell3 bases collector vb2 0 gain_cell
 Xcell4 bases collector vb2 0 gain_cell
 
-* loop probes at both ends of the base stopper, and its replica
+* loop probes at both ends of the gate stopper, and its replica
 Imirror 0 iref DC 0 AC 1
 Ifollower 0 xdut.follower_base DC 0 AC 0
 Vreplica replica_top 0 DC 0 AC 1
@@ -48,7 +48,7 @@ echo "vcascode_v = $&v(xcell1.casc)"
 echo "viref_v = $&v(iref)"
 
 * Break the loop at the follower's gate by Middlebrook's method. Current is injected at each end
-* of the cell's base stopper in turn, and the stopper is measured on a replica at the same bias.
+* of the follower's gate stopper in turn, and the stopper is measured on a replica at the same bias.
 * benches/measure.py takes the stopper out of the two-port and combines the return ratios.
 echo "loop gain"
 let top = v(iref)
