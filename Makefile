@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIG := signoff/sage_ladder.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise power powerdown wake stress bias_loop compression
+BENCHES := sparam noise power powerdown powerdown_float wake stress bias_loop compression
 CROSSINGS := sparam noise wake stress
 CORNER ?= typical
 

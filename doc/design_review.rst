@@ -25,7 +25,8 @@ specification raised the two cases at the end of the first table.
    * - 2
      - serious
      - The follower's collector on vccs gives it 1.55 to 1.73 V collector-emitter at 2.625 V.
-     - An rppd in the follower's collector (300 ohm) drops about 0.6 V at its standing 2 mA.
+     - First an rppd in the follower's collector. Since the review of the first cut the follower is an
+       sg13_hv nMOS (R1), which the 1.5 V rule does not bind, and the rppd is gone.
      - ``stress``: ``vce_max_v`` over every npn13G2 of the macro, bias network included.
    * - 3
      - minor
@@ -68,7 +69,8 @@ specification raised the two cases at the end of the first table.
      - serious
      - A follower idling on the cells' base current charges the 55 pC of the bypass and the input DC
        block in 70 to 180 ns at slow_cold.
-     - A standing bleed of 2 mA on vb1, two follower emitters, and a vccs ramp of 30 to 40 ns that vb1 can follow.
+     - A standing bleed of 1 mA on vb1 and a vccs ramp that vb1 can follow. The follower is now a wide
+       sg13_hv nMOS.
      - ``wake`` prints ``wake_ns`` and ``vb1_settle_ns`` at every corner.
    * - 11
      - minor
@@ -128,7 +130,8 @@ Open cases
    * - Case
      - Run that covers it
    * - pd left floating leaves the macro off
-     - ``powerdown`` prints ``idd_float_ua`` with the driver cut away, at fast_hot.
+     - ``powerdown_float`` prints ``idd_float_ua`` with pd on its 1 pF pad alone from 0 V, at fast_hot
+       (R3).
    * - Reference current absent: every cell off, no npn13G2 over 1.5 V
      - ``stress`` with iref at zero for its first 50 ns.
    * - Power-down entry: vccs falls before the base clamps close, and no base-emitter junction sees more
