@@ -343,6 +343,24 @@ def junction_stress(vectors, devices, start=0.0):
     return worst_vce, worst_vbe
 
 
+def forward_base_collector(vectors, devices, start=0.0):
+    """Greatest forward base-collector voltage over the devices from start on, and where."""
+    time = vector(vectors, "time").real
+    keep = time >= start
+    if keep.sum() < 2:
+        raise MeasureError(f"fewer than two points after {start:g} s")
+    if not devices:
+        raise MeasureError("no bipolar devices found")
+
+    def node(name):
+        return np.zeros(1) if name in ("0", "gnd") else vector(vectors, name).real[keep]
+
+    worst = (-np.inf, "")
+    for path, collector, base, _ in devices:
+        worst = max(worst, ((node(base) - node(collector)).max(), path))
+    return worst
+
+
 # bench commands
 
 def _folder():
@@ -405,7 +423,11 @@ def bench_wake(folder):
     release, stop, frequency, source = 20e-9, 200e-9, 2e9, float(os.environ.get("WAKE_SOURCE_V", "0.0632456"))
     wake, final = settling(time, vector(table, "v(rfout)").real, frequency, release, stop)
     vb1 = settle_time(time, vector(table, "v(xdut.vb1f)").real, release)
-    _print({"wake_ns": wake * 1e9, "tone_gain_db": 20 * math.log10(final / (source / 2.0)), "vb1_settle_ns": vb1 * 1e9})
+    cells = [device for device in bipolar_terminals(_circuit_text(folder)) if ".xg" in device[0]]
+    forward, where = forward_base_collector(table, cells, release)
+    _print({"wake_ns": wake * 1e9, "tone_gain_db": 20 * math.log10(final / (source / 2.0)), "vb1_settle_ns": vb1 * 1e9,
+            "cell_vbc_fwd_max_v": forward})
+    print(f"greatest forward vbc at {where}")
 
 
 def bench_power(folder):

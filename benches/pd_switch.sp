@@ -7,12 +7,20 @@ Lgrid grid vcc 0.5n
 Rpd pd_drive pd 100
 Cpin iref vss 20p
 XDUT pd vcc vccs vb1 vb2 iref irefm vss pd_switch
-XQM1 irefm irefm mirror_middle vss npn13G2 Nx=1
-XQM2 mirror_middle mirror_middle vss vss npn13G2 Nx=1
 Rload vccs vss 150
 Cdecouple vccs vss 100p
-Rfollower vccs vb1 1.5k
-Rbleed vb1 vss 1k
+
+* mirror with the macro's nMOS follower, so the finger sense sees its own bias
+* The emitter resistor puts vb1 at the macro's 0.87 V, which the full turn-on waits for.
+XQM1 irefm irefm mirror_collector vss npn13G2 Nx=1
+XQM2 mirror_collector mirror_base mirror_emitter vss npn13G2 Nx=1
+Remitter mirror_emitter vss 400
+Rbase vb1 mirror_base 12.4k
+Ccompensation irefm vss 1p
+Rstopper irefm follower_gate 1.1k
+XMF follower_drain follower_gate vb1 vss sg13_hv_nmos w=200u l=0.45u ng=20 m=1
+Rfollower vccs follower_drain 300
+Rbleed vb1 vss 870
 Rbypass vb1 bypass 100
 Cbypass bypass vss 30p
 Rstack vccs vb2 1.6k

@@ -9,11 +9,12 @@ XMN2 pd_buffered pd_inverted vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMP2 pd_buffered pd_inverted vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 
 * reference current sense
-* The first inverter trips near 1.25 V, just under the pin's active level, so the
-* header is not enabled while a late reference current is still charging the pin.
+* The first inverter trips near 1.25 V, under the pin's active level of 1.66 to 2.02 V.
+* A late reference current charges the pin into the dummy load, so the pin is near its
+* level by the time the enable rises.
 * The second stage lets the enable rise only after the pin has settled, and falls at once.
 XMNS iref_low iref vss vss sg13_hv_nmos w=0.3u l=10u ng=1 m=1        ; weak against the pMOS for a 1.25 V trip
-XMPS iref_low iref vcc vcc sg13_hv_pmos w=1u l=10u ng=1 m=1          ; off with the pin at its 1.5 to 1.9 V level
+XMPS iref_low iref vcc vcc sg13_hv_pmos w=1u l=10u ng=1 m=1          ; off with the pin at its level
 XMNO iref_ok_slow iref_low vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1  ; drops the enable fast when the current is lost
 XMPO iref_ok_slow iref_low vcc vcc sg13_hv_pmos w=0.3u l=10u ng=1 m=1  ; a few uA into the cap below
 XCO iref_ok_slow vss cap_cmim w=8u l=8u m=1                          ; 97 fF, about 60 ns for the pin to settle first
@@ -26,35 +27,62 @@ XMNA enable_raw pd_buffered vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1    ; nor 
 XMNB enable_raw iref_missing vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMPA nor_middle pd_buffered vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
 XMPB enable_raw iref_missing nor_middle vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
-XMN3 disable enable_raw vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XMN3 disable enable_raw disable_middle vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1  ; nand with the follower latch
+XMN5 disable_middle loss_latched_b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 XMP3 disable enable_raw vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+XMP5 disable loss_latched_b vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
 XMN4 enable disable vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1       ; drives the header driver and switch gates
 XMP4 enable disable vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 m=1
 
+* follower current sense
+* One finger of the bias mirror's follower, with its gate on the pin and its source on vb1,
+* carries about 50 uA while the follower is biased. Once the reference current is lost the
+* follower's gate-source voltage collapses within nanoseconds, while the pin sense needs
+* microseconds, so the finger's current against a weak pull-up sets a latch that holds the
+* header off. Only pd or the pin sense clears it, so the macro cannot wake again and again
+* on a missing reference.
+XMFR follower_sense iref vb1 vss sg13_hv_nmos w=10u l=0.45u ng=1 m=1    ; one 10 um finger of the follower
+XMFU follower_sense disable vcc vcc sg13_hv_pmos w=2u l=5u ng=1 m=1      ; 17 uA, trips at a third of the finger's current
+XMFD follower_sense disable vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1   ; holds the sense low while off
+XMFI follower_ok follower_sense vss vss sg13_hv_nmos w=1u l=2u ng=1 m=1  ; trips at 1.2 to 1.4 V, well above vb1
+XMFJ follower_ok follower_sense vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+
+* follower loss latch
+XMLA loss_latched follower_ok loss_middle vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XMLB loss_middle loss_latched_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XMLC loss_latched follower_ok vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XMLD loss_latched loss_latched_b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XMLE loss_latched_b enable_raw clear_middle vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XMLF clear_middle loss_latched vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XMLG loss_latched_b enable_raw vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XMLH loss_latched_b loss_latched vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+
 * header gate driver
-* A fast kick takes the header gate down to the header threshold, sensed by a 1/225
-* replica, and a weak pull-down then ramps vccs over about 30 ns. The ramp limits
-* inrush through the supply grid and lets vb1 and vb2 rise with vccs, so no cascode
-* device stands at full vccs with its cell off. The pull-up is strong so the header
-* opens first at entry.
+* A fast kick takes the header gate down to the header threshold, sensed by a
+* one-finger replica, and a weak pull-down then ramps vccs. The ramp limits inrush
+* through the supply grid and lets vb1 and vb2 rise with vccs, so no cascode device
+* stands at full vccs with its cell off. The pull-up is strong so the header opens
+* first at entry.
 XMPD header_gate enable vcc vcc sg13_hv_pmos w=40u l=0.45u ng=4 m=1      ; opens the header in about 2 ns
 XMND header_gate enable vss vss sg13_hv_nmos w=1u l=8u ng=1 m=1          ; sets the vccs ramp, slow enough for vb1 to follow
 XMK1 header_gate kick_gate kick_middle vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 ; about 1 mA, gate to threshold in a few ns
 XMK2 kick_middle enable vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
-XMR header_sense header_gate vcc vcc sg13_hv_pmos w=16u l=0.45u ng=2 m=1  ; header current over 225
-XMRS header_sense vcc vss vss sg13_hv_nmos w=0.3u l=20u ng=1 m=1        ; 2.5 uA trip, about 0.6 mA in the header
+XMR header_sense header_gate vcc vcc sg13_hv_pmos w=20u l=0.45u ng=1 m=1  ; one header finger, header current over 180
+XMRS header_sense vcc vss vss sg13_hv_nmos w=0.4u l=20u ng=1 m=1        ; 3.3 uA trip, about 0.6 mA in the header
 XMNI kick_gate header_sense vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1   ; small logic
 XMPI kick_gate header_sense vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 
-* full turn-on once the ramp is done
-* The ramp's pull-down is weak, so a second one closes the header fully about 120 ns
-* after the enable, once vccs is up and the cells carry their current.
-XMNY enable_late_b enable vss vss sg13_hv_nmos w=0.3u l=30u ng=1 m=1   ; about 1 uA out of the cap below
-XMPY enable_late_b enable vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1     ; lets go at once at entry
-XCY enable_late_b vss cap_cmim w=8u l=8u m=1                            ; 97 fF, about 120 ns
-XMNZ enable_late enable_late_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMPZ enable_late enable_late_b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-XMNL header_gate enable_late vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1  ; header fully on, 35 mV at 18 mA
+* full turn-on once vb1 is up
+* The ramp's pull-down is weak, so the header is closed fully once vb1 is within about
+* 60 mV of its level. Before that the follower is starved by the low vccs and cannot
+* charge the bypass. The nMOS sensing vb1 tracks the cells' Vbe over the corners.
+XMBS bias_low vb1 vss vss sg13_hv_nmos w=16u l=2u ng=1 m=1            ; 20 uA at vb1 50 to 70 mV under its level
+XMBL bias_low vss vcc vcc sg13_hv_pmos w=3.8u l=10u ng=1 m=1            ; 20 uA, the same at every corner
+XMNW full_on bias_low vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1        ; nor of a low vb1 and the disable
+XMNX full_on disable vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMPW full_on_middle bias_low vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XMPX full_on disable full_on_middle vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XMNL header_gate full_on vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1  ; header fully on, 35 mV at 18 mA
 
 * supply header
 XMH vccs header_gate vcc vcc sg13_hv_pmos w=3600u l=0.45u ng=180 m=1  ; 2 ohm at slow_cold, about 40 mV at 18 mA
@@ -83,25 +111,45 @@ XMC2 vb2 clamp_gate vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1
 * less vb1 once its current stops. So the pass gate follows the clamps, not the enable.
 XMT irefm clamp_gate iref vcc sg13_hv_pmos w=100u l=0.45u ng=10 m=1   ; 200 uA with 25 to 40 mV drop at the pin level
 XMIG irefm clamp_gate vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1      ; holds the mirror input at ground while off
-XMNC clamp_open clamp_gate vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMPC clamp_open clamp_gate vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 
 * dummy load for the pin while off
-XMDS dummy_top clamp_open iref vcc sg13_hv_pmos w=20u l=0.45u ng=2 m=1   ; its 0.1 V drop puts the pin just above the mirror input
-* Keep about 1 uA in the stack while active, so no npn sits unbiased at the
-* operating point and the stack is already near the pin level at entry.
+* The dummy also stays on the pin through wake-up until vb1 is within about 0.1 V of
+* its level. The mirror's reference device is off until then, so the pin would
+* otherwise charge well past its level and overdrive the cells for a hundred
+* nanoseconds. It lets go before the full turn-on, because the mirror cannot bring
+* vb1 to its level while the dummy shares the reference current.
+XMBT vb1_low vb1 vss vss sg13_hv_nmos w=16u l=2u ng=1 m=1             ; as the full turn-on sense, tripping lower
+XMBU vb1_low vss vcc vcc sg13_hv_pmos w=2.6u l=10u ng=1 m=1             ; 13 uA
+XMNC dummy_off clamp_gate vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1       ; nor of the clamps and a low vb1
+XMNQ dummy_off vb1_low vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMPC dummy_off_middle clamp_gate vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+XMPQ dummy_off vb1_low dummy_off_middle vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+XMDS dummy_top dummy_off iref vcc sg13_hv_pmos w=20u l=0.45u ng=2 m=1   ; 0.1 V drop at 200 uA
+* Keep about 1 uA in the stack and short its npn while the dummy is off. The operating
+* point search failed on that npn when it was left to float.
 XMDB dummy_top clamp_gate vcc vcc sg13_hv_pmos w=0.3u l=20u ng=1 m=1
-XQD1 dummy_top dummy_top dummy_middle vss npn13G2 Nx=1               ; two Vbe hold the pin near its active level
-XQD2 dummy_middle dummy_middle vss vss npn13G2 Nx=1
+XMDD dummy_top dummy_top dummy_middle vss sg13_hv_nmos w=80u l=0.45u ng=8 m=1 ; follower fingers at half its density, with XMDS the pin sits just under its level
+XQD2 dummy_middle dummy_middle vss vss npn13G2 Nx=1                ; one Vbe, as vb1
+XMDZ dummy_middle dummy_off vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 * wire loads
 XCP1 pd_inverted vss cparasitic c=5f
 XCP2 pd_buffered vss cparasitic c=5f
 XCP3 iref_missing vss cparasitic c=5f
-XCP21 enable_late_b vss cparasitic c=5f
-XCP22 enable_late vss cparasitic c=5f
+XCP21 bias_low vss cparasitic c=5f
+XCP22 full_on vss cparasitic c=5f
+XCP23 full_on_middle vss cparasitic c=5f
+XCP24 follower_sense vss cparasitic c=5f
+XCP25 follower_ok vss cparasitic c=5f
+XCP26 loss_latched vss cparasitic c=5f
+XCP27 loss_latched_b vss cparasitic c=5f
+XCP28 loss_middle vss cparasitic c=5f
+XCP29 clear_middle vss cparasitic c=5f
+XCP30 disable_middle vss cparasitic c=5f
 XCP19 iref_low vss cparasitic c=5f
-XCP20 clamp_open vss cparasitic c=5f
+XCP20 dummy_off vss cparasitic c=5f
+XCP31 dummy_off_middle vss cparasitic c=5f
+XCP32 vb1_low vss cparasitic c=5f
 XCP4 enable_raw vss cparasitic c=5f
 XCP5 disable vss cparasitic c=10f
 XCP6 enable vss cparasitic c=10f

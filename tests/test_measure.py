@@ -255,6 +255,34 @@ def test_junction_stress_fails_on_a_missing_node():
         measure.junction_stress({"c1": np.ones(2)}, [("q1", "c1", "b1", "e1")])
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_forward_base_collector_picks_the_worst_device_in_either_order(order):
+    vectors = {"time": np.array([0.0, 10e-9, 20e-9, 30e-9]),
+               "v(c1)": np.array([0.0, 0.2, 1.0, 1.0]), "v(b1)": np.array([0.9, 0.6, 0.9, 0.85]),
+               "v(c2)": np.array([0.0, 1.6, 1.6, 1.2]), "v(b2)": np.array([0.5, 1.6, 1.6, 1.5])}
+    devices = [("q1", "c1", "b1", "e1"), ("q2", "c2", "b2", "e2")]
+    if order:
+        devices.reverse()
+    # before 10 ns q1 is forward by 0.9 V, which the start must leave out
+    assert measure.forward_base_collector(vectors, devices, start=10e-9) == (pytest.approx(0.4), "q1")
+    assert measure.forward_base_collector(vectors, devices, start=20e-9) == (pytest.approx(0.3), "q2")
+
+
+def test_forward_base_collector_keeps_its_sign():
+    vectors = {"time": np.array([0.0, 1e-9]), "c": np.array([1.5, 1.5]), "b": np.array([0.8, 0.9])}
+    assert measure.forward_base_collector(vectors, [("q", "c", "b", "0")])[0] == pytest.approx(-0.6)
+
+
+def test_forward_base_collector_fails_on_a_missing_node_or_a_short_run():
+    vectors = {"time": np.array([0.0, 1e-9]), "c": np.ones(2)}
+    with pytest.raises(MeasureError, match="no vector"):
+        measure.forward_base_collector(vectors, [("q", "c", "b", "0")])
+    with pytest.raises(MeasureError, match="fewer than two"):
+        measure.forward_base_collector(vectors, [("q", "c", "c", "0")], start=5e-9)
+    with pytest.raises(MeasureError, match="no bipolar"):
+        measure.forward_base_collector(vectors, [])
+
+
 # waveform files
 
 def test_read_table_pairs_complex_columns(tmp_path):
