@@ -1,6 +1,7 @@
 sage-ladder junction stress
 .include ../circuits/sage_ladder.spice
 .include supply.inc
+.options klu
 
 * power-down: low, entry at 400 ns, release at 500 ns
 Vpd pdrive 0 pwl(0 0 400n 0 400.2n {vdd} 500n {vdd} 500.2n 0)

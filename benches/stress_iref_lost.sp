@@ -1,6 +1,7 @@
 sage-ladder junction stress with the reference current lost
 .include ../circuits/sage_ladder.spice
 .include supply.inc
+.options klu
 
 * power-down held low
 Vpd pdrive 0 0
