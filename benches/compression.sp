@@ -1,7 +1,6 @@
 sage-ladder compression at 6 GHz
 .include ../circuits/sage_ladder.spice
 .include supply.inc
-.options klu
 
 * power-down held low
 Vpd pdrive 0 0

@@ -1,7 +1,6 @@
 sage-ladder power-down current
 .include ../circuits/sage_ladder.spice
 .include supply.inc
-.options klu
 
 * power-down asserted
 Vpd pdrive 0 {vdd}

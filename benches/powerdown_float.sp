@@ -1,7 +1,6 @@
 sage-ladder supply current with pd floating
 .include ../circuits/sage_ladder.spice
 .include supply.inc
-.options klu
 
 * pd on its pad alone, from 0 V
 Cpad pd 0 1p

@@ -90,3 +90,72 @@ The ``bias_mirror`` block bench computed its loop gain in ngspice's control lang
 degrees of phase margin at typical, while ``measure.py`` gave 83.7 degrees from the same two injections.
 A copy of the cell with a real series source and a shunt current at the follower's base gave 83.7
 degrees (run by hand at typical). Both benches now use the tested calculation in ``measure.py``.
+
+Bottom plates of the DC blocks
+------------------------------
+
+Once the DC-block MIMs were split into devices within the kit's single-MIM area and their Metal5
+bottom plates were modelled (116 fF on each port side), S22 at slow_cold rose to -9.8 dB at 12 GHz
+and S21 fell to 9.64 dB (``sparam``, schematic). The first base tap and the last collector tap are
+now padded 116 fF lighter, which brought S22 at slow_cold to -12.1 dB.
+
+Taps padded for 16 CE devices
+-----------------------------
+
+When each cell went to 20 CE devices to match the bias reference, its input capacitance grew to about
+106 fF while the padding stayed at 170 fF, so the base taps carried 281 fF and the flatness at
+slow_cold was 2.53 dB. The taps were padded again for the drawn cell's wiring, which gave 2.26 dB on
+the extracted cell.
+
+Gain-cell bench at a fixed base voltage
+---------------------------------------
+
+The ``gain_cell`` bench held its base at 0.8875 V at every corner, so its cell ran at 1.5 to 7 mA
+against the macro's steady 3.9 mA. The bench now biases the cell from the real power-down switch and
+bias mirror through the macro's own base and collector paths, and matches the macro's cell current to
+four digits. Its headroom loop also covered only 16 of the 20 CE devices, and now covers every one.
+
+Cascode oscillation with an inductive base
+------------------------------------------
+
+In the first drawing of the gain cell the CB collector wires crossed the cascode bus, which gave 3.1 fF
+from the collector line to the cascode node. With 0.5 nH in series with the cascode base (a what-if run
+outside CI) mu fell to 0.967 near 24 GHz, in the manner of a Colpitts oscillator. The cascode bus now
+stops short of the CB group and joins under it on Metal4, which cuts the coupling to 1.26 fF and gives mu
+of 1.006 or more.
+
+Loop gain refused with the nMOS follower
+----------------------------------------
+
+With the follower changed to an sg13_hv nMOS, ``bias_loop`` refused its sweep because the loop gain did
+not start near 0 degrees. The follower's gate draws no current, so the mirror node's DC conductance was
+only the reference device's output conductance, whose self-heating part ngspice's ``.ac`` gives with
+the wrong sign (-4.3 uS against +5.0 uS in ``.op``, at 0.2 mA and 1 V). A small diode-connected nMOS
+now gives the mirror node about 3 uS, and the loop sweeps start at 10 Hz. The margin is 89 to 91
+degrees at about 6 MHz.
+
+Reference device at the pin voltage after power-down
+----------------------------------------------------
+
+In ``stress`` at 2.625 V the reference device reached 2.06 to 2.13 V just after the release from
+power-down. At entry the dead mirror had stayed on the pin, 200 uA charged the pin to 2.57 V, and the
+series diode left the reference device at the pin voltage less a small Vbe. An sg13_hv nMOS cascode
+gated by vb2 replaces the diode, so the reference device's collector sits at vb2 less a threshold (0.76
+V at typical, 0.81 V at fast_hot) and the cascode takes the pin voltage while vb2 is down.
+
+A floating-pd case that could not fail
+--------------------------------------
+
+The ``powerdown`` bench floated pd through 1 Tohm to the same driver at vdd, from the same operating
+point, so ``idd_float_ua`` equalled ``idd_pd_ua`` to the last digit. The row ``powerdown_float`` now has
+a deck of its own with pd on its 1 pF pad from 0 V, and the planted fault that removes the pull-up reads
+18,233 uA against 3.6 uA at fast_hot.
+
+Extracted benches too slow for CI
+---------------------------------
+
+With the gain cell and bias mirror extracted, ``stress`` at slow_cold took 12 min 50 s against 2 min
+53 s on the schematic, which would have taken the whole sign-off run past 20 minutes. ngspice was
+solving with SPARSE 1.3. The two stress decks now ask for KLU, which ran the same first 120 ns 4.4
+times faster with node voltages equal to within 1e-13 V. The other decks keep SPARSE: with KLU the
+operating point of ``wake`` at slow_cold failed (timestep too small), and KLU breaks ``.noise``.
