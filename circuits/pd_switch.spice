@@ -133,35 +133,4 @@ XMDD dummy_top dummy_top dummy_middle vss sg13_hv_nmos w=80u l=0.45u ng=8 m=1 ; 
 XQD2 dummy_middle dummy_middle vss vss npn13G2 Nx=1                ; one Vbe, as vb1
 XMDZ dummy_middle dummy_off vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
-* wire loads
-XCP1 pd_inverted vss cparasitic c=5f
-XCP2 pd_buffered vss cparasitic c=5f
-XCP3 iref_missing vss cparasitic c=5f
-XCP21 bias_low vss cparasitic c=5f
-XCP22 full_on vss cparasitic c=5f
-XCP23 full_on_middle vss cparasitic c=5f
-XCP24 follower_sense vss cparasitic c=5f
-XCP25 follower_ok vss cparasitic c=5f
-XCP26 loss_hold_b vss cparasitic c=5f
-XCP30 disable_middle vss cparasitic c=5f
-XCP19 iref_low vss cparasitic c=5f
-XCP20 dummy_off vss cparasitic c=5f
-XCP31 dummy_off_middle vss cparasitic c=5f
-XCP32 vb1_low vss cparasitic c=5f
-XCP4 enable_raw vss cparasitic c=5f
-XCP5 disable vss cparasitic c=10f
-XCP6 enable vss cparasitic c=10f
-XCP7 header_gate vss cparasitic c=20f
-XCP8 header_on vss cparasitic c=5f
-XCP9 pulldown_gate vss cparasitic c=5f
-XCP10 clamp_gate vss cparasitic c=10f
-XCP11 dummy_top vss cparasitic c=5f
-XCP12 dummy_middle vss cparasitic c=5f
-XCP13 nor_middle vss cparasitic c=5f
-XCP14 pulldown_middle vss cparasitic c=5f
-XCP15 clamp_middle vss cparasitic c=5f
-XCP16 kick_middle vss cparasitic c=5f
-XCP17 header_sense vss cparasitic c=5f
-XCP18 kick_gate vss cparasitic c=5f
-
 .ends pd_switch

@@ -439,8 +439,367 @@ def draw_bias_mirror(layout):
 
 # pd_switch
 
+PD_SWITCH_RAIL = 3.0
+PD_SWITCH_GAP = 0.6
+PD_SWITCH_TRACK_PITCH = 0.7
+
+
+def pd_switch_stack(cell, bottom, top, x, y, columns=1, rows=1):
+    if bottom != top:
+        place(cell, via(cell.layout(), bottom, top, columns, rows), x, y)
+
+
+def pd_switch_oxide(cell, x1, y1, x2, y2):
+    """Thick gate oxide, which the shared layer table leaves out."""
+    cell.shapes(cell.layout().layer(44, 0)).insert(pya.DBox(x1, y1, x2, y2))
+
+
+def pd_switch_terminals(l, ng):
+    """Source and drain strip centres, and the outermost x of the device's stubs."""
+    pitch = l + 0.38
+    strips = [0.15 + index * pitch for index in range(ng + 1)]
+    if ng == 1:
+        gate = 0.34 + l / 2
+        low, high = min(strips[0], gate - 0.7), max(strips[1], gate + 0.7)
+    else:
+        low, high = -0.6, strips[-1] + 0.7
+    left = min(-0.62, low - 0.3)
+    right = max(ng * pitch + 0.3 + 0.62, high + 0.3)
+    return strips, low, high, left, right
+
+
+def pd_switch_mos(cell, model, x, y, flip, w, l, ng, drain, gate, source, supply):
+    """A MOS with its far side on the supply rail and its other terminals brought out
+    on Metal1 or Metal2 along its near side. Flipped devices face down. Returns the
+    stub points as (net, x, y, layer)."""
+    sign = -1 if flip else 1
+
+    def box(name, u1, v1, u2, v2):
+        rect(cell, name, x + u1, y + sign * v1, x + u2, y + sign * v2)
+
+    def stack(bottom, top, u, v, columns=1, rows=1):
+        pd_switch_stack(cell, bottom, top, x + u, y + sign * v, columns, rows)
+
+    place(cell, device(cell.layout(), model, w=w, l=l, ng=ng), x, y, mirror=flip)
+    strips, low, high, _, _ = pd_switch_terminals(l, ng)
+    finger = w / ng
+    points = []
+
+    # single finger: strips and gate straight out, the strips jogged clear of the gate
+    if ng == 1:
+        near = finger + 1.3
+        centre = 0.34 + l / 2
+        half = min(l, 0.45) / 2
+        box("GatPoly", centre - half, finger, centre + half, finger + 0.75)
+        stack("GatPoly", "Metal1", centre, finger + 0.6)
+        box("Metal1", centre - 0.1, finger + 0.52, centre + 0.1, near)
+        points.append((gate, centre, near))
+        for strip, net, target in ((strips[0], source, low), (strips[1], drain, high)):
+            if net == supply:
+                box("Metal1", strip - 0.08, -1.3, strip + 0.08, 0.1)
+                continue
+            box("Metal1", strip - 0.08, finger - 0.1, strip + 0.08, near + 0.105)
+            box("Metal1", min(strip - 0.08, target), near - 0.105, max(strip + 0.08, target), near + 0.105)
+            points.append((net, target, near))
+        return [(net, x + u, y + sign * v, "Metal1") for net, u, v in points]
+
+    # several fingers: gates on a poly bar, odd strips on a Metal2 bar
+    near = finger + 1.4
+    pitch = l + 0.38
+    left, right = 0.34, 0.34 + (ng - 1) * pitch + l
+    box("GatPoly", left, finger + 0.1, right, finger + 0.5)
+    columns = max(1, int((right - left + 0.04) / 0.34) - 1)
+    stack("GatPoly", "Metal1", (left + right) / 2, finger + 0.3, columns, 1)
+    box("Metal1", left, finger + 0.195, high + 0.1, finger + 0.405)
+    box("Metal1", high - 0.1, finger + 0.195, high + 0.1, near)
+    result = [(gate, x + high, y + sign * near, "Metal1")]
+
+    odd = strips[1::2]
+    bar = finger - 1.2
+    for strip in odd:
+        stack("Metal1", "Metal2", strip, bar, 1, 3)
+    box("Metal2", odd[0] - 0.1, bar - 0.5, odd[-1] + 0.1, bar + 0.5)
+    box("Metal2", odd[0] - 0.1, bar, odd[0] + 0.1, near)
+    result.append((drain, x + odd[0], y + sign * near, "Metal2"))
+
+    # even strips to the rail, or on a Metal1 bar behind the device and up its left side
+    even = strips[0::2]
+    if source == supply:
+        for strip in even:
+            box("Metal1", strip - 0.08, -1.3, strip + 0.08, 0.1)
+    else:
+        for strip in even:
+            box("Metal1", strip - 0.08, -0.9, strip + 0.08, 0.1)
+        box("Metal1", low - 0.1, -0.9, even[-1] + 0.08, -0.6)
+        box("Metal1", low - 0.1, -0.9, low + 0.1, near)
+        result.append((source, x + low, y + sign * near, "Metal1"))
+    return result
+
+
+def pd_switch_row(cell, devices, y, flip, supply):
+    """Places a row of devices from x = 0 and returns their stub points, the x extent
+    of each device and the greatest finger width."""
+    points, extents = [], []
+    cursor = 0.0
+    for name, model, drain, gate, source, w, l, ng in devices:
+        if model == "npn13G2":
+            # diode-connected npn, emitter down to the rail on Metal2
+            centre = cursor + 4.4
+            place(cell, npn(cell.layout()), centre, y + 3.4)
+            line = centre - 1.7
+            rect(cell, "Metal1", centre - 0.975, y + 2.14, line - 0.2, y + 2.38)
+            rect(cell, "Metal1", line - 0.2, y + 4.41, centre - 0.925, y + 4.65)
+            rect(cell, "Metal1", line - 0.2, y + 2.14, line + 0.2, y + 8.0)
+            rect(cell, "Metal2", centre - 0.4, y + 2.9, centre + 0.4, y - 1.2 - PD_SWITCH_RAIL / 2)
+            pd_switch_stack(cell, "Metal1", "Metal2", centre, y - 1.2 - PD_SWITCH_RAIL / 2, 2, 1)
+            points.append((drain, line, y + 8.0, "Metal1"))
+            extents.append((name, cursor, cursor + 8.8))
+            cursor += 8.8 + PD_SWITCH_GAP
+            continue
+        _, _, _, left, right = pd_switch_terminals(l, ng)
+        x = cursor - left
+        points += pd_switch_mos(cell, model, x, y, flip, w, l, ng, drain, gate, source, supply)
+        extents.append((name, cursor, x + right))
+        cursor = x + right + PD_SWITCH_GAP
+    widest = max(w / ng for _, model, _, _, _, w, _, ng in devices if model != "npn13G2")
+    return points, extents, widest
+
+
+def pd_switch_stubs(cell, points, tracks, layer_name):
+    """Runs a vertical stub from every point to its net's track."""
+    ends = {}
+    for net, x, y, arrival in points:
+        track = tracks[net]
+        pd_switch_stack(cell, arrival, layer_name, x, y)
+
+        # widen the pads that a stack leaves on its inner layers, which are under the least area
+        inner = ["Metal2", "Metal3"] if arrival == "Metal1" else ["Metal3"]
+        if layer_name == "Metal4":
+            for name in inner:
+                rect(cell, name, x - 0.145, y - 0.26, x + 0.145, y + 0.26)
+        rect(cell, layer_name, x - 0.1, min(y, track), x + 0.1, max(y, track))
+        if layer_name == "Metal2":
+            pd_switch_stack(cell, "Metal2", "Metal3", x, track)
+        else:
+            pd_switch_stack(cell, "Metal3", "Metal4", x, track)
+        ends.setdefault(net, []).append(x)
+    return ends
+
+
 def draw_pd_switch(layout):
-    raise NotImplementedError("pd_switch is not drawn yet")
+    top = layout.create_cell("pd_switch")
+    nmos, pmos = "nmosHV", "pmosHV"
+
+    # device table: name, model, drain, gate, source, w, l, fingers
+    lower_row = [
+        ("XMN1", nmos, "pd_inverted", "pd", "vss", 1, 0.45, 1),
+        ("XMN2", nmos, "pd_buffered", "pd_inverted", "vss", 1, 0.45, 1),
+        ("XMNS", nmos, "iref_low", "iref", "vss", 0.3, 10, 1),
+        ("XMNO", nmos, "iref_ok_slow", "iref_low", "vss", 2, 0.45, 1),
+        ("XMNM", nmos, "iref_missing", "iref_ok_slow", "vss", 1, 0.45, 1),
+        ("XMNK", nmos, "iref", "vcc", "vss", 0.3, 20, 1),
+        ("XMNA", nmos, "enable_raw", "pd_buffered", "vss", 1, 0.45, 1),
+        ("XMNB", nmos, "enable_raw", "iref_missing", "vss", 1, 0.45, 1),
+        ("XMN3", nmos, "disable", "enable_raw", "disable_middle", 4, 0.45, 1),
+        ("XMN5", nmos, "disable_middle", "loss_hold_b", "vss", 4, 0.45, 1),
+        ("XMN4", nmos, "enable", "disable", "vss", 4, 0.45, 1),
+        ("XMFR", nmos, "follower_sense", "iref", "vb1", 10, 0.45, 1),
+        ("XMFD", nmos, "follower_sense", "disable", "vss", 1, 0.45, 1),
+        ("XMFI", nmos, "follower_ok", "follower_sense", "vss", 1, 2, 1),
+        ("XMLR", nmos, "loss_hold", "pd_buffered", "vss", 1, 0.45, 1),
+        ("XMLM", nmos, "loss_hold", "iref_missing", "vss", 1, 0.45, 1),
+        ("XMLI", nmos, "loss_hold_b", "loss_hold", "vss", 1, 0.45, 1),
+        ("XMND", nmos, "header_gate", "enable", "vss", 1, 8, 1),
+        ("XMK1", nmos, "header_gate", "kick_gate", "kick_middle", 4, 0.45, 1),
+        ("XMK2", nmos, "kick_middle", "enable", "vss", 4, 0.45, 1),
+        ("XMRS", nmos, "header_sense", "vcc", "vss", 0.4, 20, 1),
+        ("XMNI", nmos, "kick_gate", "header_sense", "vss", 1, 0.45, 1),
+        ("XMBS", nmos, "bias_low", "vb1", "vss", 16, 2, 1),
+        ("XMNW", nmos, "full_on", "bias_low", "vss", 1, 0.45, 1),
+        ("XMNX", nmos, "full_on", "disable", "vss", 1, 0.45, 1),
+        ("XMNL", nmos, "header_gate", "full_on", "vss", 4, 0.45, 1),
+        ("XMNH", nmos, "header_on", "header_gate", "vss", 1, 2, 1),
+        ("XMNE", nmos, "pulldown_gate", "enable", "vss", 1, 0.45, 1),
+        ("XMNF", nmos, "pulldown_gate", "header_on", "vss", 1, 0.45, 1),
+        ("XMPULL", nmos, "vccs", "pulldown_gate", "vss", 40, 0.45, 4),
+        ("XMNG", nmos, "clamp_gate", "enable", "vss", 1, 0.45, 1),
+        ("XMNV", nmos, "clamp_gate", "vccs", "vss", 4, 0.45, 1),
+        ("XMC1", nmos, "vb1", "clamp_gate", "vss", 10, 0.45, 2),
+        ("XMC2", nmos, "vb2", "clamp_gate", "vss", 10, 0.45, 2),
+        ("XMIG", nmos, "irefm", "clamp_gate", "vss", 1, 0.45, 1),
+        ("XMBT", nmos, "vb1_low", "vb1", "vss", 16, 2, 1),
+        ("XMNC", nmos, "dummy_off", "clamp_gate", "vss", 1, 0.45, 1),
+        ("XMNQ", nmos, "dummy_off", "vb1_low", "vss", 1, 0.45, 1),
+        ("XMDD", nmos, "dummy_top", "dummy_top", "dummy_middle", 80, 0.45, 8),
+        ("XQD2", "npn13G2", "dummy_middle", "dummy_middle", "vss", 0, 0, 0),
+        ("XMDZ", nmos, "dummy_middle", "dummy_off", "vss", 1, 0.45, 1),
+    ]
+    upper_row = [
+        ("XMPU", pmos, "pd", "vss", "vcc", 0.3, 1, 1),
+        ("XMP1", pmos, "pd_inverted", "pd", "vcc", 2, 0.45, 1),
+        ("XMP2", pmos, "pd_buffered", "pd_inverted", "vcc", 2, 0.45, 1),
+        ("XMPS", pmos, "iref_low", "iref", "vcc", 1, 10, 1),
+        ("XMPO", pmos, "iref_ok_slow", "iref_low", "vcc", 0.3, 10, 1),
+        ("XMPM", pmos, "iref_missing", "iref_ok_slow", "vcc", 2, 0.45, 1),
+        ("XMPA", pmos, "nor_middle", "pd_buffered", "vcc", 4, 0.45, 1),
+        ("XMPB", pmos, "enable_raw", "iref_missing", "nor_middle", 4, 0.45, 1),
+        ("XMP3", pmos, "disable", "enable_raw", "vcc", 4, 0.45, 1),
+        ("XMP5", pmos, "disable", "loss_hold_b", "vcc", 4, 0.45, 1),
+        ("XMP4", pmos, "enable", "disable", "vcc", 8, 0.45, 1),
+        ("XMFU", pmos, "follower_sense", "disable", "vcc", 2, 5, 1),
+        ("XMFJ", pmos, "follower_ok", "follower_sense", "vcc", 1, 0.45, 1),
+        ("XMLS", pmos, "loss_hold", "follower_ok", "vcc", 1, 0.45, 1),
+        ("XMLJ", pmos, "loss_hold_b", "loss_hold", "vcc", 2, 0.45, 1),
+        ("XMPD", pmos, "header_gate", "enable", "vcc", 40, 0.45, 4),
+        ("XMPI", pmos, "kick_gate", "header_sense", "vcc", 2, 0.45, 1),
+        ("XMBL", pmos, "bias_low", "vss", "vcc", 3.8, 10, 1),
+        ("XMPW", pmos, "full_on_middle", "bias_low", "vcc", 2, 0.45, 1),
+        ("XMPX", pmos, "full_on", "disable", "full_on_middle", 2, 0.45, 1),
+        ("XMPH", pmos, "header_on", "header_gate", "vcc", 4, 0.45, 1),
+        ("XMPE", pmos, "pulldown_middle", "enable", "vcc", 2, 0.45, 1),
+        ("XMPF", pmos, "pulldown_gate", "header_on", "pulldown_middle", 2, 0.45, 1),
+        ("XMPG", pmos, "clamp_middle", "enable", "vcc", 0.5, 5, 1),
+        ("XMPV", pmos, "clamp_gate", "vccs", "clamp_middle", 0.5, 5, 1),
+        ("XMT", pmos, "irefm", "clamp_gate", "iref", 100, 0.45, 10),
+        ("XMBU", pmos, "vb1_low", "vss", "vcc", 2.6, 10, 1),
+        ("XMPC", pmos, "dummy_off_middle", "clamp_gate", "vcc", 4, 0.45, 1),
+        ("XMPQ", pmos, "dummy_off", "vb1_low", "dummy_off_middle", 4, 0.45, 1),
+        ("XMDS", pmos, "dummy_top", "dummy_off", "iref", 20, 0.45, 2),
+        ("XMDB", pmos, "dummy_top", "clamp_gate", "vcc", 0.3, 20, 1),
+    ]
+
+    # channel tracks, bottom up
+    # The two hold caps sit west of the channel at their own tracks' heights, so those
+    # tracks are kept more than a cap apart.
+    tracks = [
+        "vss", "pd", "pd_inverted", "pd_buffered", "iref_low", "iref", "iref_ok_slow",
+        "iref_missing", "enable_raw", "nor_middle", "disable", "disable_middle", "enable",
+        "loss_hold_b", "follower_sense", "follower_ok", "vb1", "vb2", "irefm", "kick_middle",
+        "kick_gate", "bias_low", "full_on", "full_on_middle", "loss_hold", "header_on",
+        "pulldown_gate", "pulldown_middle", "clamp_gate", "clamp_middle", "vb1_low",
+        "dummy_off", "dummy_off_middle", "dummy_top", "dummy_middle", "header_sense",
+        "header_gate", "vccs", "vcc",
+    ]
+
+    # lower row with the ground rail below
+    rail = PD_SWITCH_RAIL
+    lower_points, lower_extents, lower_widest = pd_switch_row(top, lower_row, 0.0, False, "vss")
+    lower_near = max(y for _, _, y, _ in lower_points)
+    channel = lower_near + 1.5
+    heights = {net: channel + index * PD_SWITCH_TRACK_PITCH for index, net in enumerate(tracks)}
+    channel_top = heights[tracks[-1]]
+
+    # upper row, facing down, with the supply rail above
+    upper_base = channel_top + 1.5 + 12.0
+    upper_points, upper_extents, upper_widest = pd_switch_row(top, upper_row, upper_base, True, "vcc")
+    upper_near = min(y for _, _, y, _ in upper_points)
+    if upper_near < channel_top + 1.0:
+        raise RuntimeError("the upper row reaches into the channel")
+
+    # header and its replica, facing up above the supply rail
+    header_base = upper_base + 2.4 + rail
+    header = pd_switch_mos(top, pmos, 0.0, header_base, False, 3600, 0.45, 180, "vccs", "header_gate", "vcc", "vcc")
+    header_strips, _, header_gate_x, _, header_right = pd_switch_terminals(0.45, 180)
+    _, _, _, replica_left, replica_right = pd_switch_terminals(0.45, 1)
+    replica_x = header_gate_x + 0.3 + PD_SWITCH_GAP - replica_left
+    replica = pd_switch_mos(top, pmos, replica_x, header_base, False, 20, 0.45, 1, "header_sense", "header_gate", "vcc", "vcc")
+    east = max(extent[2] for extent in lower_extents + upper_extents + [("XMR", 0, replica_x + replica_right)]) + 1.5
+
+    # strap the header's drain strips onto a wide Metal3 vccs bus
+    bus = header_base + 20.0 - 1.2
+    for strip in header_strips[1::2]:
+        pd_switch_stack(top, "Metal2", "Metal3", strip, bus, 1, 3)
+    rect(top, "Metal3", 0.0, bus - 1.5, east + 0.5, bus + 1.5)
+
+    # header gate and replica drain tracks above the header
+    header_tracks = {"header_gate": header_base + 22.4, "header_sense": header_base + 23.1}
+    for net, x, y, arrival in header[:1] + replica:
+        height = header_tracks[net]
+        pd_switch_stack(top, arrival, "Metal2", x, y)
+        rect(top, "Metal2", x - 0.1, y, x + 0.1, height)
+        pd_switch_stack(top, "Metal2", "Metal3", x, height)
+
+    # drop vccs, header_gate and header_sense east of the rows to the channel
+    risers = {"vccs": (east, bus), "header_gate": (east + 1.5, header_tracks["header_gate"]),
+              "header_sense": (east + 3.0, header_tracks["header_sense"])}
+    for net, (x, height) in risers.items():
+        if net != "vccs":
+            rect(top, "Metal3", header_gate_x - 0.15, height - 0.15, x + 0.3, height + 0.15)
+        rect(top, "Metal4", x - 0.3, heights[net], x + 0.3, height)
+        pd_switch_stack(top, "Metal3", "Metal4", x, height, 2, 2)
+        pd_switch_stack(top, "Metal3", "Metal4", x, heights[net], 2, 1)
+
+    # stubs into the channel
+    ends = {}
+    for net, xs in pd_switch_stubs(top, lower_points, heights, "Metal4").items():
+        ends.setdefault(net, []).extend(xs)
+    for net, xs in pd_switch_stubs(top, upper_points, heights, "Metal2").items():
+        ends.setdefault(net, []).extend(xs)
+    for net, (x, _) in risers.items():
+        ends[net].append(x)
+
+    # hold caps west of the channel, bottom plates strapped down to the ground rail
+    cap_x = -16.0
+    for net in ("iref_ok_slow", "loss_hold"):
+        height = heights[net]
+        place(top, device(layout, "cmim", w=8.0, l=8.0), cap_x, height - 4.0)
+        rect(top, "TopMetal1", cap_x + 7.0, height - 0.82, cap_x + 10.52, height + 0.82)
+        pd_switch_stack(top, "Metal3", "TopMetal1", cap_x + 9.7, height, 2, 2)
+        ends[net].append(cap_x + 9.7)
+    ground = -1.2 - rail / 2
+    rect(top, "Metal5", cap_x - 0.6, ground, cap_x + 0.4, heights["loss_hold"])
+    pd_switch_stack(top, "Metal1", "Metal5", cap_x - 0.1, ground, 2, 2)
+
+    # tie the vss and vcc tracks to their rails west of the rows
+    supply = upper_base + 1.2 + rail / 2
+    ties = {"vss": (-2.0, ground), "vcc": (-3.0, supply)}
+    for net, (x, height) in ties.items():
+        rect(top, "Metal4", x - 0.3, min(heights[net], height), x + 0.3, max(heights[net], height))
+        pd_switch_stack(top, "Metal3", "Metal4", x, heights[net], 2, 1)
+        pd_switch_stack(top, "Metal1", "Metal4", x, height, 2, 2)
+        ends[net].append(x)
+
+    # channel tracks
+    for net in tracks:
+        height = heights[net]
+        rect(top, "Metal3", min(ends[net]) - 0.3, height - 0.15, max(ends[net]) + 0.3, height + 0.15)
+
+    # rails with their substrate and well ties
+    lower_right = lower_extents[-1][2]
+    rect(top, "Metal1", cap_x - 1.0, -1.2 - rail, lower_right + 0.5, -1.2)
+    for index in range(int((lower_right - 4.0) // 8.0) + 1):
+        place(top, tap(layout, "ptap1", w=4.0, l=1.0), index * 8.0, ground - 0.5)
+    rect(top, "Metal1", -4.0, upper_base + 1.2, east + 3.5, upper_base + 1.2 + rail)
+    for index in range(int((east - 4.0) // 8.0) + 1):
+        place(top, tap(layout, "ntap1", w=4.0, l=1.0), index * 8.0, supply - 0.5)
+
+    # second supply rail over the header
+    # The header's fingers are 20 um long, so the far end of each is out of latch-up
+    # reach of the ties below it, and a second row of ties runs along its top.
+    crest = header_base + 22.8
+    rect(top, "Metal1", -4.0, crest - 1.0, header_gate_x - 0.8, crest + 1.0)
+    rect(top, "Metal1", -4.0, upper_base + 1.2, -2.6, crest + 1.0)
+    for index in range(int((header_gate_x - 4.8) // 8.0) + 1):
+        place(top, tap(layout, "ntap1", w=4.0, l=1.0), index * 8.0, crest - 0.5)
+
+    # wells and thick gate oxide
+    # The npn leaves a gap in the lower row's oxide, so the oxide is drawn device by device.
+    upper_right = upper_extents[-1][2]
+    rect(top, "NWell", -0.8, upper_base - upper_widest - 1.0, east + 4.0, crest + 1.5)
+    pd_switch_oxide(top, -0.5, upper_base - upper_widest - 0.8, upper_right + 0.3, upper_base + 0.62)
+    pd_switch_oxide(top, -0.62, header_base - 0.62, replica_x + replica_right, header_base + 20.8)
+    for name, left, right in lower_extents:
+        if name.startswith("XQ"):
+            continue
+        pd_switch_oxide(top, left - PD_SWITCH_GAP / 2, -0.62, right + PD_SWITCH_GAP / 2, lower_widest + 0.8)
+
+    # ports
+    for net in ("pd", "iref", "irefm", "vb1", "vb2"):
+        label(top, "Metal3", net, min(ends[net]), heights[net])
+    label(top, "Metal3", "vccs", 1.0, bus)
+    label(top, "Metal1", "vcc", -2.0, supply + 1.0)
+    label(top, "Metal1", "vss", cap_x, ground)
+    return top
 
 
 # cells and output
