@@ -468,10 +468,11 @@ def pd_switch_terminals(l, ng):
     return strips, low, high, left, right
 
 
-def pd_switch_mos(cell, model, x, y, flip, w, l, ng, drain, gate, source, supply):
+def pd_switch_mos(cell, model, x, y, flip, w, l, ng, drain, gate, source, supply, drain_out=True):
     """A MOS with its far side on the supply rail and its other terminals brought out
     on Metal1 or Metal2 along its near side. Flipped devices face down. Returns the
-    stub points as (net, x, y, layer)."""
+    stub points as (net, x, y, layer). With drain_out false, a multi-finger drain stays
+    on its Metal2 bar."""
     sign = -1 if flip else 1
 
     def box(name, u1, v1, u2, v2):
@@ -519,8 +520,9 @@ def pd_switch_mos(cell, model, x, y, flip, w, l, ng, drain, gate, source, supply
     for strip in odd:
         stack("Metal1", "Metal2", strip, bar, 1, 3)
     box("Metal2", odd[0] - 0.1, bar - 0.5, odd[-1] + 0.1, bar + 0.5)
-    box("Metal2", odd[0] - 0.1, bar, odd[0] + 0.1, near)
-    result.append((drain, x + odd[0], y + sign * near, "Metal2"))
+    if drain_out:
+        box("Metal2", odd[0] - 0.1, bar, odd[0] + 0.1, near)
+        result.append((drain, x + odd[0], y + sign * near, "Metal2"))
 
     # even strips to the rail, or on a Metal1 bar behind the device and up its left side
     even = strips[0::2]
@@ -572,7 +574,7 @@ def pd_switch_stubs(cell, points, tracks, layer_name):
         track = tracks[net]
         pd_switch_stack(cell, arrival, layer_name, x, y)
 
-        # widen the pads that a stack leaves on its inner layers, which are under the least area
+        # pad the stack's inner layers out to the least metal area
         inner = ["Metal2", "Metal3"] if arrival == "Metal1" else ["Metal3"]
         if layer_name == "Metal4":
             for name in inner:
@@ -590,7 +592,7 @@ def draw_pd_switch(layout):
     top = layout.create_cell("pd_switch")
     nmos, pmos = "nmosHV", "pmosHV"
 
-    # device table: name, model, drain, gate, source, w, l, fingers
+    # device table: name, model, drain, gate, source, w, l, fingers (collector, base, emitter for the npn)
     lower_row = [
         ("XMN1", nmos, "pd_inverted", "pd", "vss", 1, 0.45, 1),
         ("XMN2", nmos, "pd_buffered", "pd_inverted", "vss", 1, 0.45, 1),
@@ -698,12 +700,14 @@ def draw_pd_switch(layout):
 
     # header and its replica, facing up above the supply rail
     header_base = upper_base + 2.4 + rail
-    header = pd_switch_mos(top, pmos, 0.0, header_base, False, 3600, 0.45, 180, "vccs", "header_gate", "vcc", "vcc")
+    header = pd_switch_mos(top, pmos, 0.0, header_base, False, 3600, 0.45, 180, "vccs", "header_gate", "vcc", "vcc",
+                           drain_out=False)
     header_strips, _, header_gate_x, _, header_right = pd_switch_terminals(0.45, 180)
     _, _, _, replica_left, replica_right = pd_switch_terminals(0.45, 1)
     replica_x = header_gate_x + 0.3 + PD_SWITCH_GAP - replica_left
-    replica = pd_switch_mos(top, pmos, replica_x, header_base, False, 20, 0.45, 1, "header_sense", "header_gate", "vcc", "vcc")
-    east = max(extent[2] for extent in lower_extents + upper_extents + [("XMR", 0, replica_x + replica_right)]) + 1.5
+    replica = pd_switch_mos(top, pmos, replica_x, header_base, False, 20, 0.45, 1,
+                            "header_sense", "header_gate", "vcc", "vcc")
+    east = max([extent[2] for extent in lower_extents + upper_extents] + [replica_x + replica_right]) + 1.5
 
     # strap the header's drain strips onto a wide Metal3 vccs bus
     bus = header_base + 20.0 - 1.2
@@ -713,7 +717,7 @@ def draw_pd_switch(layout):
 
     # header gate and replica drain tracks above the header
     header_tracks = {"header_gate": header_base + 22.4, "header_sense": header_base + 23.1}
-    for net, x, y, arrival in header[:1] + replica:
+    for net, x, y, arrival in header + replica:
         height = header_tracks[net]
         pd_switch_stack(top, arrival, "Metal2", x, y)
         rect(top, "Metal2", x - 0.1, y, x + 0.1, height)
