@@ -11,5 +11,4 @@
 + v(xdut.xpd.disable)=0 v(xdut.xpd.enable)={vdd} v(xdut.xpd.header_gate)=0
 + v(xdut.xpd.header_on)={vdd} v(xdut.xpd.pulldown_gate)=0 v(xdut.xpd.clamp_gate)=0
 + v(xdut.xpd.dummy_off)={vdd} v(xdut.xpd.dummy_top)=1.3 v(xdut.xpd.dummy_middle)=0.65
-+ v(xdut.xpd.bias_low)=0 v(xdut.xpd.vb1_low)=0 v(xdut.xpd.full_on)={vdd} v(xdut.xpd.follower_sense)=0.9
-+ v(xdut.xpd.follower_ok)={vdd} v(xdut.xpd.loss_hold)=0 v(xdut.xpd.loss_hold_b)={vdd}
++ v(xdut.xpd.bias_low)=0 v(xdut.xpd.vb1_low)=0 v(xdut.xpd.full_on)={vdd}

@@ -27,36 +27,10 @@ XMNA enable_raw pd_buffered vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1    ; nor 
 XMNB enable_raw iref_missing vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMPA nor_middle pd_buffered vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
 XMPB enable_raw iref_missing nor_middle vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
-XMN3 disable enable_raw disable_middle vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1  ; nand with the follower loss hold
-XMN5 disable_middle loss_hold_b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+XMN3 disable enable_raw vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 XMP3 disable enable_raw vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
-XMP5 disable loss_hold_b vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
 XMN4 enable disable vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1       ; drives the header driver and switch gates
 XMP4 enable disable vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 m=1
-
-* follower current sense
-* One finger of the bias mirror's follower, with its gate on the pin and its source on vb1,
-* carries about 50 uA while the follower is biased. Once the reference current is lost the
-* follower's gate-source voltage collapses within nanoseconds, while the pin sense needs
-* microseconds, so the finger's current against a weak pull-up sets a hold that keeps the
-* header off. Only pd or the pin sense clears it, so the macro cannot wake again and again
-* on a missing reference.
-XMFR follower_sense iref vb1 vss sg13_hv_nmos w=10u l=0.45u ng=1 m=1    ; one 10 um finger of the follower
-XMFU follower_sense disable vcc vcc sg13_hv_pmos w=2u l=5u ng=1 m=1      ; 17 uA, trips at a third of the finger's current
-XMFD follower_sense disable vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1   ; holds the sense low while off
-XMFI follower_ok follower_sense vss vss sg13_hv_nmos w=1u l=2u ng=1 m=1  ; trips at 1.2 to 1.4 V, well above vb1
-XMFJ follower_ok follower_sense vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-
-* follower loss hold
-* The hold is a charged node rather than a latch, so the operating point has exactly one
-* solution. Its leakage keeps it set for far longer than the pin takes to fall under the
-* pin sense's trip once the reference current is gone.
-XMLS loss_hold follower_ok vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 m=1    ; sets the hold
-XMLR loss_hold pd_buffered vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1    ; pd clears it
-XMLM loss_hold iref_missing vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1   ; as does a missing reference
-XCL loss_hold vss cap_cmim w=8u l=8u m=1                                  ; 97 fF, set for milliseconds
-XMLI loss_hold_b loss_hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMLJ loss_hold_b loss_hold vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 
 * header gate driver
 * A fast kick takes the header gate down to the header threshold, sensed by a

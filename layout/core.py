@@ -602,15 +602,8 @@ def draw_pd_switch(layout):
         ("XMNK", nmos, "iref", "vcc", "vss", 0.3, 20, 1),
         ("XMNA", nmos, "enable_raw", "pd_buffered", "vss", 1, 0.45, 1),
         ("XMNB", nmos, "enable_raw", "iref_missing", "vss", 1, 0.45, 1),
-        ("XMN3", nmos, "disable", "enable_raw", "disable_middle", 4, 0.45, 1),
-        ("XMN5", nmos, "disable_middle", "loss_hold_b", "vss", 4, 0.45, 1),
+        ("XMN3", nmos, "disable", "enable_raw", "vss", 4, 0.45, 1),
         ("XMN4", nmos, "enable", "disable", "vss", 4, 0.45, 1),
-        ("XMFR", nmos, "follower_sense", "iref", "vb1", 10, 0.45, 1),
-        ("XMFD", nmos, "follower_sense", "disable", "vss", 1, 0.45, 1),
-        ("XMFI", nmos, "follower_ok", "follower_sense", "vss", 1, 2, 1),
-        ("XMLR", nmos, "loss_hold", "pd_buffered", "vss", 1, 0.45, 1),
-        ("XMLM", nmos, "loss_hold", "iref_missing", "vss", 1, 0.45, 1),
-        ("XMLI", nmos, "loss_hold_b", "loss_hold", "vss", 1, 0.45, 1),
         ("XMND", nmos, "header_gate", "enable", "vss", 1, 8, 1),
         ("XMK1", nmos, "header_gate", "kick_gate", "kick_middle", 4, 0.45, 1),
         ("XMK2", nmos, "kick_middle", "enable", "vss", 4, 0.45, 1),
@@ -646,12 +639,7 @@ def draw_pd_switch(layout):
         ("XMPA", pmos, "nor_middle", "pd_buffered", "vcc", 4, 0.45, 1),
         ("XMPB", pmos, "enable_raw", "iref_missing", "nor_middle", 4, 0.45, 1),
         ("XMP3", pmos, "disable", "enable_raw", "vcc", 4, 0.45, 1),
-        ("XMP5", pmos, "disable", "loss_hold_b", "vcc", 4, 0.45, 1),
         ("XMP4", pmos, "enable", "disable", "vcc", 8, 0.45, 1),
-        ("XMFU", pmos, "follower_sense", "disable", "vcc", 2, 5, 1),
-        ("XMFJ", pmos, "follower_ok", "follower_sense", "vcc", 1, 0.45, 1),
-        ("XMLS", pmos, "loss_hold", "follower_ok", "vcc", 1, 0.45, 1),
-        ("XMLJ", pmos, "loss_hold_b", "loss_hold", "vcc", 2, 0.45, 1),
         ("XMPD", pmos, "header_gate", "enable", "vcc", 40, 0.45, 4),
         ("XMPI", pmos, "kick_gate", "header_sense", "vcc", 2, 0.45, 1),
         ("XMBL", pmos, "bias_low", "vss", "vcc", 3.8, 10, 1),
@@ -671,13 +659,12 @@ def draw_pd_switch(layout):
     ]
 
     # channel tracks, bottom up
-    # The two hold caps sit west of the channel at their own tracks' heights, so those
-    # tracks are kept more than a cap apart.
+    # The delay cap sits west of the channel at its own track's height.
     tracks = [
         "vss", "pd", "pd_inverted", "pd_buffered", "iref_low", "iref", "iref_ok_slow",
-        "iref_missing", "enable_raw", "nor_middle", "disable", "disable_middle", "enable",
-        "loss_hold_b", "follower_sense", "follower_ok", "vb1", "vb2", "irefm", "kick_middle",
-        "kick_gate", "bias_low", "full_on", "full_on_middle", "loss_hold", "header_on",
+        "iref_missing", "enable_raw", "nor_middle", "disable", "enable",
+        "vb1", "vb2", "irefm", "kick_middle",
+        "kick_gate", "bias_low", "full_on", "full_on_middle", "header_on",
         "pulldown_gate", "pulldown_middle", "clamp_gate", "clamp_middle", "vb1_low",
         "dummy_off", "dummy_off_middle", "dummy_top", "dummy_middle", "header_sense",
         "header_gate", "vccs", "vcc",
@@ -742,16 +729,16 @@ def draw_pd_switch(layout):
     for net, (x, _) in risers.items():
         ends[net].append(x)
 
-    # hold caps west of the channel, bottom plates strapped down to the ground rail
+    # delay cap west of the channel, bottom plate strapped down to the ground rail
     cap_x = -16.0
-    for net in ("iref_ok_slow", "loss_hold"):
+    for net in ("iref_ok_slow",):
         height = heights[net]
         place(top, device(layout, "cmim", w=8.0, l=8.0), cap_x, height - 4.0)
         rect(top, "TopMetal1", cap_x + 7.0, height - 0.82, cap_x + 10.52, height + 0.82)
         pd_switch_stack(top, "Metal3", "TopMetal1", cap_x + 9.7, height, 2, 2)
         ends[net].append(cap_x + 9.7)
     ground = -1.2 - rail / 2
-    rect(top, "Metal5", cap_x - 0.6, ground, cap_x + 0.4, heights["loss_hold"])
+    rect(top, "Metal5", cap_x - 0.6, ground, cap_x + 0.4, heights["iref_ok_slow"])
     pd_switch_stack(top, "Metal1", "Metal5", cap_x - 0.1, ground, 2, 2)
 
     # tie the vss and vcc tracks to their rails west of the rows
