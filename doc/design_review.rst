@@ -120,6 +120,75 @@ bias mirror's input, so that the switch can hold the reference pin on a dummy lo
 from it while the macro is off. The new sequence was checked by the same runs as the findings above
 (``stress``, ``wake`` and ``bias_loop`` at every corner), not by a second review of its own.
 
+Review of the first cut
+-----------------------
+
+The netlists, benches and waveforms of the first cut were read again, one corner a run. Each
+finding below was shown with its failing case at the corner named, and its fix is covered by the run
+in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Run that covers it
+   * - R1
+     - serious
+     - ``stress_iref_lost`` at fast_hot: the npn follower reached 1.99 V once the reference current
+       was lost while active, and every CB device passed 1.5 V from about 155 ns, when the cells'
+       current had gone. The pin took 270 ns to reach the 1.25 V sense, and the header opened at
+       320 ns.
+     - The follower is an sg13_hv nMOS, so the 1.5 V rule no longer binds it, and the reference
+       device's series diode is an sg13_hv cascode on vb2. The CB devices still pass 1.5 V. A follower
+       sense that holds the header off met the row but broke the operating point, so it is not in the
+       design.
+     - ``stress_iref_lost`` at every corner, row ``vce_iref_lost``: missed, listed in
+       signoff/pending with its three attempts in doc/failures.rst.
+   * - R2
+     - serious
+     - ``wake`` at typical: vccs reached 1.71 V 40 ns after the release, sagged to 1.57 V and waited
+       for the RC-delayed full turn-on at 139 ns. The 10-90% ramp was 78 to 96 ns in the
+       ``pd_switch`` bench, and the base-collector junctions were forward-biased by 0.59 V (CE) and
+       0.51 V (CB) in that window.
+     - The full turn-on now follows vb1 reaching about 60 mV under its level, sensed by an nMOS
+       on vb1, and the dummy load holds the pin until vb1 is up. The RC delay is gone. The 10-90%
+       ramp is 44 to 61 ns in the ``pd_switch`` bench. vb1 still rises ahead of vb2, so a CE device
+       is forward-biased by 0.55 to 0.59 V for a few nanoseconds.
+     - ``wake`` at every corner prints ``cell_vbc_fwd_max_v`` under the project's row
+       ``cell_vbc_wake`` (at most 0.45 V): missed, listed in signoff/pending. ``pd_switch`` prints
+       ``t_ramp_ns``.
+   * - R3
+     - serious
+     - ``powerdown`` floated pd by a 1 Tohm resistor to the same driver at vdd, from the same operating
+       point, so ``idd_float_ua`` equalled ``idd_pd_ua`` to the last digit and the row could not fail.
+     - The row ``powerdown_float`` has a deck of its own with pd on its 1 pF pad from 0 V, and the
+       current is averaged from 200 ns to 1 us. A planted fault removes the pull-up.
+     - ``powerdown_float`` at fast_hot, and the fault ``pd_pullup_removed``, which the row
+       catches.
+   * - R4
+     - serious
+     - XCB1 (19,825 um2), XCIN, XCOUT and XCV (13,225 um2 each) and XCS (66,049 um2) were over the
+       kit's 5,625 um2 limit for one cap_cmim, and no bottom plate was modelled. About 94 fF on each
+       port took S21 at slow_cold to 9.67 dB and the group delay variation to 24.9 ps.
+     - Each of them is split into equal devices within the limit (4 for the vb1 bypass, 3 for each
+       DC block and the vcc decoupling, 13 for the vccs decoupling), and the bottom plates are modelled
+       as 116 fF on each port side. The first base tap and the last collector tap are padded lighter by
+       as much.
+     - ``sparam`` at every corner, and the 16 mismatch samples.
+   * - R5
+     - serious
+     - ``gain_cell`` held its base at 0.8875 V at every corner, so the cell ran at 4.00, 1.52 and 6.96
+       mA (typical, slow_cold, fast_hot) while the macro runs its cells at about 4 mA. Its gm of 38.5,
+       28.8 and 45.3 mS would have put a model fed from it off by -2.4 and +1.5 dB.
+     - The bench biases the cell from the real bias mirror and power-down switch with 200 uA, through
+       the macro's base and collector paths, with three neighbouring cells. Its cell current matches the
+       macro's to four digits (3.93 / 3.91 / 3.94 mA) and its gm is 44.9 to 45.2 mS.
+     - ``gain_cell`` at every corner, in ``core.toml`` under the row ``cell_transconductance``.
+
 Open cases
 ----------
 

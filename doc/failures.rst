@@ -74,14 +74,37 @@ Reference current lost while active
 -----------------------------------
 
 When the reference current is removed while the macro is on, the 20 pF pin falls only slowly, because
-the mirror loop eases its own pull as vb1 sags. The sense sees the loss after several hundred
-nanoseconds, while the follower's current collapses within about 15 ns, so it sees vccs less vb1
-(1.84 to 1.99 V in ``stress_iref_lost``). Three remedies were worked through by hand and none was
-simulated, because each fails on paper: a higher sense threshold cannot sit within 0.1 V of a pin level
-that moves 0.25 V over the corners, a cascode on the follower's collector saturates the follower at
-slow_cold, and a clamp of two diodes across it holds it at 1.7 V. A detector of the follower's own
-current, which would act within a few nanoseconds, is the next step. The case stays open as the row
-``vce_iref_lost``.
+the mirror loop eases its own pull as vb1 sags, and the pin sense at 1.25 V sees the loss after
+microseconds. The cells' current is gone within about 100 ns, the collector line rises to vccs and the
+CB devices pass 1.5 V. The row ``vce_iref_lost`` stays open after three simulated attempts, all in
+``stress_iref_lost`` at 2.625 V:
+
+1. The npn follower, which saw 1.84 to 1.99 V, was replaced by an sg13_hv nMOS, which the 1.5 V rule
+   does not bind. The CB devices still reached 1.60 V at typical and 1.55 to 1.64 V over the corners.
+2. One finger of the follower, gated from the pin with its source on vb1, was compared with a weak
+   pull-up and set a latch that held the header off until pd or the pin sense cleared it. vccs was
+   down within about 50 ns of the loss and the worst device saw 1.27 V (typical) and 1.28 V
+   (fast_hot), but the latch gave the operating point a second solution at slow_cold.
+3. The latch was replaced by a charged hold on 97 fF. The row was met as before (1.27 V at typical),
+   but with the gain cell and bias mirror extracted the operating point of ``sparam``, ``noise``,
+   ``power`` and ``bias_loop`` failed at typical and fast_hot, with the npn13G2 self-heating model
+   returning NaN at the first iteration. Taking out the sense's pull-up alone made it converge, and
+   a stronger hold discharge or other solver options did not, so the sense and hold were removed.
+
+A sense of the loss that leaves the operating point well posed, for example one that acts only
+through the slow pin-sense node, is the next step.
+
+Header stalled half-on at wake-up
+---------------------------------
+
+The weak ramp of the header gate starved the follower and the cells at about 1.6 V of vccs, and the
+RC-delayed full turn-on fired only about 120 ns after the release (``wake``, typical, vccs 1.57 V from
+40 to 139 ns, 10-90% ramp 78 to 96 ns). The full turn-on now follows vb1 reaching about 60 mV under
+its level, and the dummy load holds the pin until vb1 is up, so the pin no longer charges past its
+level while the reference device is off (it reached 2.03 V and overdrove the cells, CB forward Vbc
+0.69 V). The ramp is now 44 to 61 ns. A CE device is still forward-biased by 0.55 to 0.59 V during the
+ramp, because vb2 comes from a divider of vccs while vb1 is set by the mirror, so vb1 reaches its level
+first. The row ``cell_vbc_wake`` stays open.
 
 Two loop-gain calculations
 --------------------------

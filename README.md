@@ -64,14 +64,16 @@ make
 make test
 ```
 
-`make` prints the line sizing and runs every amplifier bench at the typical corner, printing its
-figures. `make test` runs the Python tests and then `signoff run` on every configuration in signoff/.
+`make` prints the line sizing, draws the three leaf cells into build/gds/ and runs every amplifier
+bench at the typical corner on them, printing its figures. `make layout-png` redraws the layout
+pictures, and `make crossings` runs sparam, noise, wake and stress at fast_hot with 2.375 V and at
+slow_cold with 2.625 V, outside CI. `make test` runs the Python tests and then `signoff run` on every configuration in signoff/.
 `.ci/run` installs what these need (a Python virtual environment from requirements.txt, and make and
 rsync where they are missing) and calls `make test`.
 
 The project needs these tools on the machine: `signoff`, the sign-off command, which judges every row
-of the specification over the corners and mismatch, ngspice 45, and the IHP SG13G2 kit under
-`$PDK_ROOT`. The last line of a signoff run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
+of the specification over the corners and mismatch, ngspice 45, a Python with KLayout's module
+(`$PYTHON_EXE`), and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of a signoff run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end.
 
 The whole CI run (`.ci/run` on a clean clone with an empty HOME, 2026-12-22) took 3 min 48 s on 8
@@ -94,24 +96,34 @@ The noise bench also prints the share of the output noise that comes from the rp
 
 ## Blocks
 
-| Block | File | Contents |
-|---|---|---|
-| gain_cell | circuits/gain_cell.spice | 16 CE npn13G2 at 0.25 mA, each with a 270 ohm rppd ballast, 4 CB npn13G2, cascode base decoupling behind 25 ohm, output snubber |
-| bias_mirror | circuits/bias_mirror.spice | reference device with a series diode, 12.4 kohm base feed, two-emitter follower with 300 ohm collector feed and a 2 mA bleed, vb2 from one Vbe over rppd |
-| pd_switch | circuits/pd_switch.spice | pd buffer with pull-up, reference sense at 1.25 V with a delayed enable, pMOS header with a ramped gate, vccs pull-down, base clamps, reference pass gate and dummy load |
-| coil | circuits/coil.spice | L with series R for Q 10 at 10 GHz |
-| sage_ladder | circuits/sage_ladder.spice | both lines, m-derived half section, terminations, padding and DC blocks, vb1 bypass behind 100 ohm, decoupling |
+| Block | File | Contents | Drawn |
+|---|---|---|---|
+| gain_cell | circuits/gain_cell.spice | 20 CE npn13G2 at 0.2 mA, each with a 270 ohm rppd ballast, 4 CB npn13G2, cascode base decoupling behind 25 ohm, output snubber | yes, 4,757 um2 |
+| bias_mirror | circuits/bias_mirror.spice | reference device and ballast drawn as a CE device of a cell, sg13_hv cascode on vb2, 12.4 kohm base feed, sg13_hv nMOS follower with a 1 mA bleed, vb2 from one Vbe over rppd | yes, 4,525 um2 |
+| pd_switch | circuits/pd_switch.spice | pd buffer with pull-up, reference sense at 1.25 V with a delayed enable, pMOS header with a one-finger replica and a ramped gate, full turn-on once vb1 is up, vccs pull-down, base clamps, reference pass gate and dummy load | yes, 18,053 um2 |
+| coil | circuits/coil.spice | L with series R for Q 10 at 10 GHz | no, model |
+| sage_ladder | circuits/sage_ladder.spice | both lines, m-derived half section, terminations, padding and DC blocks (split into MIMs of at most 5,625 um2, bottom plates modelled), vb1 bypass behind 100 ohm, decoupling | no, top |
+
+The three leaf cells are drawn by `layout/core.py` (`make layout`, into build/gds/), from the kit's
+fixed npn13G2 and its PCells, and are clean in DRC and LVS (`signoff run signoff/core.toml`). Their
+areas are from that run. Every row of `signoff/sage_ladder.toml` simulates the extracted cells,
+capacitance only, under the lumped lines and the undrawn top level. `make layout-png` draws the
+pictures below.
+
+![gain_cell](doc/gain_cell_layout.png)
+![bias_mirror](doc/bias_mirror_layout.png)
+![pd_switch](doc/pd_switch_layout.png)
 
 The line values come from `python3 model/sizing.py` (0.637 nH and 255 fF a section). The taps are
-padded with MIM to 255 fF, less the cell's 80 fF input and 43 fF output capacitance from the
-`gain_cell` bench.
+padded with MIM to 255 fF with the drawn cell's 116 fF input and 45 fF output capacitance. The first
+base tap and the last collector tap are padded 116 fF lighter, to take up the DC blocks' bottom plates.
 
-In power-down the reference current is diverted into a dummy stack that holds the pin near its active
+In power-down the reference current is diverted into a dummy load that holds the pin near its active
 level, so a wake-up does not wait for the pin capacitance to charge. The header is enabled only while
-pd is low and the pin is above about 1.25 V, and the enable rises about 60 ns after the pin does. A
-reference current that arrives late therefore turns the macro on 100 to 250 ns after it starts. The
-header ramps vccs over 30 to 40 ns, so that vb1 and vb2 rise with it, and is closed fully about 120 ns
-after the release.
+pd is low and the pin is above about 1.25 V, and the enable rises about 60 ns after the pin does. The
+header ramps vccs (10-90% in 44 to 61 ns in the `pd_switch` bench), so that vb1 and vb2 rise with it,
+and is closed fully once vb1 is within about 60 mV of its level. The dummy load stays on the pin
+until vb1 is up, so the pin does not charge past its level while the reference device is off.
 
 ## Operating point
 
@@ -129,7 +141,8 @@ The cascode node moves by 0.2 V over the corners, because vb2 is one Vbe over a 
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the model bench and its lossy-line model, the lost
-reference current case (doc/failures.rst), the layouts of the three leaf cells with their sign-off
-configuration and layout fault, the second circuit fault, and the runs at the crossings of the ranges.
-The design review of the plan is kept in doc/design_review.rst.
+signoff/pending lists what is not met or not built, each with its reason: the model bench, its
+lossy-line model, sweeps and circuit fault, the lost reference current while active
+(`vce_iref_lost`, three attempts in doc/failures.rst), the forward Vbc of a CE device during the
+wake-up ramp (`cell_vbc_wake`), the crossing runs (`make crossings`, not yet run on the drawn core),
+and tests of the block benches' own measurements. The design review is kept in doc/design_review.rst.
