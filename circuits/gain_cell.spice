@@ -52,10 +52,10 @@ XQB3 c cas casc vss npn13G2 Nx=1
 XQB4 c cas casc vss npn13G2 Nx=1
 
 * row-end dummies
-* Their collectors sit on the cascode node, so the end CE devices see a neighbour at
-* their own collector level. Base and emitter are grounded, so they stay off.
-XQX1 casc vss vss vss npn13G2 Nx=1
-XQX2 casc vss vss vss npn13G2 Nx=1
+* Every terminal is grounded, because a collector on the cascode node took them to
+* 1.66 V when the cells were off with vccs up.
+XQX1 vss vss vss vss npn13G2 Nx=1
+XQX2 vss vss vss vss npn13G2 Nx=1
 
 * cascode base decoupling
 XRD cas dcap vss rppd w=8u l=0.5u b=0 m=1     ; 25 ohm, damps 0.5 nH of bias wiring against the 2 pF

@@ -153,6 +153,8 @@ def draw_gain_cell(layout):
         if kind == "cb":
             rect(top, "Metal2", x - 0.35, 1.03, x + 0.35, sum(collector_bus) / 2)
             gain_cell_stack(top, "Metal2", "Metal3", x, sum(collector_bus) / 2)
+        elif kind == "dummy":
+            rect(top, "Metal2", x - 0.35, -0.5, x + 0.35, 1.23)
         else:
             rect(top, "Metal2", x - 0.35, 1.03, x + 0.35, sum(cascode_bus) / 2)
             gain_cell_stack(top, "Metal2", "Metal3", x, sum(cascode_bus) / 2)
