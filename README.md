@@ -143,6 +143,6 @@ The cascode node moves by 0.2 V over the corners, because vb2 is one Vbe over a 
 
 signoff/pending lists what is not met or not built, each with its reason: the model bench, its
 lossy-line model, sweeps and circuit fault, the lost reference current while active
-(`vce_iref_lost`, three attempts in doc/failures.rst), the forward Vbc of a CE device during the
-wake-up ramp (`cell_vbc_wake`), the crossing runs (`make crossings`, not yet run on the drawn core),
+(`vce_iref_lost`, three attempts in doc/failures.rst), the stress rows (`vce_max`, `vbe_reverse`)
+whose last whole run missed or failed to converge, the crossing runs (`make crossings`, not yet run on the drawn core),
 and tests of the block benches' own measurements. The design review is kept in doc/design_review.rst.
