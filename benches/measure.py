@@ -361,6 +361,24 @@ def forward_base_collector(vectors, devices, start=0.0):
     return worst
 
 
+def operating_headroom(point, devices):
+    """Least collector-emitter and greatest forward base-collector voltage at an operating point,
+    and where, over the devices that can conduct: a dummy with all three terminals on one node
+    carries no current and has no headroom to lose, so it is left out."""
+    active = [device for device in devices if len(set(device[1:])) > 1]
+    if not active:
+        raise MeasureError("no bipolar device with its terminals on distinct nodes")
+
+    def level(name):
+        return 0.0 if name in ("0", "gnd") else vector(point, name).real[0]
+
+    least, forward = (np.inf, ""), (-np.inf, "")
+    for path, collector, base, emitter in active:
+        least = min(least, (level(collector) - level(emitter), path))
+        forward = max(forward, (level(base) - level(collector), path))
+    return least, forward
+
+
 # bench commands
 
 def _folder():
@@ -391,17 +409,14 @@ def bench_sparam(folder):
     figures = sparam_figures(frequency, *(vector(table, name) for name in ("s_1_1", "s_2_1", "s_1_2", "s_2_2")))
     devices = [device for device in bipolar_terminals(_circuit_text(folder)) if ".xg" in device[0]]
     point = read_raw(folder / "op.raw")
-    least, forward = np.inf, -np.inf
-    for path, collector, base, emitter in devices:
-        level = {name: 0.0 if name == "0" else vector(point, name).real[0] for name in (collector, base, emitter)}
-        least = min(least, level[collector] - level[emitter])
-        forward = max(forward, level[base] - level[collector])
+    (least, least_path), (forward, forward_path) = operating_headroom(point, devices)
     figures["cell_vce_min_v"] = least
     figures["cell_vbc_fwd_max_v"] = forward
     for cell in range(1, 5):
         figures[f"collector{cell}_v"] = vector(point, f"xdut.c{cell}").real[0]
         figures[f"cascode{cell}_v"] = vector(point, f"xdut.xg{cell}.casc").real[0]
     _print(figures)
+    print(f"least vce at {least_path}, greatest forward vbc at {forward_path}")
 
 
 def bench_noise(folder):

@@ -1,8 +1,9 @@
 sage-ladder noise figure
 .include ../circuits/sage_ladder.spice
 .include supply.inc
-.options sparse
-
+* .noise needs the sparse solver. Its first direct iteration ends in the self-heating
+* NaN at fast_hot and 2.375 V, so the search starts from gmin stepping.
+.options sparse noopiter
 
 * power-down held low
 Vpd pdrive 0 0

@@ -400,3 +400,33 @@ def test_powerdown_float_bench_fails_without_the_supply_current(monkeypatch, tmp
     (tmp_path / "powerdown_float.txt").write_text(" time v(pd)\n 0 0\n 1e-6 2.5\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["powerdown_float"]) == 1
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_operating_headroom_picks_the_worst_device_in_either_order(order):
+    point = {"c1": np.array([1.9]), "b1": np.array([0.9]), "e1": np.array([0.1]),
+             "c2": np.array([0.8]), "b2": np.array([1.3]), "e2": np.array([0.2])}
+    devices = [("q1", "c1", "b1", "e1"), ("q2", "c2", "b2", "e2")]
+    if order:
+        devices.reverse()
+    (least, least_path), (forward, forward_path) = measure.operating_headroom(point, devices)
+    assert (least, least_path) == (pytest.approx(0.6), "q2")
+    assert (forward, forward_path) == (pytest.approx(0.5), "q2")
+
+
+def test_operating_headroom_leaves_out_a_tied_dummy_only():
+    point = {"c1": np.array([1.9]), "b1": np.array([0.9]), "e1": np.array([0.1])}
+    devices = [("q1", "c1", "b1", "e1"), ("dummy", "0", "0", "0")]
+    (least, least_path), (forward, _) = measure.operating_headroom(point, devices)
+    assert (least, least_path) == (pytest.approx(1.8), "q1")
+    assert forward == pytest.approx(-1.0)
+    # a device with its base tied to its emitter still conducts leakage and is kept
+    (least, least_path), _ = measure.operating_headroom(point, devices + [("off", "e1", "0", "0")])
+    assert (least, least_path) == (pytest.approx(0.1), "off")
+
+
+def test_operating_headroom_fails_on_dummies_alone_or_a_missing_node():
+    with pytest.raises(MeasureError, match="distinct"):
+        measure.operating_headroom({}, [("dummy", "0", "0", "0")])
+    with pytest.raises(MeasureError, match="no vector"):
+        measure.operating_headroom({"c1": np.ones(1)}, [("q1", "c1", "b1", "e1")])
