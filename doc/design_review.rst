@@ -147,7 +147,8 @@ in the last column.
        sense that holds the header off met the row but broke the operating point, so it is not in the
        design.
      - ``stress_iref_lost`` at every corner, row ``vce_iref_lost``: missed, listed in
-       signoff/pending with its three attempts in doc/failures.rst.
+       signoff/pending with its three attempts under "Reference current lost while active" in Design
+       failures.
    * - R2
      - serious
      - ``wake`` at typical: vccs reached 1.71 V 40 ns after the release, sagged to 1.57 V and waited
@@ -156,11 +157,13 @@ in the last column.
        0.51 V (CB) in that window.
      - The full turn-on now follows vb1 reaching about 60 mV under its level, sensed by an nMOS
        on vb1, and the dummy load holds the pin until vb1 is up. The RC delay is gone. The 10-90%
-       ramp is 44 to 61 ns in the ``pd_switch`` bench. vb1 still rises ahead of vb2, so a CE device
-       is forward-biased by 0.55 to 0.59 V for a few nanoseconds.
+       ramp is 44 to 61 ns in the ``pd_switch`` bench on the schematic. On the extracted cells vccs
+       comes up faster, which keeps the forward Vbc within its row but lets the CB devices pass
+       1.5 V while the cells' current lags (row ``vce_max``, open).
      - ``wake`` at every corner prints ``cell_vbc_fwd_max_v`` under the project's row
-       ``cell_vbc_wake`` (at most 0.45 V): missed, listed in signoff/pending. ``pd_switch`` prints
-       ``t_ramp_ns``.
+       ``cell_vbc_wake`` (at most 0.45 V): met on the extracted cells. ``stress`` prints
+       ``vce_max_v``: missed, listed in signoff/pending with three attempts under "Cascode devices
+       over 1.5 V while the cells' current lags" in Design failures.
    * - R3
      - serious
      - ``powerdown`` floated pd by a 1 Tohm resistor to the same driver at vdd, from the same operating
@@ -202,7 +205,8 @@ Open cases
      - ``powerdown_float`` prints ``idd_float_ua`` with pd on its 1 pF pad alone from 0 V, at fast_hot
        (R3).
    * - Reference current absent: every cell off, no npn13G2 over 1.5 V
-     - ``stress`` with iref at zero for its first 50 ns.
+     - ``stress`` with iref at zero for its first 50 ns. No device passes 1.5 V while the reference is
+       absent, but the CB devices do once the header opens after it (row ``vce_max``, open).
    * - Power-down entry: vccs falls before the base clamps close, and no base-emitter junction sees more
        than 1 V reverse
      - ``stress`` through power-down entry at 2.625 V prints ``vbe_reverse_max_v`` beside ``vce_max_v``.

@@ -103,8 +103,61 @@ RC-delayed full turn-on fired only about 120 ns after the release (``wake``, typ
 its level, and the dummy load holds the pin until vb1 is up, so the pin no longer charges past its
 level while the reference device is off (it reached 2.03 V and overdrove the cells, CB forward Vbc
 0.69 V). The ramp is now 44 to 61 ns. A CE device is still forward-biased by 0.55 to 0.59 V during the
-ramp, because vb2 comes from a divider of vccs while vb1 is set by the mirror, so vb1 reaches its level
-first. The row ``cell_vbc_wake`` stays open.
+ramp on the schematic, because vb2 comes from a divider of vccs while vb1 is set by the mirror, so vb1
+reaches its level first. On the extracted cells the header's kick overshoots further, vccs comes up in
+about 15 ns instead of 40 ns, and the row ``cell_vbc_wake`` is met (0.29, 0.45 and 0.22 V at typical,
+slow_cold and fast_hot in the whole sign-off run). The faster ramp costs the CB devices their
+headroom, as the next note describes.
+
+Cascode devices over 1.5 V while the cells' current lags
+---------------------------------------------------------
+
+In ``stress`` at 2.625 V on the extracted cells the first cell's CB devices reach 1.66 V (typical),
+1.54 V (fast_hot) and 1.73 V (slow_cold) when the header opens after a late reference current, and
+1.57 V at wake-up from power-down. vccs is up within about 15 ns, while vb2 lags it by a few
+nanoseconds behind its 590 ohm feed and the cells' current lags by the 12 ns of the vb1 bypass. With
+little current in a cell, its collector sits at vccs, and a CB device sees vccs less vb2 plus its own
+Vbe at a small current, which is about 1.5 V at 2.625 V and more when cold. The same sum sets the
+lost-reference case above. In operation the 50 ohm collector termination drops 0.7 V, which is what
+keeps the CB devices near 1 V. The row ``vce_max`` stays open after three simulated attempts:
+
+1. The gain cell's row-end dummies had their collectors on the cascode node and were taken for the
+   worst device. They were tied to vss in the schematic and the drawing (DRC and LVS clean). ``stress``
+   then gave 1.66, 1.54 and 1.73 V as before, on a CB device (extracted name ``xg1.x40``).
+2. A diode-connected sg13_hv pMOS (100 um by 0.45 um) from the collector line's termination end to
+   vb2 lifted vb2 whenever the line stood more than a threshold above it. It gave 1.61 V at typical and
+   1.70 V at slow_cold, because it leaves the pMOS's Vsg at that current plus a CB device's Vbe, and
+   both grow when cold. It was not kept.
+3. A 1 pF capacitor from the header gate to vccs and a ramp pull-down four times as strong slowed the
+   schematic's ramp. In ``wake`` at 2.625 V on the schematic the CB devices went from 1.41 to 1.41 V at
+   typical and from 1.32 to 1.48 V at slow_cold, while the cells' forward Vbc fell from 0.58 to 0.51 V
+   at typical and from 0.55 to 0.45 V at slow_cold. On the schematic it trades one limit for the
+   other. It was not drawn, so its effect on the extracted ramp, which the kick's overshoot sets, was
+   not simulated.
+
+The figures show a window of about 0.35 V between the line-to-cascode voltage in operation (up to
+1.0 V at fast_hot) and the 1.4 V that would hold the rule. A clamp of the collector line against the
+cascode node needs a threshold held inside that window over process and temperature, which neither a
+MOS threshold nor a Vbe gives alone. A header that follows the cells' current, rather than vb1, is the
+other way.
+
+Headroom read from the grounded dummies
+---------------------------------------
+
+Once the row-end dummies were tied to vss, ``sparam`` reported 0 V as the least Vce of a cell device at
+every corner, because the dummies have all three terminals on one node. The headroom and forward-Vbc
+figures now leave out a device whose terminals are all on one node, and the test cases of the
+measurement cover that, so a device with its base on its emitter still counts.
+
+Operating points at the crossings
+---------------------------------
+
+At slow_cold with 2.625 V the operating point of ``stress``, with the reference current absent, ended in
+"timestep too small". The 10 Gohm shunt that the other decks carry now goes with KLU in the stress deck,
+and the run converges. At fast_hot with 2.375 V the first direct iteration of ``noise`` returned the
+self-heating NaN, and ``.noise`` accepts only the sparse solver. The noise deck now starts its search
+from gmin stepping (``noopiter``), which gives the same noise figure at the three corners to four
+digits.
 
 Two loop-gain calculations
 --------------------------
@@ -144,8 +197,10 @@ Cascode oscillation with an inductive base
 In the first drawing of the gain cell the CB collector wires crossed the cascode bus, which gave 3.1 fF
 from the collector line to the cascode node. With 0.5 nH in series with the cascode base (a what-if run
 outside CI) mu fell to 0.967 near 24 GHz, in the manner of a Colpitts oscillator. The cascode bus now
-stops short of the CB group and joins under it on Metal4, which cuts the coupling to 1.26 fF and gives mu
-of 1.006 or more.
+stops short of the CB group and joins under it on Metal4, which cut the coupling to 1.26 fF and gave mu
+of 1.006 or more. With the row-end dummies since tied to vss, the same what-if gives 1.0025 (typical),
+1.0022 (slow_cold) and 1.0080 (fast_hot) on the extracted cells, a thin margin that a drawing with
+the cascode base's inductance extracted must confirm.
 
 Loop gain refused with the nMOS follower
 ----------------------------------------

@@ -18,44 +18,86 @@ vcc --[pd_switch: header, clamps, iref pass and dummy]-- vccs --[bias_mirror]-- 
 
 ## Results
 
-Every figure below is from the schematic (no cell is drawn yet), with coils as lumped models of Q 10 at
-10 GHz, from the run `signoff run signoff/sage_ladder.toml` inside `.ci/run` on a clean clone, 2026-12-22. Worst is the worst of the
-typical, slow_cold and fast_hot corners that the row is judged at.
+Every figure below is from the run `signoff run signoff/sage_ladder.toml` on a clean clone of commit
+e254471 (2026-12-23, 13 min 30 s). All three leaf cells are extracted from the drawing (capacitance
+only) and sit under the lumped lines and the top level, which stays a schematic, with coils as lumped
+models of Q 10 at 10 GHz. Worst is the worst of the typical, slow_cold and fast_hot corners that the row
+is judged at. The compression point, which the specification asks of the schematic, is also taken on
+the extracted cells.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
-| S21, least from 0.5 to 12 GHz | at least 9 dB | 10.53 dB | 9.75 dB (slow_cold) | met |
-| S21 flatness | at most 3 dB (plus or minus 1.5 dB) | 1.01 dB | 2.22 dB (slow_cold) | met |
-| S11 | at most -8 dB | -11.4 dB | -11.2 dB (slow_cold) | met |
-| S22 | at most -8 dB | -12.7 dB | -12.0 dB (slow_cold) | met |
-| Noise figure, 2 to 12 GHz | at most 5.5 dB | 4.78 dB | 5.33 dB (fast_hot) | met |
-| Stability factor mu, 10 MHz to 60 GHz | above 1 | 1.011 | 1.008 (fast_hot) | met |
-| Active power | at most 60 mW | 46.6 mW | 49.1 mW (mismatch sample) | met |
-| Power-down current at 2.625 V, 85 C, fast | at most 10 uA | | 0.26 uA | met |
-| Wake-up to within 1 dB of the 2 GHz tone | at most 100 ns | 54.5 ns | 67 ns (fast_hot) | met |
-| Collector-emitter voltage of any npn13G2 at 2.625 V | at most 1.5 V | 1.28 V | 1.46 V (slow_cold) | met |
-| Settled 2 GHz tone gain after wake-up | at least 9 dB | 11.22 dB | 10.95 dB (fast_hot) | met |
-| Phase margin of the bias loop | at least 45 deg | 141.8 deg | 139.1 deg (fast_hot) | met |
+| S21, least from 0.5 to 12 GHz | at least 9 dB | 11.76 dB | 11.18 dB (slow_cold) | met |
+| S21 flatness | at most 3 dB (plus or minus 1.5 dB) | 1.13 dB | 2.26 dB (slow_cold) | met |
+| S11 | at most -8 dB | -11.2 dB | -11.0 dB (slow_cold) | met |
+| S22 | at most -8 dB | -12.8 dB | -12.1 dB (slow_cold) | met |
+| Noise figure, 2 to 12 GHz | at most 5.5 dB | 4.50 dB | 5.05 dB (fast_hot) | met |
+| Stability factor mu, 10 MHz to 60 GHz | above 1 | 1.0085 | 1.0069 (slow_cold) | met |
+| Active power | at most 60 mW | 45.8 mW | 51.3 mW (mismatch sample) | met |
+| Power-down current at 2.625 V, 85 C, fast | at most 10 uA | | 0.22 uA | met |
+| Wake-up to within 1 dB of the 2 GHz tone | at most 100 ns | 41.5 ns | 50.5 ns (slow_cold) | met |
+| Collector-emitter voltage of any npn13G2 at 2.625 V | at most 1.5 V | 1.66 V | 1.73 V (slow_cold) | missed, open |
+| Settled 2 GHz tone gain after wake-up | at least 9 dB | 12.52 dB | 12.17 dB (fast_hot) | met |
+| Phase margin of the bias loop | at least 45 deg | 89.8 deg | 88.8 deg (slow_cold) | met |
 | Model against transistors, S21 at 6 GHz | at most 1 dB | | | not built |
-| S21 least, 16 mismatch samples | at least 9 dB | 10.25 dB | | met |
-| S21 flatness, 16 mismatch samples | at most 3 dB | 1.05 dB | | met |
-| Active power, 16 mismatch samples | at most 60 mW | 49.1 mW | | met |
-| Input 1 dB compression at 6 GHz (stretch) | at least -14 dBm | -6.0 dBm | | met |
-| Group delay variation, 1 to 12 GHz (stretch) | at most 20 ps | 14.9 ps | | met |
+| S21 least, 16 mismatch samples | at least 9 dB | | 11.52 dB | met |
+| S21 flatness, 16 mismatch samples | at most 3 dB | | 1.17 dB | met |
+| Active power, 16 mismatch samples | at most 60 mW | | 51.3 mW | met |
+| Input 1 dB compression at 6 GHz (stretch) | at least -14 dBm | -7.36 dBm | | met |
+| Group delay variation, 1 to 12 GHz (stretch) | at most 20 ps | 15.4 ps | | met |
 
 The project adds rows of its own to the same configuration.
 
-| Row | Limit | Worst | Status |
-|---|---|---|---|
-| npn13G2 collector-emitter voltage with the reference current lost while active | at most 1.5 V | 1.99 V (fast_hot) | missed, open |
-| Reverse base-emitter voltage through power-down entry and wake-up | at most 1.0 V | 0.07 V | met |
-| Supply current with pd floating, fast_hot | at most 10 uA | 0.26 uA | met |
-| Least Vce of the cell devices before swing | at least 0.55 V | 0.62 V (slow_cold) | met |
-| Greatest forward Vbc of the cell devices | at most 0.45 V | 0.31 V (slow_cold) | met |
+| Row | Limit | Typical | Worst | Status |
+|---|---|---|---|---|
+| npn13G2 collector-emitter voltage with the reference current lost while active, 2.625 V | at most 1.5 V | 1.60 V | 1.65 V (slow_cold) | missed, open |
+| Reverse base-emitter voltage through power-down entry and wake-up, 2.625 V | at most 1.0 V | 0.07 V | 0.07 V | met |
+| Supply current with pd floating, fast_hot | at most 10 uA | | 0.91 uA | met |
+| Least Vce of the cell devices before swing | at least 0.55 V | 0.74 V | 0.64 V (slow_cold) | met |
+| Greatest forward Vbc of the cell devices | at most 0.45 V | 0.14 V | 0.30 V (slow_cold) | met |
+| Greatest forward Vbc of the cell devices through wake-up | at most 0.45 V | 0.29 V | 0.45 V (slow_cold) | met |
+
+Both missed rows come from one cause. With little current in a cell, its collector sits at vccs, and
+a CB device then sees vccs less vb2 plus a small Vbe, about 1.5 V at 2.625 V. That happens when the
+header opens before the cells' current is up and when the reference current is lost. Each row has three
+simulated attempts in Design failures.
+
+The margins aimed for before drawing (S21 at least 9.5 dB, flatness at most 2.5 dB, noise figure at
+most 5.2 dB) hold at every corner. The fourth, every npn13G2 at most 1.45 V in every transient, is not
+met, for the reason above.
 
 ![S-parameters at the typical corner](doc/sparam_typical.png)
 
 The plot is made by `doc/plot_sparam.py` from the `sparam` bench's typical run (schematic).
+
+### Crossings
+
+`make crossings` runs sparam, noise, wake and stress at fast_hot with 2.375 V and at slow_cold with
+2.625 V, outside CI. The figures below are from that run on 2026-12-23, with the circuits and drawing
+of commit e254471, extracted cells.
+
+| Figure | fast_hot, 2.375 V | slow_cold, 2.625 V |
+|---|---|---|
+| S21 least / flatness | 12.19 dB / 0.34 dB | 11.19 dB / 2.24 dB |
+| S11 / S22 greatest | -11.1 dB / -13.5 dB | -11.0 dB / -12.1 dB |
+| mu least | 1.008 | 1.0069 |
+| Group delay variation | 7.2 ps | 24.2 ps |
+| Noise figure, greatest | 5.05 dB | 3.84 dB |
+| Wake-up | 34.5 ns | 50.5 ns |
+| Forward Vbc through wake-up | 0.25 V | 0.33 V |
+| Least Vce of a cell device | 0.71 V | 0.77 V |
+| Greatest npn13G2 Vce in stress | 1.39 V | 1.73 V (over 1.5 V) |
+
+Every row holds at both crossings except the collector-emitter limit at slow_cold and 2.625 V, which is
+the open row above. The group delay variation is judged at typical only, and is 24.2 ps at the slow
+crossing.
+
+### Cascode base inductance
+
+A capacitance-only extraction sees no wiring inductance. The what-if case
+tests/cases/cascode_base_inductance.patch puts 0.5 nH in series with each cell's cascode base. Applied to
+a copy of commit e254471, `sparam` on the extracted cells gives mu of 1.0025 (typical), 1.0022
+(slow_cold) and 1.0080 (fast_hot), and S21 moves by 0.02 dB or less.
 
 ## Use
 
@@ -80,7 +122,7 @@ The whole CI run (`.ci/run` on a clean clone with an empty HOME, 2026-12-22) too
 cores.
 
 The noise bench also prints the share of the output noise that comes from the rppd base termination
-(26 to 33 percent at 2 GHz over the corners), which shows that the poly resistors are noisy in
+(27 to 34 percent at 2 GHz over the corners, extracted cells), which shows that the poly resistors are noisy in
 `.noise`.
 
 ## Pins
@@ -121,28 +163,29 @@ base tap and the last collector tap are padded 116 fF lighter, to take up the DC
 In power-down the reference current is diverted into a dummy load that holds the pin near its active
 level, so a wake-up does not wait for the pin capacitance to charge. The header is enabled only while
 pd is low and the pin is above about 1.25 V, and the enable rises about 60 ns after the pin does. The
-header ramps vccs (10-90% in 44 to 61 ns in the `pd_switch` bench), so that vb1 and vb2 rise with it,
-and is closed fully once vb1 is within about 60 mV of its level. The dummy load stays on the pin
+header ramps vccs, so that vb1 and vb2 rise with it, and is closed fully once vb1 is within about 60 mV
+of its level. The 10-90% ramp is 44 to 61 ns in the `pd_switch` bench on the schematic. In the macro with
+the extracted cells the header's kick overshoots further and vccs is up in about 15 ns (`stress` at
+2.625 V), which is where the open collector-emitter row comes from. The dummy load stays on the pin
 until vb1 is up, so the pin does not charge past its level while the reference device is off.
 
 ## Operating point
 
 Collector and cascode-node voltages of the four cells, from the operating point of the `sparam` bench in
-the run above (schematic).
+the run above (extracted cells).
 
 | Node (V) | typical 2.5 V | slow_cold 2.375 V | fast_hot 2.625 V |
 |---|---|---|---|
-| collector, cell 1 to cell 4 | 1.64 to 1.54 | 1.42 to 1.33 | 1.84 to 1.74 |
+| collector, cell 1 to cell 4 | 1.64 to 1.54 | 1.44 to 1.35 | 1.84 to 1.74 |
 | cascode node | 0.80 | 0.70 | 0.91 |
-| least Vce of a cell device | 0.74 | 0.62 | 0.84 |
-| greatest forward Vbc of a cell device | 0.14 | 0.31 | none |
+| least Vce of a cell device | 0.74 | 0.64 | 0.83 |
+| greatest forward Vbc of a cell device | 0.14 | 0.30 | none |
 
 The cascode node moves by 0.2 V over the corners, because vb2 is one Vbe over a resistor fed from vccs.
 
 ## Open items
 
-signoff/pending lists what is not met or not built, each with its reason: the model bench, its
-lossy-line model, sweeps and circuit fault, the lost reference current while active
-(`vce_iref_lost`, three attempts in doc/failures.rst), the stress rows (`vce_max`, `vbe_reverse`)
-whose last whole run missed or failed to converge, the crossing runs (`make crossings`, not yet run on the drawn core),
-and tests of the block benches' own measurements. The design review is kept in doc/design_review.rst.
+signoff/pending lists what is not met or not built, each with its reason: the two collector-emitter
+rows (`vce_max`, `vce_iref_lost`), both missed after three attempts each, the model bench with its
+lossy-line model, sweeps and circuit fault, and tests of the block benches' own measurements. The
+design review and its findings on the first cut are kept in Design review.
