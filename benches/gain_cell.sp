@@ -3,42 +3,7 @@ gain cell testbench
 .include supply.inc
 .options sparse
 
-* macro's bias and DC paths around the cell under test
-* The cell under test sits on the last tap (the least headroom), and the other three cells load
-* the shared base and collector paths as in the macro, so the mirror sets the macro's own current.
-* Chokes and blocks take the cell's base and collector out to the AC ports.
-.subckt macro_bias b c iref vcc pd vss
-XPD pd vcc vccs vb1 vb2 iref irefm vss pd_switch
-XBIAS irefm vb1 vb2 vccs vss bias_mirror
-XRB1 vb1 vb1f vss rppd w=4u l=1.27u b=0 m=1
-XCB1 vb1f vss cap_cmim w=70.40u l=70.40u m=1
-XW9 vb2 vss cparasitic c=20f
-
-* base line at DC
-XRB gm vb1f vss rppd w=20u l=3.58u b=0 m=1
-XLB4 g4 gm coil l=0.5093n
-XLB3 g3 g4 coil l=0.6366n
-XLB2 g2 g3 coil l=0.6366n
-XLB1 g1 g2 coil l=0.6366n
-
-* collector line at DC
-XRC vccs d0 vss rppd w=20u l=3.58u b=0 m=1
-XLD0 d0 c1 coil l=0.3183n
-XLD1 c1 c2 coil l=0.6366n
-XLD2 c2 c3 coil l=0.6366n
-XLD3 c3 c4 coil l=0.6366n
-
-* neighbouring cells
-XG1 g1 c1 vb2 vss gain_cell
-XG2 g2 c2 vb2 vss gain_cell
-XG3 g3 c3 vb2 vss gain_cell
-
-* cell under test
-Lbase g4 b 1
-Vsense c4 collector_feed 0
-Lcollector collector_feed c 1
-XG4 b c vb2 vss gain_cell
-.ends macro_bias
+.include cell_bias.inc
 
 * power-down held low
 Vpd pdrive 0 0

@@ -1,0 +1,230 @@
+"""Lossy-line model of the amplifier"""
+
+import math
+from dataclasses import dataclass, field, fields
+
+import numpy as np
+import skrf
+
+import sizing
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+T0 = 290.0
+
+
+@dataclass
+class Cell:
+    """Small-signal two-port of one gain cell, taken from its block simulation.
+
+    The input loss is scaled with the square of frequency from the reference frequency, and
+    y21 is gm delayed by a fixed time.
+    """
+    gm_s: float = None
+    delay_s: float = None
+    cin_f: float = None
+    gin_s: float = None
+    cout_f: float = None
+    gout_s: float = None
+    cfb_f: float = None
+    rn_ohm: float = None
+    ib_a: float = None
+    reference_hz: float = None
+
+    def __post_init__(self):
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if value is None:
+                raise ValueError(f"missing cell parameter: {item.name}")
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+                raise ValueError(f"cell parameter {item.name} is not a number: {value!r}")
+        if self.gm_s <= 0 or self.reference_hz <= 0:
+            raise ValueError("gm_s and reference_hz must be positive")
+
+    def y(self, frequency):
+        omega = 2 * np.pi * frequency
+        scale = (frequency / self.reference_hz) ** 2
+        y11 = self.gin_s * scale + 1j * omega * self.cin_f
+        y12 = -1j * omega * self.cfb_f
+        y21 = self.gm_s * np.exp(-1j * omega * self.delay_s)
+        y22 = self.gout_s + 1j * omega * self.cout_f
+        return y11, y12, y21, y22
+
+
+def _design_section():
+    inductance, capacitance = sizing.section_lc(z0=50.0, fc=25e9)
+    return inductance, capacitance
+
+
+@dataclass
+class Ladder:
+    """Passive part of the amplifier as designed: lines, terminations, padding, DC blocks.
+
+    The defaults are the designed MIMs and rppd at the typical corner. The model bench replaces
+    them with the same devices simulated at its corner.
+    """
+    cells: int = 4
+    section_h: float = field(default_factory=lambda: _design_section()[0])
+    section_f: float = field(default_factory=lambda: _design_section()[1])
+    m: float = 0.6
+    arm_f: float = 76e-15
+    coil_q: float = 10.0
+    coil_q_hz: float = 10e9
+    base_padding_f: tuple = (97e-15, 135e-15, 135e-15, 135e-15)
+    collector_padding_f: tuple = (205e-15, 205e-15, 205e-15, 97e-15)
+    wire_f: float = 5e-15
+    termination_ohm: float = 50.0
+    base_bypass_f: float = 120e-12
+    supply_bypass_f: float = 100e-12
+    dc_block_f: float = 60e-12
+    bottom_plate_f: float = 116e-15
+    port_ohm: float = 50.0
+    temperature_k: float = 300.15
+
+    def __post_init__(self):
+        if len(self.base_padding_f) != self.cells or len(self.collector_padding_f) != self.cells:
+            raise ValueError(f"padding must list one value for each of the {self.cells} cells")
+
+
+class Network:
+    """Nodal admittance matrix at one frequency, with node 0 as ground."""
+
+    def __init__(self, names):
+        self.index = {name: number for number, name in enumerate(names)}
+        self.matrix = np.zeros((len(names), len(names)), dtype=complex)
+
+    def admittance(self, first, second, value):
+        a, b = self.index.get(first), self.index.get(second)
+        if a is not None:
+            self.matrix[a, a] += value
+        if b is not None:
+            self.matrix[b, b] += value
+        if a is not None and b is not None:
+            self.matrix[a, b] -= value
+            self.matrix[b, a] -= value
+
+    def transadmittance(self, out_node, in_node, value):
+        """Current value * v(in_node) leaving out_node to ground."""
+        self.matrix[self.index[out_node], self.index[in_node]] += value
+
+
+def _nodes(ladder):
+    base = [f"g{k}" for k in range(1, ladder.cells + 1)]
+    collector = [f"c{k}" for k in range(1, ladder.cells + 1)]
+    return ["rfin", "b0", *base, "gm", "gmx", "vb1f", "d0", *collector, "d5", "rfout", "vccs"]
+
+
+def _coil(ladder, inductance, omega):
+    resistance = 2 * math.pi * ladder.coil_q_hz * inductance / ladder.coil_q
+    return 1.0 / (resistance + 1j * omega * inductance), resistance
+
+
+def _build(ladder, cell, frequency):
+    """Admittance matrix of the amplifier between its two ports, ports left open, and the list of
+    thermal noise conductances (first node, second node, conductance) of its resistors."""
+    omega = 2 * math.pi * frequency
+    net = Network(_nodes(ladder))
+    thermal = []
+    n = ladder.cells
+    half, _, arm_l = sizing.m_derived_half(ladder.section_h, ladder.section_f, ladder.m)
+
+    def coil(first, second, inductance):
+        value, resistance = _coil(ladder, inductance, omega)
+        net.admittance(first, second, value)
+        # a coil's noise current, referred across its terminals, is 4kT Re(y)
+        thermal.append((first, second, value.real))
+
+    def capacitor(first, second, capacitance):
+        net.admittance(first, second, 1j * omega * capacitance)
+
+    def resistor(first, second, ohms):
+        net.admittance(first, second, 1.0 / ohms)
+        thermal.append((first, second, 1.0 / ohms))
+
+    # input DC block and its bottom plate
+    capacitor("rfin", "b0", ladder.dc_block_f)
+    capacitor("b0", None, ladder.bottom_plate_f)
+
+    # base line: T-sections, then the m-derived half section and its termination
+    coil("b0", "g1", ladder.section_h / 2)
+    for k in range(1, n):
+        coil(f"g{k}", f"g{k + 1}", ladder.section_h)
+    coil(f"g{n}", "gm", ladder.section_h / 2 + half)
+    capacitor("gm", "gmx", ladder.arm_f)
+    coil("gmx", None, arm_l)
+    resistor("gm", "vb1f", ladder.termination_ohm)
+    capacitor("vb1f", None, ladder.base_bypass_f)
+
+    # collector line, fed through its termination
+    resistor("vccs", "d0", ladder.termination_ohm)
+    capacitor("vccs", None, ladder.supply_bypass_f)
+    coil("d0", "c1", ladder.section_h / 2)
+    for k in range(1, n):
+        coil(f"c{k}", f"c{k + 1}", ladder.section_h)
+    coil(f"c{n}", "d5", ladder.section_h / 2)
+    capacitor("d5", "rfout", ladder.dc_block_f)
+    capacitor("rfout", None, ladder.bottom_plate_f)
+
+    # taps: padding, wiring and the cells
+    y11, y12, y21, y22 = cell.y(frequency)
+    for k in range(1, n + 1):
+        g, c = f"g{k}", f"c{k}"
+        capacitor(g, None, ladder.base_padding_f[k - 1] + ladder.wire_f)
+        capacitor(c, None, ladder.collector_padding_f[k - 1] + ladder.wire_f)
+        net.admittance(g, None, y11)
+        net.transadmittance(g, c, y12)
+        net.transadmittance(c, g, y21)
+        net.admittance(c, None, y22)
+    return net, thermal
+
+
+def analyse(ladder, cell, frequency):
+    """S-parameters and noise figure of the amplifier between 50 ohm ports.
+
+    The gain follows the complete analysis of a distributed amplifier with y-parameter cells,
+    lossy lines and resistive terminations ("0.1-8GHz CMOS Distributed Amplifier", section 2.6),
+    solved here on the node voltages. The noise counts the sources of its section 2.4: the
+    source, both line terminations, the coils' series loss, the load, and each cell's input noise
+    voltage and base shot noise.
+    """
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    if np.any(frequency <= 0):
+        raise ValueError("frequencies must be positive")
+    z_ports = np.zeros((len(frequency), 2, 2), dtype=complex)
+    noise_figure = np.zeros(len(frequency))
+    kt = 4 * BOLTZMANN * ladder.temperature_k
+    for number, f in enumerate(frequency):
+        net, thermal = _build(ladder, cell, f)
+        index = net.index
+        inner = np.linalg.inv(net.matrix)
+        ports = [index["rfin"], index["rfout"]]
+        z_ports[number] = inner[np.ix_(ports, ports)]
+
+        # terminated: source and load on the ports
+        loaded = net.matrix.copy()
+        loaded[ports[0], ports[0]] += 1.0 / ladder.port_ohm
+        loaded[ports[1], ports[1]] += 1.0 / ladder.port_ohm
+        z = np.linalg.inv(loaded)
+        out = ports[1]
+
+        def across(first, second):
+            return (z[out, index[first]] if first else 0) - (z[out, index[second]] if second else 0)
+
+        source = 4 * BOLTZMANN * T0 / ladder.port_ohm * abs(z[out, ports[0]]) ** 2
+        total = source + kt / ladder.port_ohm * abs(z[out, out]) ** 2
+        for first, second, conductance in thermal:
+            total += kt * conductance * abs(across(first, second)) ** 2
+        y11, _, y21, _ = cell.y(f)
+        for k in range(1, ladder.cells + 1):
+            g, c = index[f"g{k}"], index[f"c{k}"]
+            voltage = 4 * BOLTZMANN * T0 * cell.rn_ohm
+            total += voltage * abs(z[out, g] * y11 + z[out, c] * y21) ** 2
+            total += 2 * CHARGE * cell.ib_a * abs(z[out, g]) ** 2
+        noise_figure[number] = 10 * math.log10(total / source)
+    s = skrf.network.z2s(z_ports, z0=ladder.port_ohm)
+    return s, noise_figure
+
+
+def s21_db(ladder, cell, frequency):
+    s, _ = analyse(ladder, cell, frequency)
+    return 20 * np.log10(np.abs(s[:, 1, 0]))
