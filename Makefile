@@ -1,22 +1,35 @@
 # sage-ladder
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIG := signoff/sage_ladder.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise power powerdown powerdown_float wake stress bias_loop compression
+BENCHES := sparam noise power powerdown powerdown_float wake stress bias_loop compression model
 CROSSINGS := sparam noise wake stress
+SWEEP_CORNERS := typical slow_cold fast_hot
 CORNER ?= typical
 
-.PHONY: all benches sizing layout layout-png crossings test pytest signoff clean
+# benches that run Python find the project's environment first
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-all: sizing layout benches
+.PHONY: all venv benches sizing layout layout-png crossings sweep-frequency sweep-bias test pytest signoff clean
 
-sizing:
+all: venv sizing layout benches
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
+
+sizing: venv
 	$(PYTHON) model/sizing.py
 
-benches:
+benches: venv
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
@@ -27,13 +40,13 @@ layout:
 	$(LAYOUT_PYTHON) layout/core.py
 
 # pictures of the drawn cells for the datasheet
-layout-png: layout
+layout-png: venv layout
 	@for cell in gain_cell bias_mirror pd_switch; do \
 	  $(LAYOUT_PYTHON) doc/plot_layout.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
 	done
 
 # fast and hot at the low supply, slow and cold at the high one; outside CI
-crossings: layout
+crossings: venv layout
 	@for bench in $(CROSSINGS); do \
 	  echo "== $$bench at fast_hot, 2.375 V"; \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner fast_hot --at vdd=2.375 --samples 0 || exit 1; \
@@ -41,9 +54,19 @@ crossings: layout
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner slow_cold --at vdd=2.625 --samples 0 || exit 1; \
 	done
 
-test: pytest layout signoff
+# model sweeps at three corners, recorded in doc/; outside CI
+sweep-frequency sweep-bias: sweep-%: venv layout
+	@mkdir -p build/sweeps
+	@for corner in $(SWEEP_CORNERS); do \
+	  echo "== $* sweep at $$corner"; \
+	  $(SIGNOFF) sim $(CONFIG) sweep_$* --corner $$corner --samples 0 || exit 1; \
+	  cp build/signoff/sage_ladder.sim.sweep_$*/spec/sweep_$*/$$corner/sweep.csv build/sweeps/$*_$$corner.csv || exit 1; \
+	done
+	$(PYTHON) doc/plot_sweeps.py $* build/sweeps doc
 
-pytest:
+test: venv pytest layout signoff
+
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff:

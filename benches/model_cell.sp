@@ -9,8 +9,10 @@ Vpd pdrive 0 0
 Rpd pdrive pd 100
 
 * reference current on its own supply, with the compliance of a real source
+* bias scales it for the model's bias sweep
+.param bias=1
 Vref refsup 0 {vdd}
-Iref refsup iref 200u
+Iref refsup iref {200u*bias}
 Dref iref refsup compliance
 Cpin iref 0 20p
 

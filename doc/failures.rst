@@ -237,3 +237,13 @@ With the gain cell and bias mirror extracted, ``stress`` at slow_cold took 12 mi
 solving with SPARSE 1.3. The two stress decks now ask for KLU, which ran the same first 120 ns 4.4
 times faster with node voltages equal to within 1e-13 V. The other decks keep SPARSE: with KLU the
 operating point of ``wake`` at slow_cold failed (timestep too small), and KLU breaks ``.noise``.
+
+Two drawings at once
+--------------------
+
+In one whole CI run the planted fault ``header_gate_phase`` was reported as a failed build rather than a
+catch. Its copy of the project drew the core while the other fault's copy did, and the kit's PCell
+library writes each preprocessed module into the temporary directory under a fixed name
+(``ptap1_code_pre.py``) and deletes it after loading, so one run deleted the other's file. The layout
+script now gives the library a temporary directory of its own for each run, and three drawings at once
+in one tree finish cleanly.

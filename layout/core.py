@@ -11,13 +11,21 @@
 #   label(cell, layer, text, x, y)   a port label on the metal's text layer
 #   shapes(cell, layer)              a cell's merged shapes on a layer, as a pya.Region
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 PYCELLS = KIT / "libs.tech/klayout/python"
 sys.path[:0] = [str(PYCELLS), str(PYCELLS / "pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes its preprocessed modules into the temporary directory under
+# fixed names and deletes them, so two drawings at once collide. Each run takes its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="sage_ladder_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
