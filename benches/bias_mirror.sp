@@ -38,14 +38,7 @@ XRreplica replica_top replica_bottom 0 rppd w=1u l=4u b=0 m=1
 * operating point
 echo "operating point"
 op
-let icells = -i(Vcollector)*1e3
-let ibias = -i(Vccs)*1e3
-echo "icells_ma = $&icells"
-echo "ibias_ma = $&ibias"
-echo "vb1_v = $&v(vb1)"
-echo "vb2_v = $&v(vb2)"
-echo "vcascode_v = $&v(xcell1.casc)"
-echo "viref_v = $&v(iref)"
+write mirror_op.raw
 
 * Break the loop at the follower's gate by Middlebrook's method. Current is injected at each end
 * of the follower's gate stopper in turn, and the stopper is measured on a replica at the same bias.
@@ -69,27 +62,6 @@ wrdata loop_follower.txt v(iref) v(xdut.follower_base)
 echo "wake-up and power-down entry"
 save v(bypass) v(vb1) v(vb2) v(iref) v(xdut.ref_collector) v(xdut.ref_emitter) v(xdut.ref_base) v(xdut.stack_emitter)
 tran 0.1n 400n 0 0.2n
-meas tran bypass_final find v(bypass) at=295n
-let bypass_error = abs(v(bypass) - bypass_final) - 0.01*bypass_final
-meas tran bypass_settled when bypass_error=0 cross=last to=295n
-let wake = (bypass_settled - 5e-9)*1e9
-echo "wake_vb1_ns = $&wake"
-meas tran vb2_final find v(vb2) at=295n
-let vb2_error = abs(v(vb2) - vb2_final) - 0.01*vb2_final
-meas tran vb2_settled when vb2_error=0 cross=last to=295n
-let wake_vb2 = (vb2_settled - 5e-9)*1e9
-echo "wake_vb2_ns = $&wake_vb2"
-
-* device stress through the whole transient
-* The bleed devices are diodes, whose Vce is their Vbe. Their emitters are left out
-* because the extraction names those two nets arbitrarily.
-let vce_reference = v(xdut.ref_collector) - v(xdut.ref_emitter)
-let vce_stack = v(vb2) - v(xdut.stack_emitter)
-let vce_max = max(vecmax(vce_reference), vecmax(vce_stack))
-let vbe_reference = v(xdut.ref_base) - v(xdut.ref_emitter)
-let vbe_stack = v(vb2) - v(xdut.stack_emitter)
-let vbe_min = min(vecmin(vbe_reference), vecmin(vbe_stack))
-echo "vce_max_v = $&vce_max"
-echo "vbe_min_v = $&vbe_min"
+wrdata mirror_wake.txt v(bypass) v(vb2) v(xdut.ref_collector) v(xdut.ref_emitter) v(xdut.ref_base) v(xdut.stack_emitter)
 .endc
 .end

@@ -192,6 +192,48 @@ def settle_time(time, signal, start, tolerance=0.01, final_window=10e-9):
     return time[outside[-1] + 1] - start
 
 
+def value_at(time, signal, at):
+    """Level at one instant, interpolated."""
+    if at < time[0] or at > time[-1]:
+        raise MeasureError(f"{at:g} s lies outside the run")
+    return float(np.interp(at, time, signal))
+
+
+def crossing(time, signal, level, edge, after=0.0):
+    """First time after the given one that the signal crosses the level on a rising or falling edge."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge {edge!r}")
+    above = signal >= level
+    step = np.diff(above.astype(int))
+    starts = np.nonzero(step == (1 if edge == "rise" else -1))[0]
+    for index in starts:
+        t0, t1, v0, v1 = time[index], time[index + 1], signal[index], signal[index + 1]
+        moment = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if moment >= after:
+            return float(moment)
+    raise MeasureError(f"no {edge} through {level:g} after {after:g} s")
+
+
+def extreme(time, signal, start, stop, kind):
+    """Greatest or least level from start to stop."""
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise MeasureError(f"no points from {start:g} to {stop:g} s")
+    return float(signal[inside].max() if kind == "max" else signal[inside].min())
+
+
+def settled_from(time, signal, start, final_at, tolerance=0.01):
+    """Time from start until a level stays within a share of its value at final_at."""
+    final = value_at(time, signal, final_at)
+    if final == 0:
+        raise MeasureError("the final level is zero")
+    window = (time >= start) & (time <= final_at)
+    outside = np.nonzero(window & (np.abs(signal - final) > tolerance * abs(final)))[0]
+    if outside.size == 0:
+        return 0.0
+    return float(time[outside[-1] + 1] - start)
+
+
 def average(time, signal, start, stop):
     inside = (time >= start) & (time <= stop)
     if inside.sum() < 2:
@@ -524,13 +566,133 @@ def bench_bias_loop(folder):
     _print(figures)
 
 
-def bench_mirror_loop(folder):
-    _print(_stopper_loop(folder))
+def gain_cell_figures(point, base, collector, output, noise, devices):
+    """Figures of the gain cell bench: bias from its operating point, Y parameters from the base
+    drive (y11, y21) and the collector drive (y12, y22) at 1 to 12 GHz, the least output conductance
+    over 10 MHz to 60 GHz, and the input noise voltage at 2 GHz with the base shorted, as 4 k T0 Rn."""
+    def level(name):
+        return vector(point, name).real[0]
+
+    def at(table, name, hertz):
+        frequency = vector(table, "frequency").real
+        index = np.nonzero(np.isclose(frequency, hertz, rtol=1e-6))[0]
+        if index.size != 1:
+            raise MeasureError(f"no point at {hertz:g} Hz")
+        return complex(vector(table, name)[index[0]])
+
+    omega = 2 * math.pi * 6e9
+    (least, _), (forward, _) = operating_headroom(point, devices)
+    y22 = vector(output, "y22")
+    lowest = int(np.argmin(y22.real))
+    figures = {
+        "icell_ma": 1e3 * level("i(v.xdut.vsense)"), "vcollector_v": level("c"),
+        "vcascode_node_v": level("xdut.xg4.casc"), "vcascode_base_v": level("xdut.vb2"),
+        "ce_devices": float(sum(1 for device in devices if device[1] == "xdut.xg4.casc")),
+        "vce_min_v": least, "vbc_fwd_max_v": forward,
+        "gm_ms": 1e3 * abs(at(base, "y21", 1e9)), "gm12_ms": 1e3 * abs(at(base, "y21", 12e9)),
+        "cin_ff": 1e15 * at(base, "y11", 6e9).imag / omega, "gin_ms": 1e3 * at(base, "y11", 6e9).real,
+        "gin12_ms": 1e3 * at(base, "y11", 12e9).real,
+        "cout_ff": 1e15 * at(collector, "y22", 6e9).imag / omega, "gout_ms": 1e3 * at(collector, "y22", 6e9).real,
+        "gout12_ms": 1e3 * at(collector, "y22", 12e9).real,
+        "gout_min_ms": 1e3 * y22.real[lowest], "gout_min_ghz": vector(output, "frequency").real[lowest] / 1e9,
+        "rn_ohm": abs(vector(noise, "inoise_spectrum")[0]) ** 2 / (4 * BOLTZMANN * T0),
+    }
+    return figures
 
 
-COMMANDS = {"bias_loop": bench_bias_loop, "mirror_loop": bench_mirror_loop, "sparam": bench_sparam, "noise": bench_noise, "wake": bench_wake, "stress": bench_stress,
+def bench_gain_cell(folder):
+    devices = [device for device in bipolar_terminals(_circuit_text(folder)) if device[0].startswith("xdut.xg4.")]
+    _print(gain_cell_figures(read_raw(folder / "cell_op.raw"), *(read_table(folder / f"cell_{name}.txt")
+                             for name in ("base", "collector", "output", "noise")), devices))
+
+
+def pd_switch_figures(table):
+    """Figures of the power-down switch bench: active until 500 ns, pd high from 500 to 800 ns, then
+    awake again, beside a switch with no reference current and one with pd open."""
+    time = vector(table, "time").real
+
+    def wave(name):
+        return vector(table, name).real
+
+    supply, pd, vccs, pin = wave("v(supply_main)"), wave("v(xmain.pd)"), wave("v(xmain.vccs)"), wave("v(iref_main)")
+    half = value_at(time, supply, 495e-9) / 2.0
+    figures = {
+        "vccs_drop_mv": 1e3 * (value_at(time, wave("v(xmain.vcc)"), 495e-9) - value_at(time, vccs, 495e-9)),
+        "ivcc_on_ma": -1e3 * value_at(time, wave("i(vmain)"), 495e-9),
+        "pass_drop_mv": 1e3 * (value_at(time, pin, 495e-9) - value_at(time, wave("v(xmain.irefm)"), 495e-9)),
+        "pin_active_v": value_at(time, pin, 495e-9),
+    }
+
+    # power-down entry
+    entry = crossing(time, pd, half, "rise", 400e-9)
+    vccs_low = crossing(time, vccs, 0.3, "fall", entry)
+    clamp = crossing(time, wave("v(xmain.xdut.clamp_gate)"), 0.5, "rise", entry)
+    figures["t_off_ns"] = 1e9 * (crossing(time, vccs, 0.1, "fall", entry) - entry)
+    figures["order_ok"] = 1.0 if vccs_low < clamp else 0.0
+    figures["order_margin_ns"] = 1e9 * (clamp - vccs_low)
+
+    # settled power-down
+    pin_off = value_at(time, pin, 799e-9)
+    figures["idd_pd_ua"] = -1e6 * average(time, wave("i(vmain)"), 700e-9, 795e-9)
+    figures["pin_pd_v"] = pin_off
+    figures["vb_pd_mv"] = 1e3 * max(extreme(time, wave("v(xmain.vb1)"), 700e-9, 795e-9, "max"),
+                                    extreme(time, wave("v(xmain.vb2)"), 700e-9, 795e-9, "max"))
+
+    # wake-up
+    release = crossing(time, pd, half, "fall", 700e-9)
+    final = value_at(time, vccs, 915e-9)
+    figures["t_vccs_ns"] = 1e9 * (crossing(time, vccs, 0.9 * final, "rise", release) - release)
+    figures["t_ramp_ns"] = 1e9 * (crossing(time, vccs, 0.9 * final, "rise", release)
+                                  - crossing(time, vccs, 0.1 * final, "rise", release))
+    figures["pin_step_v"] = max(extreme(time, pin, 800e-9, 920e-9, "max") - pin_off,
+                                pin_off - extreme(time, pin, 800e-9, 920e-9, "min"))
+
+    # no reference current, and pd open
+    figures["noiref_vccs_v"] = extreme(time, wave("v(xnoref.vccs)"), 0.0, 920e-9, "max")
+    figures["floatpd_vccs_v"] = extreme(time, wave("v(xfloat.vccs)"), 800e-9, 920e-9, "max")
+    figures["floatpd_powerup_v"] = extreme(time, wave("v(xfloat.vccs)"), 0.0, 920e-9, "max")
+    return figures
+
+
+def bench_pd_switch(folder):
+    _print(pd_switch_figures(read_table(folder / "pd_switch.txt")))
+
+
+def mirror_figures(point, wake):
+    """Operating point and wake-up figures of the bias mirror bench: vccs ramped up from 5 to 20 ns.
+
+    The bleed devices are diodes, whose Vce is their Vbe, so the reference and stack devices are the
+    ones whose stress is taken."""
+    def level(name):
+        return vector(point, name).real[0]
+
+    figures = {"icells_ma": -1e3 * level("i(vcollector)"), "ibias_ma": -1e3 * level("i(vccs)"),
+               "vb1_v": level("vb1"), "vb2_v": level("vb2"), "vcascode_v": level("xcell1.casc"),
+               "viref_v": level("iref")}
+    time = vector(wake, "time").real
+
+    def wave(name):
+        return vector(wake, name).real
+
+    figures["wake_vb1_ns"] = 1e9 * settled_from(time, wave("v(bypass)"), 5e-9, 295e-9)
+    figures["wake_vb2_ns"] = 1e9 * settled_from(time, wave("v(vb2)"), 5e-9, 295e-9)
+    reference = wave("v(xdut.ref_collector)") - wave("v(xdut.ref_emitter)")
+    stack = wave("v(vb2)") - wave("v(xdut.stack_emitter)")
+    figures["vce_max_v"] = float(max(reference.max(), stack.max()))
+    figures["vbe_min_v"] = float(min((wave("v(xdut.ref_base)") - wave("v(xdut.ref_emitter)")).min(), stack.min()))
+    return figures
+
+
+def bench_mirror(folder):
+    figures = mirror_figures(read_raw(folder / "mirror_op.raw"), read_table(folder / "mirror_wake.txt"))
+    figures.update(_stopper_loop(folder))
+    _print(figures)
+
+
+COMMANDS = {"bias_loop": bench_bias_loop, "bias_mirror": bench_mirror, "sparam": bench_sparam, "noise": bench_noise, "wake": bench_wake, "stress": bench_stress,
             "stress_iref_lost": lambda folder: bench_stress(folder, "stress_iref_lost"), "power": bench_power, "powerdown": bench_powerdown,
-            "powerdown_float": bench_powerdown_float, "compression": bench_compression}
+            "powerdown_float": bench_powerdown_float, "compression": bench_compression,
+            "pd_switch": bench_pd_switch, "gain_cell": bench_gain_cell}
 
 
 def main(argv):

@@ -13,7 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench  # noqa: E402
 import line  # noqa: E402
 
-FREQUENCIES = np.round(np.logspace(np.log10(0.1e9), np.log10(30e9), 61), -6)
+MARKS_GHZ = (0.1, 0.25, 0.5, 1, 2, 4, 6, 8, 10, 12, 15, 20, 25, 30)
+FREQUENCIES = np.unique(np.concatenate([np.round(np.logspace(np.log10(0.1e9), np.log10(30e9), 61), -6),
+                                        np.array(MARKS_GHZ) * 1e9]))
 BIAS_SCALES = (0.5, 0.63, 0.79, 1.0, 1.26, 1.59, 2.0)
 WORKERS = 4
 

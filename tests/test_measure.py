@@ -430,3 +430,166 @@ def test_operating_headroom_fails_on_dummies_alone_or_a_missing_node():
         measure.operating_headroom({}, [("dummy", "0", "0", "0")])
     with pytest.raises(MeasureError, match="no vector"):
         measure.operating_headroom({"c1": np.ones(1)}, [("q1", "c1", "b1", "e1")])
+
+
+# block bench measurements
+
+def test_value_at_interpolates_and_refuses_outside():
+    time, signal = np.array([0.0, 1e-9, 2e-9]), np.array([0.0, 2.0, 4.0])
+    assert measure.value_at(time, signal, 1.5e-9) == pytest.approx(3.0)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.value_at(time, signal, 3e-9)
+
+
+def test_crossing_takes_the_edge_asked_for_after_a_time():
+    time = np.linspace(0, 40e-9, 401)
+    signal = np.interp(time, [0, 10e-9, 20e-9, 30e-9, 40e-9], [0.0, 2.0, 0.0, 2.0, 2.0])
+    assert measure.crossing(time, signal, 0.5, "rise") == pytest.approx(2.5e-9, abs=1e-12)
+    assert measure.crossing(time, signal, 0.5, "fall") == pytest.approx(17.5e-9, abs=1e-12)
+    assert measure.crossing(time, signal, 0.5, "rise", 5e-9) == pytest.approx(22.5e-9, abs=1e-12)
+    with pytest.raises(MeasureError, match="no rise"):
+        measure.crossing(time, signal, 3.0, "rise")
+    with pytest.raises(MeasureError, match="edge"):
+        measure.crossing(time, signal, 0.5, "up")
+
+
+def test_extreme_and_settling_known_answers():
+    time = np.linspace(0, 100e-9, 10001)
+    signal = np.where(time < 5e-9, 0.0, 1.0 - np.exp(-(time - 5e-9) / 4e-9))
+    assert measure.extreme(time, signal, 0, 5e-9, "max") == pytest.approx(0.0)
+    assert measure.extreme(time, signal, 0, 100e-9, "max") == pytest.approx(1.0, abs=1e-9)
+    assert measure.extreme(time, signal, 10e-9, 100e-9, "min") == pytest.approx(1 - math.exp(-1.25), abs=1e-4)
+    with pytest.raises(MeasureError, match="no points"):
+        measure.extreme(time, signal, 200e-9, 300e-9, "max")
+    assert measure.settled_from(time, signal, 5e-9, 95e-9) == pytest.approx(4e-9 * math.log(100), abs=2e-11)
+
+
+def pd_switch_table(vb1=0.866, vb2=1.68, pin_after=1.95):
+    time = np.linspace(0, 920e-9, 9201)
+
+    def ramp(points, levels):
+        return np.interp(time, np.array(points) * 1e-9, levels)
+
+    table = {
+        "time": time,
+        "v(supply_main)": ramp([0, 20, 920], [0, 2.5, 2.5]),
+        "v(xmain.pd)": ramp([0, 500, 500.2, 800, 800.2, 920], [0, 0, 2.5, 2.5, 0, 0]),
+        "v(xmain.vcc)": ramp([0, 920], [2.5, 2.5]),
+        "v(xmain.vccs)": ramp([0, 505, 525, 810, 840, 920], [2.46, 2.46, 0, 0, 2.46, 2.46]),
+        "i(vmain)": ramp([0, 500, 520, 920], [-18e-3, -18e-3, -0.5e-6, -0.5e-6]),
+        "v(iref_main)": ramp([0, 500, 520, 800, 820, 860, 920], [1.87, 1.87, 1.83, 1.83, pin_after, 1.87, 1.87]),
+        "v(xmain.irefm)": ramp([0, 920], [1.85, 1.85]),
+        "v(xmain.xdut.clamp_gate)": ramp([0, 560, 561, 800, 801, 920], [0, 0, 2.5, 2.5, 0, 0]),
+        "v(xmain.vb1)": ramp([0, 600, 601, 700, 701, 795, 796, 920], [vb1, vb1, 0, 0, 2e-3, 2e-3, 0, vb1]),
+        "v(xmain.vb2)": ramp([0, 600, 601, 700, 701, 795, 796, 920], [vb2, vb2, 0, 0, 1e-3, 1e-3, 0, vb2]),
+        "v(xnoref.vccs)": ramp([0, 920], [0.01, 0.01]),
+        "v(xfloat.vccs)": ramp([0, 920], [0.0, 0.0]),
+    }
+    return table
+
+
+def test_pd_switch_figures_known_answers():
+    figures = measure.pd_switch_figures(pd_switch_table())
+    assert figures["vccs_drop_mv"] == pytest.approx(40.0)
+    assert figures["ivcc_on_ma"] == pytest.approx(18.0)
+    assert figures["pass_drop_mv"] == pytest.approx(20.0)
+    entry = 500.1
+    assert figures["t_off_ns"] == pytest.approx(505 + 20 * 2.36 / 2.46 - entry, abs=1e-3)
+    assert figures["order_ok"] == 1.0
+    assert figures["order_margin_ns"] == pytest.approx(560.2 - (505 + 20 * 2.16 / 2.46), abs=1e-3)
+    assert figures["idd_pd_ua"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["vb_pd_mv"] == pytest.approx(2.0)
+    assert figures["t_vccs_ns"] == pytest.approx(810 + 27 - 800.1, abs=1e-3)
+    assert figures["t_ramp_ns"] == pytest.approx(24.0, abs=1e-3)
+    assert figures["pin_step_v"] == pytest.approx(0.12)
+    assert figures["noiref_vccs_v"] == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("vb1, vb2, expected", [(0.866, 1.68, 2.0), (0.9, 1.7, 2.0)])
+def test_pd_switch_takes_the_higher_bias_and_either_pin_step(vb1, vb2, expected):
+    table = pd_switch_table(vb1, vb2)
+    table["v(xmain.vb2)"] = np.where(table["v(xmain.vb2)"] == 1e-3, 3e-3, table["v(xmain.vb2)"])
+    assert measure.pd_switch_figures(table)["vb_pd_mv"] == pytest.approx(3.0)
+    assert measure.pd_switch_figures(pd_switch_table(vb1, vb2))["vb_pd_mv"] == pytest.approx(expected)
+    assert measure.pd_switch_figures(pd_switch_table(pin_after=1.70))["pin_step_v"] == pytest.approx(0.13)
+
+
+def test_pd_switch_order_fails_when_the_clamps_close_first():
+    table = pd_switch_table()
+    table["v(xmain.xdut.clamp_gate)"] = np.interp(table["time"], np.array([0, 510, 511, 920]) * 1e-9, [0, 0, 2.5, 2.5])
+    assert measure.pd_switch_figures(table)["order_ok"] == 0.0
+
+
+def test_pd_switch_refuses_a_missing_waveform():
+    table = pd_switch_table()
+    del table["v(xnoref.vccs)"]
+    with pytest.raises(MeasureError, match="no vector"):
+        measure.pd_switch_figures(table)
+
+
+def mirror_inputs(reference_peak=0.9, stack_peak=0.8):
+    point = {"i(vcollector)": np.array([-16e-3]), "i(vccs)": np.array([-2.3e-3]), "vb1": np.array([0.87]),
+             "vb2": np.array([1.67]), "xcell1.casc": np.array([0.79]), "iref": np.array([1.81])}
+    time = np.linspace(0, 400e-9, 4001)
+    settle = np.where(time < 5e-9, 0.0, 1.0 - np.exp(-(time - 5e-9) / 3e-9))
+    wake = {"time": time, "v(bypass)": 0.87 * settle, "v(vb2)": 1.67 * settle,
+            "v(xdut.ref_collector)": reference_peak * settle, "v(xdut.ref_emitter)": 0.0 * settle,
+            "v(xdut.ref_base)": 0.85 * settle, "v(xdut.stack_emitter)": (1.67 - stack_peak) * settle}
+    return point, wake
+
+
+@pytest.mark.parametrize("reference_peak, stack_peak", [(0.9, 0.8), (0.8, 0.9)])
+def test_mirror_figures_known_answers_in_either_order(reference_peak, stack_peak):
+    figures = measure.mirror_figures(*mirror_inputs(reference_peak, stack_peak))
+    assert figures["icells_ma"] == pytest.approx(16.0)
+    assert figures["ibias_ma"] == pytest.approx(2.3)
+    assert figures["vcascode_v"] == pytest.approx(0.79)
+    assert figures["wake_vb1_ns"] == pytest.approx(3 * math.log(100), abs=0.2)
+    assert figures["vce_max_v"] == pytest.approx(0.9, abs=1e-6)
+
+
+def test_mirror_figures_refuse_a_missing_waveform():
+    point, wake = mirror_inputs()
+    del wake["v(xdut.stack_emitter)"]
+    with pytest.raises(MeasureError, match="no vector"):
+        measure.mirror_figures(point, wake)
+
+
+def gain_cell_inputs(gm=0.045, cin=116e-15):
+    frequency = np.arange(1, 13) * 1e9
+    omega = 2 * np.pi * frequency
+    base = {"frequency": frequency, "y11": 2e-4 * (frequency / 6e9) ** 2 + 1j * omega * cin,
+            "y21": gm * np.exp(-1j * omega * 5e-12)}
+    collector = {"frequency": frequency, "y12": -1j * omega * 0.5e-15, "y22": 3e-5 + 1j * omega * 45e-15}
+    sweep = np.logspace(7, np.log10(60e9), 50)
+    output = {"frequency": sweep, "y22": 3e-5 - 1e-6 * np.exp(-((np.log10(sweep) - 8) ** 2)) + 1j * sweep * 1e-13}
+    noise = {"frequency": np.array([2e9, 2.001e9]),
+             "inoise_spectrum": np.sqrt(4 * 1.380649e-23 * 290 * 26.0) * np.ones(2)}
+    point = {"i(v.xdut.vsense)": np.array([3.94e-3]), "c": np.array([1.54]), "xdut.xg4.casc": np.array([0.80]),
+             "xdut.vb2": np.array([1.68]), "b": np.array([0.87]), "xdut.xg4.e1": np.array([0.06])}
+    devices = [("xdut.xg4.xqe1", "xdut.xg4.casc", "b", "xdut.xg4.e1"),
+               ("xdut.xg4.x37", "c", "xdut.vb2", "xdut.xg4.casc"), ("xdut.xg4.x24", "0", "0", "0")]
+    return point, base, collector, output, noise, devices
+
+
+def test_gain_cell_figures_known_answers():
+    figures = measure.gain_cell_figures(*gain_cell_inputs())
+    assert figures["icell_ma"] == pytest.approx(3.94)
+    assert figures["gm_ms"] == pytest.approx(45.0)
+    assert figures["cin_ff"] == pytest.approx(116.0)
+    assert figures["gin_ms"] == pytest.approx(0.2)
+    assert figures["gin12_ms"] == pytest.approx(0.8)
+    assert figures["cout_ff"] == pytest.approx(45.0)
+    assert figures["gout_min_ms"] == pytest.approx(0.029, abs=1e-4)
+    assert figures["gout_min_ghz"] == pytest.approx(0.1, rel=0.15)
+    assert figures["rn_ohm"] == pytest.approx(26.0)
+    assert figures["ce_devices"] == 1.0
+    assert figures["vce_min_v"] == pytest.approx(0.74)
+    assert figures["vbc_fwd_max_v"] == pytest.approx(0.14)
+
+
+def test_gain_cell_figures_refuse_a_missing_frequency():
+    inputs = list(gain_cell_inputs())
+    inputs[1] = {name: values[:5] for name, values in inputs[1].items()}
+    with pytest.raises(MeasureError, match="no point at 1.2e"):
+        measure.gain_cell_figures(*inputs)
