@@ -14,7 +14,7 @@ CORNER ?= typical
 # benches that run Python find the project's environment first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv benches sizing layout layout-png crossings sweep-frequency sweep-bias test pytest signoff clean
+.PHONY: all venv benches sizing layout layout-png crossings sweep-frequency sweep-bias datasheet test pytest signoff clean
 
 all: venv sizing layout benches
 
@@ -63,6 +63,13 @@ sweep-frequency sweep-bias: sweep-%: venv layout
 	  cp build/signoff/sage_ladder.sim.sweep_$*/spec/sweep_$*/$$corner/sweep.csv build/sweeps/$*_$$corner.csv || exit 1; \
 	done
 	$(PYTHON) doc/plot_sweeps.py $* build/sweeps doc
+
+# datasheet tables, curves and Touchstone files from the last whole sign-off run
+datasheet: venv
+	@test -f build/signoff/sage_ladder/report.json || $(MAKE) layout signoff
+	@test -f build/sweeps/frequency_fast_hot.csv || $(MAKE) sweep-frequency
+	@test -f build/sweeps/bias_fast_hot.csv || $(MAKE) sweep-bias
+	$(PYTHON) doc/datasheet.py build/signoff/sage_ladder build/sweeps build/touchstone
 
 test: venv pytest layout signoff
 

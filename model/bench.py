@@ -97,15 +97,18 @@ def corner_model(folder, header, netlist, temperature_c):
     return values, cell_from(values), ladder_from(values, temperature_c)
 
 
+def environment():
+    """Run folder, corner header, cell netlist and temperature that signoff gives a command."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set") from None
+
+
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        print(f"model bench: {missing.args[0]} is not set", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist, temperature = environment()
         print("simulating the gain cell and passives", file=sys.stderr)
         values, cell, ladder = corner_model(folder, header, netlist, temperature)
         print("simulating the amplifier at 6 GHz", file=sys.stderr)

@@ -2,7 +2,6 @@
 
 import csv
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -70,14 +69,7 @@ def main(argv):
         print("usage: sweep.py frequency|bias", file=sys.stderr)
         return 2
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        print(f"sweep: {missing.args[0]} is not set", file=sys.stderr)
-        return 1
-    try:
-        result = sweeps[argv[1]](folder, header, netlist, temperature)
+        result = sweeps[argv[1]](*bench.environment())
     except bench.BenchError as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1

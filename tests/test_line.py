@@ -140,3 +140,12 @@ def test_decks_get_the_corner_and_absolute_includes():
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert f".include {ROOT}/circuits/sage_ladder.spice" in lines
     assert f".include {ROOT}/benches/supply.inc" in lines
+
+
+def test_environment_names_the_missing_variable(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+        monkeypatch.setenv(name, "27" if name == "SIGNOFF_TEMP" else "/run")
+    assert bench.environment()[3] == 27.0
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(bench.BenchError, match="SIGNOFF_NETLIST is not set"):
+        bench.environment()

@@ -66,9 +66,10 @@ The margins aimed for before drawing (S21 at least 9.5 dB, flatness at most 2.5 
 most 5.2 dB) hold at every corner. The fourth, every npn13G2 at most 1.45 V in every transient, is not
 met, for the reason above.
 
-![S-parameters at the typical corner](doc/sparam_typical.png)
+![S-parameters at the three corners](doc/datasheet_sparam.png)
 
-The plot is made by `doc/plot_sparam.py` from the `sparam` bench's typical run (schematic).
+The plot is made by `make datasheet` (doc/datasheet.py) from the whole sign-off run, extracted cells.
+The datasheet (doc/datasheet.md) gives every row with its least, typical and greatest figure.
 
 ### Crossings
 
@@ -106,12 +107,21 @@ make
 make test
 ```
 
-`make` prints the line sizing, draws the three leaf cells into build/gds/ and runs every amplifier
-bench at the typical corner on them, printing its figures. `make layout-png` redraws the layout
-pictures, and `make crossings` runs sparam, noise, wake and stress at fast_hot with 2.375 V and at
-slow_cold with 2.625 V, outside CI. `make test` runs the Python tests and then `signoff run` on every configuration in signoff/.
-`.ci/run` installs what these need (a Python virtual environment from requirements.txt, and make and
-rsync where they are missing) and calls `make test`.
+`make` builds a Python environment from requirements.txt in build/venv, prints the line sizing, draws
+the three leaf cells into build/gds/ and runs every amplifier bench at the typical corner on them,
+the model bench included, printing their figures. `make test` runs the Python tests and then
+`signoff run` on every configuration in signoff/. `.ci/run` installs what these need (make, rsync and
+Python's venv module where they are missing) and calls `make test`.
+
+These targets run outside CI:
+
+| Target | What it does |
+|---|---|
+| `make crossings` | sparam, noise, wake and stress at fast_hot with 2.375 V and at slow_cold with 2.625 V |
+| `make sweep-frequency` | the line model's S21 and noise figure from 0.1 to 30 GHz at the three corners, into doc/sweep_frequency.csv and .png |
+| `make sweep-bias` | the model's S21 and noise figure at 6 GHz with the cell current from half to twice its design value, into doc/sweep_bias.csv and .png |
+| `make datasheet` | the datasheet (doc/datasheet.md) from its template, with its tables and curves, from the last whole sign-off run, and Touchstone files of the extracted core under build/touchstone/ |
+| `make layout-png` | the layout pictures |
 
 The project needs these tools on the machine: `signoff`, the sign-off command, which judges every row
 of the specification over the corners and mismatch, ngspice 45, a Python with KLayout's module
@@ -183,9 +193,18 @@ the run above (extracted cells).
 
 The cascode node moves by 0.2 V over the corners, because vb2 is one Vbe over a resistor fed from vccs.
 
+## Line model
+
+model/line.py is a lossy-line model of the amplifier. It solves the node voltages of both lines with
+each cell as a two-port, and takes gm, the capacitances and the losses of a cell from a simulation of
+the extracted gain cell, biased as in the macro, at the same corner. The `model` bench
+(model/bench.py) simulates that cell and the designed passives, feeds the model, simulates the whole
+transistor amplifier at 6 GHz, and prints the difference, which the row `model_agreement` holds to
+1 dB. The planted fault `collector_padding_width`, a collector padding MIM ten times too wide, is
+caught by that row. The datasheet gives the model's figures beside the transistors' at each corner.
+
 ## Open items
 
-signoff/pending lists what is not met or not built, each with its reason: the two collector-emitter
-rows (`vce_max`, `vce_iref_lost`), both missed after three attempts each, the model bench with its
-lossy-line model, sweeps and circuit fault, and tests of the block benches' own measurements. The
-design review and its findings on the first cut are kept in Design review.
+signoff/pending lists what is not met, each with its reason: the two collector-emitter rows
+(`vce_max`, `vce_iref_lost`), both missed after three simulated attempts each, as Design failures
+describes. The design review and its findings on the first cut are kept in Design review.
