@@ -2,7 +2,7 @@
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-LAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3))
 SIGNOFF ?= signoff
 CONFIG := signoff/sage_ladder.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -1,6 +1,9 @@
 sage-ladder power-down current
 .include ../circuits/sage_ladder.spice
 .include supply.inc
+* The operating point failed at typical without a shunt on every node. At 1 Tohm the shunts
+* draw about 3 nA in all, under 1 percent of the figure at fast_hot.
+.options rshunt=1e12
 
 * power-down asserted
 Vpd pdrive 0 {vdd}

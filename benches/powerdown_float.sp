@@ -18,6 +18,9 @@ Rl rfout 0 50
 
 XDUT rfin rfout iref vcc pd 0 sage_ladder
 .include nodeset.inc
+* The 10 Gohm shunts of the hints would add about 0.3 uA to the supply current, so this deck
+* takes 1 Tohm, which converges as well.
+.options rshunt=1e12
 
 .control
 set wr_singlescale

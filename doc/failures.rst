@@ -247,3 +247,14 @@ library writes each preprocessed module into the temporary directory under a fix
 (``ptap1_code_pre.py``) and deletes it after loading, so one run deleted the other's file. The layout
 script now gives the library a temporary directory of its own for each run, and three drawings at once
 in one tree finish cleanly.
+
+Shunt current in the power-down figures
+---------------------------------------
+
+The `make` target, which runs every bench at typical, stopped at ``powerdown``, whose operating point
+failed there (timestep too small). The power-down rows are judged at fast_hot only, so the sign-off run
+had never met it. A 10 Gohm shunt on every node made it converge, but raised the power-down current at
+fast_hot from 0.224 to 0.518 uA, because each of the many nodes near vcc then leaks 0.26 nA to ground.
+The floating-pd deck already carried that shunt through its operating-point hints and read 0.909 uA.
+Both decks now take a 1 Tohm shunt, which converges at the three corners and leaves about 3 nA in
+the figures: ``powerdown`` gives 0.227 uA and ``powerdown_float`` 0.617 uA at fast_hot.
