@@ -251,7 +251,7 @@ in one tree finish cleanly.
 Shunt current in the power-down figures
 ---------------------------------------
 
-The `make` target, which runs every bench at typical, stopped at ``powerdown``, whose operating point
+The ``make`` target, which runs every bench at typical, stopped at ``powerdown``, whose operating point
 failed there (timestep too small). The power-down rows are judged at fast_hot only, so the sign-off run
 had never met it. A 10 Gohm shunt on every node made it converge, but raised the power-down current at
 fast_hot from 0.224 to 0.518 uA, because each of the many nodes near vcc then leaks 0.26 nA to ground.
