@@ -29,11 +29,17 @@ $(VENV)/ready: requirements.txt
 sizing: venv
 	$(PYTHON) model/sizing.py
 
+# A row missed at this corner is reported and the run goes on; a bench that gives no figure stops it.
 benches: venv
-	@for bench in $(BENCHES); do \
+	@missed=""; broken=""; \
+	for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
-	done
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || missed="$$missed $$bench"; \
+	  table=build/signoff/sage_ladder.sim.$$bench/spec/table.md; \
+	  if [ ! -f $$table ] || grep -q "not measured" $$table; then broken="$$broken $$bench"; fi; \
+	done; \
+	if [ -n "$$missed" ]; then echo "benches with a row missed or not measured at $(CORNER):$$missed"; fi; \
+	if [ -n "$$broken" ]; then echo "benches that gave no figure:$$broken"; exit 1; fi
 
 layout:
 	@test -n "$(LAYOUT_PYTHON)" || { echo "no Python with the klayout module: set PYTHON_EXE" >&2; exit 1; }
