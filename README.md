@@ -8,7 +8,7 @@ section (m = 0.6) before its rppd termination. The macro is powered down between
 header, and wakes from a pd pin within the 100 ns the receiver allows.
 
 ```
-rfin -Cdc--Lb/2-+--Lb--+--Lb--+--Lb--+-(1+m)Lb/2-+-Rb- vb1f (30 pF)
+rfin -Cdc--Lb/2-+--Lb--+--Lb--+--Lb--+-(1+m)Lb/2-+-Rb- vb1f (120 pF)
                 |      |      |      |           +- m*Cb/2 + (1-m^2)Lb/(2m) - vss
                g1     g2     g3     g4    gain_cell x4, cascode bases on vb2
                 |      |      |      |
