@@ -11,7 +11,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("typical", "slow_cold", "fast_hot")
+GENERATED = ("doc/datasheet.md", "doc/datasheet_*.png", "doc/sweep_*.csv", "doc/sweep_*.png")
 KEEP_GHZ = {0.1, 0.25, 0.5, 1.0, 2.0, 4.0, 6.0, 8.0, 10.0, 12.0, 15.0, 20.0, 25.0, 30.0}
 COLUMNS = {
     "frequency": ("frequency_ghz", ("s21_db", "nf_db")),
@@ -30,8 +32,13 @@ def read(path):
 
 
 def commit():
-    run = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    return run.stdout.strip() or "unknown"
+    """The commit, marked dirty when a tracked file other than the generated documents has changed."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT)
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "."] + [
+        f":!{pattern}" for pattern in GENERATED], capture_output=True, text=True, cwd=ROOT)
+    if head.returncode or changed.returncode:
+        return "unknown"
+    return head.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
 
 
 def main(argv):

@@ -18,12 +18,12 @@ vcc --[pd_switch: header, clamps, iref pass and dummy]-- vccs --[bias_mirror]-- 
 
 ## Results
 
-Every figure below is from the run `signoff run signoff/sage_ladder.toml` on a clean clone of commit
-e254471 (2026-12-23, 13 min 30 s). All three leaf cells are extracted from the drawing (capacitance
-only) and sit under the lumped lines and the top level, which stays a schematic, with coils as lumped
-models of Q 10 at 10 GHz. Worst is the worst of the typical, slow_cold and fast_hot corners that the row
-is judged at. The compression point, which the specification asks of the schematic, is also taken on
-the extracted cells.
+Every figure below is from the run `signoff run signoff/sage_ladder.toml` inside `.ci/run` on a clean
+clone of commit 46bd61a with an empty HOME (2026-12-23). All three leaf cells are extracted from the
+drawing (capacitance only) and sit under the lumped lines and the top level, which stays a schematic,
+with coils as lumped models of Q 10 at 10 GHz. Worst is the worst of the typical, slow_cold and fast_hot
+corners that the row is judged at. The compression point, which the specification asks of the
+schematic, is also taken on the extracted cells.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
@@ -34,12 +34,12 @@ the extracted cells.
 | Noise figure, 2 to 12 GHz | at most 5.5 dB | 4.50 dB | 5.05 dB (fast_hot) | met |
 | Stability factor mu, 10 MHz to 60 GHz | above 1 | 1.0085 | 1.0069 (slow_cold) | met |
 | Active power | at most 60 mW | 45.8 mW | 51.3 mW (mismatch sample) | met |
-| Power-down current at 2.625 V, 85 C, fast | at most 10 uA | | 0.22 uA | met |
+| Power-down current at 2.625 V, 85 C, fast | at most 10 uA | | 0.23 uA | met |
 | Wake-up to within 1 dB of the 2 GHz tone | at most 100 ns | 41.5 ns | 50.5 ns (slow_cold) | met |
 | Collector-emitter voltage of any npn13G2 at 2.625 V | at most 1.5 V | 1.66 V | 1.73 V (slow_cold) | missed, open |
 | Settled 2 GHz tone gain after wake-up | at least 9 dB | 12.52 dB | 12.17 dB (fast_hot) | met |
 | Phase margin of the bias loop | at least 45 deg | 89.8 deg | 88.8 deg (slow_cold) | met |
-| Model against transistors, S21 at 6 GHz | at most 1 dB | | | not built |
+| Model against transistors, S21 at 6 GHz | at most 1 dB | 0.10 dB | 0.10 dB (typical) | met |
 | S21 least, 16 mismatch samples | at least 9 dB | | 11.52 dB | met |
 | S21 flatness, 16 mismatch samples | at most 3 dB | | 1.17 dB | met |
 | Active power, 16 mismatch samples | at most 60 mW | | 51.3 mW | met |
@@ -52,12 +52,14 @@ The project adds rows of its own to the same configuration.
 |---|---|---|---|---|
 | npn13G2 collector-emitter voltage with the reference current lost while active, 2.625 V | at most 1.5 V | 1.60 V | 1.65 V (slow_cold) | missed, open |
 | Reverse base-emitter voltage through power-down entry and wake-up, 2.625 V | at most 1.0 V | 0.07 V | 0.07 V | met |
-| Supply current with pd floating, fast_hot | at most 10 uA | | 0.91 uA | met |
+| Supply current with pd floating, fast_hot | at most 10 uA | | 0.62 uA | met |
 | Least Vce of the cell devices before swing | at least 0.55 V | 0.74 V | 0.64 V (slow_cold) | met |
 | Greatest forward Vbc of the cell devices | at most 0.45 V | 0.14 V | 0.30 V (slow_cold) | met |
 | Greatest forward Vbc of the cell devices through wake-up | at most 0.45 V | 0.29 V | 0.45 V (slow_cold) | met |
 
-Both missed rows come from one cause. With little current in a cell, its collector sits at vccs, and
+The planted faults `header_gate_phase`, `pd_pullup_removed` and `collector_padding_width` are caught
+in the same run, and `gain_cell_ballast_length` in `signoff run signoff/core.toml`. Both missed rows
+come from one cause. With little current in a cell, its collector sits at vccs, and
 a CB device then sees vccs less vb2 plus a small Vbe, about 1.5 V at 2.625 V. That happens when the
 header opens before the cells' current is up and when the reference current is lost. Each row has three
 simulated attempts in Design failures.
@@ -109,7 +111,9 @@ make test
 
 `make` builds a Python environment from requirements.txt in build/venv, prints the line sizing, draws
 the three leaf cells into build/gds/ and runs every amplifier bench at the typical corner on them,
-the model bench included, printing their figures. `make test` runs the Python tests and then
+the model bench included, printing their figures. A row missed at typical is reported and the run
+goes on, and a bench that gives no figure stops it. On a clean clone with an empty HOME, `make` took 21
+min 50 s on 2026-12-23 (one core, the stress and compression benches the longest). `make test` runs the Python tests and then
 `signoff run` on every configuration in signoff/. `.ci/run` installs what these need (make, rsync and
 Python's venv module where they are missing) and calls `make test`.
 
@@ -128,8 +132,8 @@ of the specification over the corners and mismatch, ngspice 45, a Python with KL
 (`$PYTHON_EXE`), and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of a signoff run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, 2026-12-22) took 3 min 48 s on 8
-cores.
+The whole CI run (`.ci/run` on a clean clone of commit 46bd61a with an empty HOME, 2026-12-23) took 14
+min 16 s on 8 cores, of which `make test` took 855 s.
 
 The noise bench also prints the share of the output noise that comes from the rppd base termination
 (27 to 34 percent at 2 GHz over the corners, extracted cells), which shows that the poly resistors are noisy in
