@@ -206,7 +206,7 @@ Open cases
        (R3).
    * - Reference current absent: every cell off, no npn13G2 over 1.5 V
      - ``stress`` with iref at zero for its first 50 ns. No device passes 1.5 V while the reference is
-       absent, but the CB devices do once the header opens after it (row ``vce_max``, open).
+       absent, but the CB devices do once the header turns on after it (row ``vce_max``, open).
    * - Power-down entry: vccs falls before the base clamps close, and no base-emitter junction sees more
        than 1 V reverse
      - ``stress`` through power-down entry at 2.625 V prints ``vbe_reverse_max_v`` beside ``vce_max_v``.

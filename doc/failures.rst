@@ -113,7 +113,7 @@ Cascode devices over 1.5 V while the cells' current lags
 ---------------------------------------------------------
 
 In ``stress`` at 2.625 V on the extracted cells the first cell's CB devices reach 1.66 V (typical),
-1.54 V (fast_hot) and 1.73 V (slow_cold) when the header opens after a late reference current, and
+1.54 V (fast_hot) and 1.73 V (slow_cold) when the header turns on after a late reference current, and
 1.57 V at wake-up from power-down. vccs is up within about 15 ns, while vb2 lags it by a few
 nanoseconds behind its 590 ohm feed and the cells' current lags by the 12 ns of the vb1 bypass. With
 little current in a cell, its collector sits at vccs, and a CB device sees vccs less vb2 plus its own

@@ -61,7 +61,7 @@ The planted faults `header_gate_phase`, `pd_pullup_removed` and `collector_paddi
 in the same run, and `gain_cell_ballast_length` in `signoff run signoff/core.toml`. Both missed rows
 come from one cause. With little current in a cell, its collector sits at vccs, and
 a CB device then sees vccs less vb2 plus a small Vbe, about 1.5 V at 2.625 V. That happens when the
-header opens before the cells' current is up and when the reference current is lost. Each row has three
+header turns on before the cells' current is up and when the reference current is lost. Each row has three
 simulated attempts in Design failures.
 
 The margins aimed for before drawing (S21 at least 9.5 dB, flatness at most 2.5 dB, noise figure at

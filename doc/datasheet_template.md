@@ -49,7 +49,7 @@ No other reference current or pin capacitance was simulated, so none is rated.
 The collector-emitter rule is held in these modes. In operation the 50 ohm collector termination drops
 about 0.7 V, so the CB devices stay near 1 V with the largest signal. In power-down vccs is pulled to
 ground and the bases are clamped. With the reference current absent the header stays off. The rule
-is not held in two modes, and both rows stand open in the table below. When the header opens before
+is not held in two modes, and both rows stand open in the table below. When the header turns on before
 the cells' current is up (wake-up, or a reference current that arrives late), and when the reference
 current is lost while the macro is on, a CB device sees vccs less vb2 plus a small Vbe, which is 1.54 to
 1.73 V at 2.625 V. Keep the reference current present before pd falls, and do not remove it while pd
@@ -123,7 +123,7 @@ The `powerdown_float` row gives the supply current in that state.
 with no reference current the macro stays off and vccs stays at ground.
 
 **Reference current late.** The enable rises about 60 ns after the pin reaches its level. The header
-then opens before the cells' current is up, and the CB devices pass the 1.5 V rule for a few
+then turns on before the cells' current is up, and the CB devices pass the 1.5 V rule for a few
 nanoseconds (row `vce_max`).
 
 **Reference current lost.** The cells' current is gone within about 100 ns, but the pin falls slowly
