@@ -206,6 +206,10 @@ the extracted gain cell, biased as in the macro, at the same corner. The `model`
 transistor amplifier at 6 GHz, and prints the difference, which the row `model_agreement` holds to
 1 dB. The planted fault `collector_padding_width`, a collector padding MIM ten times too wide, is
 caught by that row. The datasheet gives the model's figures beside the transistors' at each corner.
+The model's S21 stays within about 1 dB of the transistors' from 0.5 to 20 GHz. Below 0.5 GHz it falls
+short by up to 2 dB at fast_hot, because its cell parameters are taken at 6 GHz. Its noise figure at
+6 GHz is 0.4 dB under the `noise` bench's at every corner, and the cause of that gap has not been
+looked into.
 
 ## Open items
 

@@ -50,7 +50,7 @@ No other reference current or pin capacitance was simulated, so none is rated.
 The collector-emitter rule is held in these modes. In operation the 50 ohm collector termination drops
 about 0.7 V, so the CB devices stay near 1 V with the largest signal. In power-down vccs is pulled to
 ground and the bases are clamped. With the reference current absent the header stays off. The rule
-is not held in two modes, and both rows stand open in the table below. When the header opens before
+is not held in two modes, and both rows stand open in the table below. When the header turns on before
 the cells' current is up (wake-up, or a reference current that arrives late), and when the reference
 current is lost while the macro is on, a CB device sees vccs less vb2 plus a small Vbe, which is 1.54 to
 1.73 V at 2.625 V. Keep the reference current present before pd falls, and do not remove it while pd
@@ -68,7 +68,7 @@ is low.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sage_ladder.toml` (signoff 1.6c) on 2026-12-23, commit a9efc4b-dirty, whose verdict was FAIL. The three leaf cells are extracted
+Every figure below comes from `signoff run signoff/sage_ladder.toml` (signoff 1.6c) on 2026-12-23, commit 34b0b45, whose verdict was OPEN. The three leaf cells are extracted
 from their drawing (capacitance only) under the lumped lines and the top level, which stays a
 schematic. Least and greatest run over the corners and the mismatch samples that each row is judged
 at. The compression point, which the specification gives on the schematic, is taken on the extracted
@@ -76,31 +76,31 @@ cells here.
 
 | Row | Limit | Unit | Least | Typical | Greatest | Where judged | Source |
 |---|---|---|---|---|---|---|---|
-| S21, least from 0.5 to 12 GHz | at least 9.0 | dB | 11.2 | 11.8 | 12.2 | fast_hot, slow_cold, typical | extraction |
-| S21 greatest less least from 0.5 to 12 GHz (plus or minus 1.5 dB) | at most 3.0 | dB | 0.354 | 1.13 | 2.26 | fast_hot, slow_cold, typical | extraction |
-| S11, greatest from 0.5 to 12 GHz | at most -8.0 | dB | -11.2 | -11.2 | -11 | fast_hot, slow_cold, typical | extraction |
-| S22, greatest from 0.5 to 12 GHz | at most -8.0 | dB | -13.5 | -12.8 | -12.1 | fast_hot, slow_cold, typical | extraction |
-| Noise figure from .noise with every termination noisy, greatest from 2 to 12 GHz | at most 5.5 | dB | 3.84 | 4.5 | 5.05 | fast_hot, slow_cold, typical | extraction |
-| Stability factor mu, least from 10 MHz to 60 GHz | at least 1.0 |  | 1.01 | 1.01 | 1.01 | fast_hot, slow_cold, typical | extraction |
-| Active power, settled, from a transient | at most 60.0 | mW | 45.8 | 45.8 | 45.8 | typical | extraction |
-| Supply current in power-down, reference current excluded | at most 10.0 | uA | 0.224 |  | 0.224 | fast_hot | extraction |
+| S21, least from 0.5 to 12 GHz | at least 9.0 | dB | 11.18 | 11.76 | 12.18 | fast_hot, slow_cold, typical | extraction |
+| S21 greatest less least from 0.5 to 12 GHz (plus or minus 1.5 dB) | at most 3.0 | dB | 0.3542 | 1.134 | 2.256 | fast_hot, slow_cold, typical | extraction |
+| S11, greatest from 0.5 to 12 GHz | at most -8.0 | dB | -11.18 | -11.18 | -10.98 | fast_hot, slow_cold, typical | extraction |
+| S22, greatest from 0.5 to 12 GHz | at most -8.0 | dB | -13.54 | -12.81 | -12.09 | fast_hot, slow_cold, typical | extraction |
+| Noise figure from .noise with every termination noisy, greatest from 2 to 12 GHz | at most 5.5 | dB | 3.836 | 4.497 | 5.048 | fast_hot, slow_cold, typical | extraction |
+| Stability factor mu, least from 10 MHz to 60 GHz | at least 1.0 |  | 1.007 | 1.009 | 1.009 | fast_hot, slow_cold, typical | extraction |
+| Active power, settled, from a transient | at most 60.0 | mW | 45.76 | 45.76 | 45.76 | typical | extraction |
+| Supply current in power-down, reference current excluded | at most 10.0 | uA | 0.2269 |  | 0.2269 | fast_hot | extraction |
 | Power-down release until a -20 dBm 2 GHz output tone stays within 1 dB of its final level, 200 ns transient | at most 100.0 | ns | 32 | 41.5 | 50.5 | fast_hot, slow_cold, typical | extraction |
-| Greatest collector-emitter voltage of any npn13G2 at 2.625 V, signal swing and mode changes included | at most 1.5 | V | 1.54 | 1.66 | 1.73 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
-| Settled transient gain of the 2 GHz tone after wake-up, typical corner | at least 9.0 | dB | 12.5 | 12.5 | 12.5 | typical | extraction |
-| Settled transient gain of the 2 GHz tone after wake-up, every corner | at least 9.0 | dB | 12.2 | 12.5 | 12.8 | fast_hot, slow_cold, typical | extraction |
-| Phase margin of the feedback loop of the bias mirror and its follower | at least 45.0 | deg | 88.8 | 89.8 | 91.3 | fast_hot, slow_cold, typical | extraction |
-| Absolute difference of the lossy-line model and the transistors in S21 at 6 GHz | at most 1.0 | dB | | | | | not measured |
-| S21 least from 0.5 to 12 GHz in every mismatch sample | at least 9.0 | dB | 11.5 |  | 12 | typical, 16 mismatch samples | extraction |
-| S21 flatness in every mismatch sample | at most 3.0 | dB | 1.12 |  | 1.17 | typical, 16 mismatch samples | extraction |
-| Active power, set by the cell currents, in every mismatch sample | at most 60.0 | mW | 43.6 |  | 51.3 | typical, 16 mismatch samples | extraction |
-| Input 1 dB compression point at 6 GHz (stretch) | at least -14.0 | dBm | -7.36 | -7.36 | -7.36 | typical | extraction |
-| Group delay greatest less least from 1 to 12 GHz (stretch) | at most 20.0 | ps | 15.4 | 15.4 | 15.4 | typical | extraction |
-| Greatest collector-emitter voltage of any npn13G2 at 2.625 V when the reference current is lost while active (project's own row) | at most 1.5 | V | 1.55 | 1.6 | 1.65 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
-| Greatest reverse base-emitter voltage of any npn13G2 at 2.625 V through power-down entry and wake-up (project's own row) | at most 1.0 | V | 0.0678 | 0.0679 | 0.0679 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
-| Supply current with pd left floating, reference current excluded (project's own row) | at most 10.0 | uA | 0.909 |  | 0.909 | fast_hot | extraction |
-| Least collector-emitter voltage of the cell devices at the operating point, before swing (project's own row) | at least 0.55 | V | 0.64 | 0.741 | 0.833 | fast_hot, slow_cold, typical | extraction |
-| Greatest forward base-collector voltage of any cell device from power-down release to the end of the wake-up run, tone included (project's own row) | at most 0.45 | V | 0.204 | 0.287 | 0.448 | fast_hot, slow_cold, typical | extraction |
-| Greatest forward base-collector voltage of the cell devices at the operating point (project's own row) | at most 0.45 | V | -0.0169 | 0.137 | 0.296 | fast_hot, slow_cold, typical | extraction |
+| Greatest collector-emitter voltage of any npn13G2 at 2.625 V, signal swing and mode changes included | at most 1.5 | V | 1.544 | 1.659 | 1.731 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
+| Settled transient gain of the 2 GHz tone after wake-up, typical corner | at least 9.0 | dB | 12.52 | 12.52 | 12.52 | typical | extraction |
+| Settled transient gain of the 2 GHz tone after wake-up, every corner | at least 9.0 | dB | 12.17 | 12.52 | 12.83 | fast_hot, slow_cold, typical | extraction |
+| Phase margin of the feedback loop of the bias mirror and its follower | at least 45.0 | deg | 88.78 | 89.83 | 91.29 | fast_hot, slow_cold, typical | extraction |
+| Absolute difference of the lossy-line model and the transistors in S21 at 6 GHz | at most 1.0 | dB | 0.03665 | 0.09636 | 0.09636 | fast_hot, slow_cold, typical | model against extraction |
+| S21 least from 0.5 to 12 GHz in every mismatch sample | at least 9.0 | dB | 11.52 |  | 12.02 | typical, 16 mismatch samples | extraction |
+| S21 flatness in every mismatch sample | at most 3.0 | dB | 1.121 |  | 1.169 | typical, 16 mismatch samples | extraction |
+| Active power, set by the cell currents, in every mismatch sample | at most 60.0 | mW | 43.62 |  | 51.28 | typical, 16 mismatch samples | extraction |
+| Input 1 dB compression point at 6 GHz (stretch) | at least -14.0 | dBm | -7.359 | -7.359 | -7.359 | typical | extraction |
+| Group delay greatest less least from 1 to 12 GHz (stretch) | at most 20.0 | ps | 15.35 | 15.35 | 15.35 | typical | extraction |
+| Greatest collector-emitter voltage of any npn13G2 at 2.625 V when the reference current is lost while active (project's own row) | at most 1.5 | V | 1.551 | 1.604 | 1.645 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
+| Greatest reverse base-emitter voltage of any npn13G2 at 2.625 V through power-down entry and wake-up (project's own row) | at most 1.0 | V | 0.06783 | 0.0679 | 0.0679 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
+| Supply current with pd left floating, reference current excluded (project's own row) | at most 10.0 | uA | 0.6174 |  | 0.6174 | fast_hot | extraction |
+| Least collector-emitter voltage of the cell devices at the operating point, before swing (project's own row) | at least 0.55 | V | 0.6398 | 0.7408 | 0.8329 | fast_hot, slow_cold, typical | extraction |
+| Greatest forward base-collector voltage of any cell device from power-down release to the end of the wake-up run, tone included (project's own row) | at most 0.45 | V | 0.2039 | 0.2869 | 0.4483 | fast_hot, slow_cold, typical | extraction |
+| Greatest forward base-collector voltage of the cell devices at the operating point (project's own row) | at most 0.45 | V | -0.01687 | 0.1372 | 0.2962 | fast_hot, slow_cold, typical | extraction |
 
 Rows that are missed stand in signoff/pending with three recorded attempts each, as Design failures
 describes. The figures of the crossings (fast_hot at 2.375 V, slow_cold at 2.625 V) are in the README.
@@ -122,8 +122,8 @@ transistors at 6 GHz, from the `model` bench of the same run, and gives the nois
 
 | Corner | S21 model (dB) | S21 transistors (dB) | Difference (dB) | NF model (dB) | NF `noise` bench (dB) |
 |---|---|---|---|---|---|
-| typical | 12.49 | 12.53 | 0.04 | 3.41 | 3.43 |
-| slow_cold | 12.49 | 12.53 | 0.04 | 3.41 | 3.03 |
+| typical | 11.97 | 11.87 | 0.10 | 3.03 | 3.43 |
+| slow_cold | 11.29 | 11.24 | 0.05 | 2.60 | 3.03 |
 | fast_hot | 12.49 | 12.53 | 0.04 | 3.41 | 3.78 |
 
 ![Model against transistors](datasheet_model.png)
@@ -158,7 +158,7 @@ The `powerdown_float` row gives the supply current in that state.
 with no reference current the macro stays off and vccs stays at ground.
 
 **Reference current late.** The enable rises about 60 ns after the pin reaches its level. The header
-then opens before the cells' current is up, and the CB devices pass the 1.5 V rule for a few
+then turns on before the cells' current is up, and the CB devices pass the 1.5 V rule for a few
 nanoseconds (row `vce_max`).
 
 **Reference current lost.** The cells' current is gone within about 100 ns, but the pin falls slowly
