@@ -207,9 +207,9 @@ transistor amplifier at 6 GHz, and prints the difference, which the row `model_a
 1 dB. The planted fault `collector_padding_width`, a collector padding MIM ten times too wide, is
 caught by that row. The datasheet gives the model's figures beside the transistors' at each corner.
 The model's S21 stays within about 1 dB of the transistors' from 0.5 to 20 GHz. Below 0.5 GHz it falls
-short by up to 2 dB at fast_hot, because its cell parameters are taken at 6 GHz. Its noise figure at
-6 GHz is 0.4 dB under the `noise` bench's at every corner, and the cause of that gap has not been
-looked into.
+short by up to 2 dB at fast_hot, and its noise figure at 6 GHz is 0.4 dB under the `noise` bench's at
+every corner. The model takes its cell parameters at 6 GHz alone, and the causes of both gaps have
+not been looked into.
 
 ## Open items
 
