@@ -82,7 +82,10 @@ test: venv pytest layout signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the commit goes beside the runs, for the datasheet to name
+signoff: venv
+	@mkdir -p build/signoff
+	@$(PYTHON) doc/provenance.py > build/signoff/run_commit.txt
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -178,18 +178,20 @@ def settling(time, signal, frequency, release, stop, tolerance_db=1.0, final_win
     return centres[last + 1] - 0.5 / frequency - release, final
 
 
-def settle_time(time, signal, start, tolerance=0.01, final_window=10e-9):
-    """Time from start until a level stays within a share of its final value."""
-    final = average(time, signal, time[-1] - final_window, time[-1])
+def settle_time(time, signal, start, tolerance=0.01, final_window=10e-9, stop=None):
+    """Time from start until a level stays within a share of its final value, which is its average
+    over the final window before stop (the end of the run unless given)."""
+    stop = time[-1] if stop is None else stop
+    final = average(time, signal, stop - final_window, stop)
     if final == 0:
         raise MeasureError("the final level is zero")
-    after = time >= start
-    outside = np.nonzero(after & (np.abs(signal - final) > tolerance * abs(final)))[0]
+    inside = (time >= start) & (time <= stop)
+    outside = np.nonzero(inside & (np.abs(signal - final) > tolerance * abs(final)))[0]
     if outside.size == 0:
         return 0.0
-    if outside[-1] == time.size - 1:
+    if outside[-1] == np.nonzero(inside)[0][-1]:
         raise MeasureError("the level never settles within the run")
-    return time[outside[-1] + 1] - start
+    return float(time[outside[-1] + 1] - start)
 
 
 def value_at(time, signal, at):
@@ -216,22 +218,12 @@ def crossing(time, signal, level, edge, after=0.0):
 
 def extreme(time, signal, start, stop, kind):
     """Greatest or least level from start to stop."""
+    if kind not in ("max", "min"):
+        raise MeasureError(f"unknown extreme {kind!r}")
     inside = (time >= start) & (time <= stop)
     if not inside.any():
         raise MeasureError(f"no points from {start:g} to {stop:g} s")
     return float(signal[inside].max() if kind == "max" else signal[inside].min())
-
-
-def settled_from(time, signal, start, final_at, tolerance=0.01):
-    """Time from start until a level stays within a share of its value at final_at."""
-    final = value_at(time, signal, final_at)
-    if final == 0:
-        raise MeasureError("the final level is zero")
-    window = (time >= start) & (time <= final_at)
-    outside = np.nonzero(window & (np.abs(signal - final) > tolerance * abs(final)))[0]
-    if outside.size == 0:
-        return 0.0
-    return float(time[outside[-1] + 1] - start)
 
 
 def average(time, signal, start, stop):
@@ -674,8 +666,8 @@ def mirror_figures(point, wake):
     def wave(name):
         return vector(wake, name).real
 
-    figures["wake_vb1_ns"] = 1e9 * settled_from(time, wave("v(bypass)"), 5e-9, 295e-9)
-    figures["wake_vb2_ns"] = 1e9 * settled_from(time, wave("v(vb2)"), 5e-9, 295e-9)
+    figures["wake_vb1_ns"] = 1e9 * settle_time(time, wave("v(bypass)"), 5e-9, final_window=5e-9, stop=295e-9)
+    figures["wake_vb2_ns"] = 1e9 * settle_time(time, wave("v(vb2)"), 5e-9, final_window=5e-9, stop=295e-9)
     reference = wave("v(xdut.ref_collector)") - wave("v(xdut.ref_emitter)")
     stack = wave("v(vb2)") - wave("v(xdut.stack_emitter)")
     figures["vce_max_v"] = float(max(reference.max(), stack.max()))

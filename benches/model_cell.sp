@@ -27,6 +27,8 @@ Vcport cport 0 dc 0 ac 0
 Hsense nout 0 Vcport 1
 
 * the designed MIMs and line termination, alone at this corner
+* The model keeps its own copy of the design's sizes rather than reading the top level, so that a
+* slip in the top level shows as a disagreement with the transistors.
 Vmim mim 0 dc 0 ac 1
 XM80 mim 0 cap_cmim w=8.0u l=8.0u m=1
 Vm942 m942 0 dc 0 ac 1

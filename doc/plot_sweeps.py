@@ -1,7 +1,6 @@
 """Tables and plots of the model's sweeps for the datasheet"""
 
 import csv
-import subprocess
 import sys
 from datetime import date
 from pathlib import Path
@@ -12,9 +11,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+from provenance import commit  # noqa: E402
+from sweep import MARKS_GHZ  # noqa: E402
+
 CORNERS = ("typical", "slow_cold", "fast_hot")
-GENERATED = ("doc/datasheet.md", "doc/datasheet_*.png", "doc/sweep_*.csv", "doc/sweep_*.png")
-KEEP_GHZ = {0.1, 0.25, 0.5, 1.0, 2.0, 4.0, 6.0, 8.0, 10.0, 12.0, 15.0, 20.0, 25.0, 30.0}
 COLUMNS = {
     "frequency": ("frequency_ghz", ("s21_db", "nf_db")),
     "bias": ("cell_current_ma", ("s21_6ghz_db", "nf_6ghz_db")),
@@ -29,16 +30,6 @@ def read(path):
     if not rows:
         raise SystemExit(f"empty sweep {path}")
     return rows
-
-
-def commit():
-    """The commit, marked dirty when a tracked file other than the generated documents has changed."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT)
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "."] + [
-        f":!{pattern}" for pattern in GENERATED], capture_output=True, text=True, cwd=ROOT)
-    if head.returncode or changed.returncode:
-        return "unknown"
-    return head.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
 
 
 def main(argv):
@@ -60,7 +51,7 @@ def main(argv):
         writer.writerow(["corner", *header])
         for corner, rows in sweeps.items():
             for row in rows:
-                if kind == "bias" or float(row["frequency_ghz"]) in KEEP_GHZ:
+                if kind == "bias" or float(row["frequency_ghz"]) in MARKS_GHZ:
                     writer.writerow([corner, *(row[name] for name in header)])
     print(f"wrote {table}")
 

@@ -115,8 +115,9 @@ def _nodes(ladder):
 
 
 def _coil(ladder, inductance, omega):
+    """Admittance of a coil with the series loss of its Q at the Q's frequency."""
     resistance = 2 * math.pi * ladder.coil_q_hz * inductance / ladder.coil_q
-    return 1.0 / (resistance + 1j * omega * inductance), resistance
+    return 1.0 / (resistance + 1j * omega * inductance)
 
 
 def _build(ladder, cell, frequency):
@@ -129,7 +130,7 @@ def _build(ladder, cell, frequency):
     half, _, arm_l = sizing.m_derived_half(ladder.section_h, ladder.section_f, ladder.m)
 
     def coil(first, second, inductance):
-        value, resistance = _coil(ladder, inductance, omega)
+        value = _coil(ladder, inductance, omega)
         net.admittance(first, second, value)
         # a coil's noise current, referred across its terminals, is 4kT Re(y)
         thermal.append((first, second, value.real))

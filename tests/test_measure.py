@@ -461,7 +461,12 @@ def test_extreme_and_settling_known_answers():
     assert measure.extreme(time, signal, 10e-9, 100e-9, "min") == pytest.approx(1 - math.exp(-1.25), abs=1e-4)
     with pytest.raises(MeasureError, match="no points"):
         measure.extreme(time, signal, 200e-9, 300e-9, "max")
-    assert measure.settled_from(time, signal, 5e-9, 95e-9) == pytest.approx(4e-9 * math.log(100), abs=2e-11)
+    settled = measure.settle_time(time, signal, 5e-9, final_window=5e-9, stop=95e-9)
+    assert settled == pytest.approx(4e-9 * math.log(100), abs=2e-11)
+    with pytest.raises(MeasureError, match="extreme"):
+        measure.extreme(time, signal, 0, 5e-9, "mx")
+    with pytest.raises(MeasureError, match="never settles"):
+        measure.settle_time(time, signal, 5e-9, final_window=2e-9, stop=6e-9)
 
 
 def pd_switch_table(vb1=0.866, vb2=1.68, pin_after=1.95):
