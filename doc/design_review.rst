@@ -157,8 +157,8 @@ in the last column.
        0.51 V (CB) in that window.
      - The full turn-on now follows vb1 reaching about 60 mV under its level, sensed by an nMOS
        on vb1, and the dummy load holds the pin until vb1 is up. The RC delay is gone. The 10-90%
-       ramp is 44 to 61 ns in the ``pd_switch`` bench on the schematic. On the extracted cells vccs
-       comes up faster, which keeps the forward Vbc within its row but lets the CB devices pass
+       ramp in the ``pd_switch`` bench is 48 to 65 ns on the schematic and 20 to 24 ns on the
+       extracted cell (circuits of commit f04cb85). On the extracted cells vccs comes up faster, which keeps the forward Vbc within its row but lets the CB devices pass
        1.5 V while the cells' current lags (row ``vce_max``, open).
      - ``wake`` at every corner prints ``cell_vbc_fwd_max_v`` under the project's row
        ``cell_vbc_wake`` (at most 0.45 V): met on the extracted cells. ``stress`` prints

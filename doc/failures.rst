@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while the amplifier was brought up is kept here with its cause and fix. Figures are
-from the schematic, in the runs named.
+Each failure met while the amplifier was brought up is kept here with its cause and fix. Each note
+names the bench its figures come from. They are from the schematic unless the note says that the
+cells were extracted.
 
 Negative output conductance of the cascode
 ------------------------------------------
@@ -80,13 +81,15 @@ CB devices pass 1.5 V. The row ``vce_iref_lost`` stays open after three simulate
 ``stress_iref_lost`` at 2.625 V:
 
 1. The npn follower, which saw 1.84 to 1.99 V, was replaced by an sg13_hv nMOS, which the 1.5 V rule
-   does not bind. The CB devices still reached 1.60 V at typical and 1.55 to 1.64 V over the corners.
+   does not bind. The CB devices still reach 1.60 V at typical and 1.55 to 1.65 V over the corners
+   (extracted cells, whole sign-off run of commit 46bd61a).
 2. One finger of the follower, gated from the pin with its source on vb1, was compared with a weak
    pull-up and set a latch that held the header off until pd or the pin sense cleared it. vccs was
    down within about 50 ns of the loss and the worst device saw 1.27 V (typical) and 1.28 V
-   (fast_hot), but the latch gave the operating point a second solution at slow_cold.
-3. The latch was replaced by a charged hold on 97 fF. The row was met as before (1.27 V at typical),
-   but with the gain cell and bias mirror extracted the operating point of ``sparam``, ``noise``,
+   (fast_hot), but the latch gave the operating point a second solution at slow_cold. Which cells
+   were extracted in that run was not recorded.
+3. The latch was replaced by a charged hold on 97 fF. The row was met as before (1.27 V at typical,
+   netlist not recorded), but with the gain cell and bias mirror extracted the operating point of ``sparam``, ``noise``,
    ``power`` and ``bias_loop`` failed at typical and fast_hot, with the npn13G2 self-heating model
    returning NaN at the first iteration. Taking out the sense's pull-up alone made it converge, and
    a stronger hold discharge or other solver options did not, so the sense and hold were removed.
@@ -106,7 +109,7 @@ level while the reference device is off (it reached 2.03 V and overdrove the cel
 ramp on the schematic, because vb2 comes from a divider of vccs while vb1 is set by the mirror, so vb1
 reaches its level first. On the extracted cells the header's kick overshoots further, vccs comes up in
 about 15 ns instead of 40 ns, and the row ``cell_vbc_wake`` is met (0.29, 0.45 and 0.22 V at typical,
-slow_cold and fast_hot in the whole sign-off run). The faster ramp costs the CB devices their
+slow_cold and fast_hot in the whole sign-off run of commit e254471). The faster ramp costs the CB devices their
 headroom, as the next note describes.
 
 Cascode devices over 1.5 V while the cells' current lags
@@ -126,7 +129,7 @@ keeps the CB devices near 1 V. The row ``vce_max`` stays open after three simula
    then gave 1.66, 1.54 and 1.73 V as before, on a CB device (extracted name ``xg1.x40``).
 2. A diode-connected sg13_hv pMOS (100 um by 0.45 um) from the collector line's termination end to
    vb2 lifted vb2 whenever the line stood more than a threshold above it. It gave 1.61 V at typical and
-   1.70 V at slow_cold, because it leaves the pMOS's Vsg at that current plus a CB device's Vbe, and
+   1.70 V at slow_cold (``stress`` at 2.625 V, extracted cells), because it leaves the pMOS's Vsg at that current plus a CB device's Vbe, and
    both grow when cold. It was not kept.
 3. A 1 pF capacitor from the header gate to vccs and a ramp pull-down four times as strong slowed the
    schematic's ramp. In ``wake`` at 2.625 V on the schematic the CB devices went from 1.41 to 1.41 V at
@@ -145,14 +148,14 @@ Headroom read from the grounded dummies
 ---------------------------------------
 
 Once the row-end dummies were tied to vss, ``sparam`` reported 0 V as the least Vce of a cell device at
-every corner, because the dummies have all three terminals on one node. The headroom and forward-Vbc
+every corner (whole CI run, extracted cells), because the dummies have all three terminals on one node. The headroom and forward-Vbc
 figures now leave out a device whose terminals are all on one node, and the test cases of the
 measurement cover that, so a device with its base on its emitter still counts.
 
 Operating points at the crossings
 ---------------------------------
 
-At slow_cold with 2.625 V the operating point of ``stress``, with the reference current absent, ended in
+On the extracted cells, at slow_cold with 2.625 V, the operating point of ``stress``, with the reference current absent, ended in
 "timestep too small". The 10 Gohm shunt that the other decks carry now goes with KLU in the stress deck,
 and the run converges. At fast_hot with 2.375 V the first direct iteration of ``noise`` returned the
 self-heating NaN, and ``.noise`` accepts only the sparse solver. The noise deck now starts its search
@@ -198,7 +201,7 @@ In the first drawing of the gain cell the CB collector wires crossed the cascode
 from the collector line to the cascode node. With 0.5 nH in series with the cascode base (a what-if run
 outside CI) mu fell to 0.967 near 24 GHz, in the manner of a Colpitts oscillator. The cascode bus now
 stops short of the CB group and joins under it on Metal4, which cut the coupling to 1.26 fF and gave mu
-of 1.006 or more. With the row-end dummies since tied to vss, the same what-if gives 1.0025 (typical),
+of 1.006 or more. With the row-end dummies since tied to vss, the same what-if on a copy of commit e254471 gives 1.0025 (typical),
 1.0022 (slow_cold) and 1.0080 (fast_hot) on the extracted cells, a thin margin that a drawing with
 the cascode base's inductance extracted must confirm.
 
@@ -253,7 +256,7 @@ Shunt current in the power-down figures
 
 The ``make`` target, which runs every bench at typical, stopped at ``powerdown``, whose operating point
 failed there (timestep too small). The power-down rows are judged at fast_hot only, so the sign-off run
-had never met it. A 10 Gohm shunt on every node made it converge, but raised the power-down current at
+had never met it. In ``signoff sim`` of each deck at fast_hot on the extracted cells, a 10 Gohm shunt on every node made it converge, but raised the power-down current at
 fast_hot from 0.224 to 0.518 uA, because each of the many nodes near vcc then leaks 0.26 nA to ground.
 The floating-pd deck already carried that shunt through its operating-point hints and read 0.909 uA.
 Both decks now take a 1 Tohm shunt, which converges at the three corners and leaves about 3 nA in

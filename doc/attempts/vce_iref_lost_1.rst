@@ -7,7 +7,8 @@ Change
    not bind, and the reference device's series diode by an sg13_hv cascode on vb2.
 
 Run
-   ``stress_iref_lost`` at 2.625 V, every corner, extracted cells.
+   ``stress_iref_lost`` at 2.625 V, every corner, extracted cells, in the whole sign-off run of
+   commit 46bd61a.
 
 Result
    The follower no longer passes the rule, but the cells' CB devices reach 1.60 V at typical and 1.55

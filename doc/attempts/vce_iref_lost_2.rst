@@ -8,7 +8,7 @@ Change
 
 Run
    ``stress_iref_lost`` at 2.625 V at typical and fast_hot, then the amplifier benches at every
-   corner.
+   corner. Which cells were extracted in these runs was not recorded.
 
 Result
    vccs was down within about 50 ns of the loss, and the worst device saw 1.27 V at typical and 1.28 V

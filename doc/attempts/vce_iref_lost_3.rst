@@ -6,7 +6,7 @@ Change
    so that the operating point has one solution.
 
 Run
-   ``stress_iref_lost`` at 2.625 V at typical, then ``sparam``, ``noise``, ``power`` and ``bias_loop``
+   ``stress_iref_lost`` at 2.625 V at typical (netlist not recorded), then ``sparam``, ``noise``, ``power`` and ``bias_loop``
    at every corner with the gain cell and bias mirror extracted.
 
 Result

@@ -136,7 +136,7 @@ The whole CI run (`.ci/run` on a clean clone of commit 46bd61a with an empty HOM
 min 16 s on 8 cores, of which `make test` took 855 s.
 
 The noise bench also prints the share of the output noise that comes from the rppd base termination
-(27 to 34 percent at 2 GHz over the corners, extracted cells), which shows that the poly resistors are noisy in
+(27 to 34 percent at 2 GHz over the corners, extracted cells, in the run of the results table), which shows that the poly resistors are noisy in
 `.noise`.
 
 ## Pins
@@ -162,7 +162,7 @@ The noise bench also prints the share of the output noise that comes from the rp
 
 The three leaf cells are drawn by `layout/core.py` (`make layout`, into build/gds/), from the kit's
 fixed npn13G2 and its PCells, and are clean in DRC and LVS (`signoff run signoff/core.toml`). Their
-areas are from that run. Every row of `signoff/sage_ladder.toml` simulates the extracted cells,
+areas are from that run in the CI run of commit 46bd61a. Every row of `signoff/sage_ladder.toml` simulates the extracted cells,
 capacitance only, under the lumped lines and the undrawn top level. `make layout-png` draws the
 pictures below.
 
@@ -178,9 +178,12 @@ In power-down the reference current is diverted into a dummy load that holds the
 level, so a wake-up does not wait for the pin capacitance to charge. The header is enabled only while
 pd is low and the pin is above about 1.25 V, and the enable rises about 60 ns after the pin does. The
 header ramps vccs, so that vb1 and vb2 rise with it, and is closed fully once vb1 is within about 60 mV
-of its level. The 10-90% ramp is 44 to 61 ns in the `pd_switch` bench on the schematic. In the macro with
-the extracted cells the header's kick overshoots further and vccs is up in about 15 ns (`stress` at
-2.625 V), which is where the open collector-emitter row comes from. The dummy load stays on the pin
+of its level. The 10-90% ramp in the `pd_switch` bench is 48 to 65 ns on the schematic (`signoff sim
+signoff/core.toml pd_switch --schematic` at the three corners, circuits of commit f04cb85) and 20 to 24
+ns on the extracted cell (`signoff run signoff/core.toml` in the CI run of commit f04cb85). The
+extracted header's kick overshoots further, so in the macro vccs is up in about 15 ns (`stress` at
+typical and 2.625 V, in the whole run above), which is where the open collector-emitter row comes
+from. The dummy load stays on the pin
 until vb1 is up, so the pin does not charge past its level while the reference device is off.
 
 ## Operating point
@@ -206,7 +209,8 @@ the extracted gain cell, biased as in the macro, at the same corner. The `model`
 transistor amplifier at 6 GHz, and prints the difference, which the row `model_agreement` holds to
 1 dB. The planted fault `collector_padding_width`, a collector padding MIM ten times too wide, is
 caught by that row. The datasheet gives the model's figures beside the transistors' at each corner.
-The model's S21 stays within about 1 dB of the transistors' from 0.5 to 20 GHz. Below 0.5 GHz it falls
+In the datasheet's curves (the run of commit 34b0b45, model against the extracted transistors) the
+model's S21 stays within about 1 dB of the transistors' from 0.5 to 20 GHz. Below 0.5 GHz it falls
 short by up to 2 dB at fast_hot, and its noise figure at 6 GHz is 0.4 dB under the `noise` bench's at
 every corner. The model takes its cell parameters at 6 GHz alone, and the causes of both gaps have
 not been looked into.

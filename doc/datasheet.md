@@ -48,12 +48,12 @@ OpenROAD flow.
 No other reference current or pin capacitance was simulated, so none is rated.
 
 The collector-emitter rule is held in these modes. In operation the 50 ohm collector termination drops
-about 0.7 V, so the CB devices stay near 1 V with the largest signal. In power-down vccs is pulled to
+about 0.7 V, so in steady operation the CB devices stay under the rule with the largest signal. In power-down vccs is pulled to
 ground and the bases are clamped. With the reference current absent the header stays off. The rule
 is not held in two modes, and both rows stand open in the table below. When the header turns on before
 the cells' current is up (wake-up, or a reference current that arrives late), and when the reference
-current is lost while the macro is on, a CB device sees vccs less vb2 plus a small Vbe, which is 1.54 to
-1.73 V at 2.625 V. Keep the reference current present before pd falls, and do not remove it while pd
+current is lost while the macro is on, a CB device sees vccs less vb2 plus a small Vbe, which the
+`vce_max` and `vce_iref_lost` rows give in the table below. Keep the reference current present before pd falls, and do not remove it while pd
 is low.
 
 ## Operating conditions
@@ -137,7 +137,7 @@ doc/sweep_bias.csv. At twice the current the collector line drops so far that th
 ## Layout
 
 The three leaf cells are drawn by layout/core.py and are clean in DRC and LVS
-(`signoff run signoff/core.toml`).
+(`signoff run signoff/core.toml`, in the same `make signoff` as the results).
 
 | Cell | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
@@ -169,8 +169,8 @@ and the header opens only after hundreds of nanoseconds. In that time the CB dev
 vccs. The header is closed fully once vb1 is within about 60 mV of its level. The output tone is
 within 1 dB of its final level within the `wake_time` row's figures.
 
-**Power-down entry.** When pd rises, the header opens at once and vccs is pulled down within about
-20 ns. The base clamps close only once vccs is below the nMOS threshold, so no base-emitter junction
+**Power-down entry.** When pd rises, the header opens at once and vccs is pulled down within the `pd_switch`
+bench's `t_off_ns` (21.0 to 21.5 ns on the extracted cell in the core sign-off of the same run). The base clamps close only once vccs is below the nMOS threshold, so no base-emitter junction
 is reverse-biased by more than the `vbe_reverse` row's figure. The reference current then goes to a
 dummy load that holds the pin near its active level for the next wake-up.
 
