@@ -112,7 +112,7 @@ make test
 `make` builds a Python environment from requirements.txt in build/venv, prints the line sizing, draws
 the three leaf cells into build/gds/ and runs every amplifier bench at the typical corner on them,
 the model bench included, printing their figures. A row missed at typical is reported and the run
-goes on, and a bench that gives no figure stops it. On a clean clone with an empty HOME, `make` took 21
+goes on, and a bench that gives no figure stops it. On a clean clone of commit 1e282c6 with an empty HOME, `make` took 21
 min 50 s on 2026-12-23 (one core, the stress and compression benches the longest). `make test` runs the Python tests and then
 `signoff run` on every configuration in signoff/. `.ci/run` installs what these need (make, rsync and
 Python's venv module where they are missing) and calls `make test`.
@@ -132,8 +132,8 @@ of the specification over the corners and mismatch, ngspice 45, a Python with KL
 (`$PYTHON_EXE`), and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of a signoff run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end.
 
-The whole CI run (`.ci/run` on a clean clone of commit 46bd61a with an empty HOME, 2026-12-23) took 14
-min 16 s on 8 cores, of which `make test` took 855 s.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, 2026-12-23) took 14 min 16 s on 8
+cores for commit 46bd61a, whose run gives the results table, and 16 min 59 s for commit 1766756.
 
 The noise bench also prints the share of the output noise that comes from the rppd base termination
 (27 to 34 percent at 2 GHz over the corners, extracted cells, in the run of the results table), which shows that the poly resistors are noisy in
