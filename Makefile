@@ -6,7 +6,8 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3))
 SIGNOFF ?= signoff
 CONFIG := signoff/sage_ladder.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise power powerdown powerdown_float wake stress bias_loop compression model
+BENCHES := sparam noise power powerdown powerdown_float wake entry stress stress_sequence stress_iref_lost bias_loop compression model
+JOBS ?= $(shell nproc)
 CROSSINGS := sparam noise wake stress
 SWEEP_CORNERS := typical slow_cold fast_hot
 CORNER ?= typical
@@ -31,15 +32,10 @@ sizing: venv
 
 # A row missed at this corner is reported and the run goes on; a bench that gives no figure stops it.
 benches: venv
-	@missed=""; broken=""; \
-	for bench in $(BENCHES); do \
-	  echo "== $$bench at $(CORNER)"; \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || missed="$$missed $$bench"; \
-	  table=build/signoff/sage_ladder.sim.$$bench/spec/table.md; \
-	  if [ ! -f $$table ] || grep -q "not measured" $$table; then broken="$$broken $$bench"; fi; \
-	done; \
-	if [ -n "$$missed" ]; then echo "benches with a row missed or not measured at $(CORNER):$$missed"; fi; \
-	if [ -n "$$broken" ]; then echo "benches that gave no figure:$$broken"; exit 1; fi
+	@table=build/signoff/benches/spec/table.md; \
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) --out build/signoff/benches \
+	  || echo "a row was missed or not measured at $(CORNER)"; \
+	if [ ! -f $$table ] || grep -q "not measured" $$table; then echo "a bench gave no figure"; exit 1; fi
 
 layout:
 	@test -n "$(LAYOUT_PYTHON)" || { echo "no Python with the klayout module: set PYTHON_EXE" >&2; exit 1; }

@@ -18,6 +18,9 @@ XLB1 g1 g2 coil l=0.6366n
 
 * collector line at DC
 XRC vccs d0 vss rppd w=20u l=3.58u b=0 m=1
+XRF d0 vb2 vss rppd w=2u l=5.9u b=0 m=1
+XCV2A vb2 vccs cap_cmim w=51.6u l=51.6u m=1
+XCV2B vb2 vccs cap_cmim w=51.6u l=51.6u m=1
 XLD0 d0 c1 coil l=0.3183n
 XLD1 c1 c2 coil l=0.6366n
 XLD2 c2 c3 coil l=0.6366n

@@ -377,12 +377,17 @@ def junction_stress(vectors, devices, start=0.0):
     return worst_vce, worst_vbe
 
 
-def forward_base_collector(vectors, devices, start=0.0):
-    """Greatest forward base-collector voltage over the devices from start on, and where."""
+def _window(vectors, start, stop):
     time = vector(vectors, "time").real
-    keep = time >= start
+    keep = (time >= start) & (time <= (np.inf if stop is None else stop))
     if keep.sum() < 2:
-        raise MeasureError(f"fewer than two points after {start:g} s")
+        raise MeasureError(f"fewer than two points from {start:g} s to {stop} s")
+    return keep
+
+
+def forward_base_collector(vectors, devices, start=0.0, stop=None):
+    """Greatest forward base-collector voltage over the devices from start to stop, and where."""
+    keep = _window(vectors, start, stop)
     if not devices:
         raise MeasureError("no bipolar devices found")
 
@@ -393,6 +398,26 @@ def forward_base_collector(vectors, devices, start=0.0):
     for path, collector, base, _ in devices:
         worst = max(worst, ((node(base) - node(collector)).max(), path))
     return worst
+
+
+def least_terminal(vectors, devices, start, stop):
+    """Least voltage on any terminal of the devices from start to stop, and which node."""
+    keep = _window(vectors, start, stop)
+    if not devices:
+        raise MeasureError("no bipolar devices found")
+    nodes = {node for device in devices for node in device[1:] if node not in ("0", "gnd")}
+    if not nodes:
+        return 0.0, "0"
+    return min((vector(vectors, node).real[keep].min(), node) for node in sorted(nodes))
+
+
+def lost_reference_settled(time, sense, supply, line, level, tolerance=0.01):
+    """First time at which the reference sense has tripped (sense above level, a number or a waveform)
+    or the collector line has come within tolerance of the supply."""
+    tripped = (sense > level) | (supply - line <= tolerance)
+    if not tripped.any():
+        raise MeasureError(f"the run ends at {time[-1]:g} s before the state has settled")
+    return time[np.argmax(tripped)]
 
 
 def operating_headroom(point, devices):
@@ -526,12 +551,56 @@ def bench_compression(folder):
     _print({"p1db_in_dbm": compression_point(powers, gains), "small_signal_gain_db": gains[0]})
 
 
-def bench_stress(folder, name="stress"):
-    vectors = read_raw(folder / f"{name}.raw")
-    devices = bipolar_terminals(_circuit_text(folder))
+def _stress_figures(vectors, devices):
     (vce, vce_path), (vbe, vbe_path) = junction_stress(vectors, devices, start=1e-9)
-    _print({"vce_max_v": vce, "vbe_reverse_max_v": vbe, "npn_count": float(len(devices))})
     print(f"worst vce at {vce_path}, worst reverse vbe at {vbe_path}")
+    return {"vce_max_v": vce, "vbe_reverse_max_v": vbe, "npn_count": float(len(devices))}
+
+
+def _cells(devices):
+    return [device for device in devices if ".xg" in device[0]]
+
+
+def bench_stress(folder):
+    vectors = read_raw(folder / "stress.raw")
+    _print(_stress_figures(vectors, bipolar_terminals(_circuit_text(folder))))
+
+
+def bench_entry(folder):
+    """Active with the -20 dBm tone until pd rises at 20 ns, then in power-down to the end."""
+    vectors = read_raw(folder / "entry.raw")
+    devices = bipolar_terminals(_circuit_text(folder))
+    figures = _stress_figures(vectors, devices)
+    entry = 20e-9
+    forward, where = forward_base_collector(vectors, _cells(devices), entry)
+    least, node = least_terminal(vectors, _cells(devices), entry, None)
+    figures.update({"cell_vbc_entry_max_v": forward, "cell_node_pd_min_v": least})
+    _print(figures)
+    print(f"greatest forward vbc through entry at {where}, least cell node in power-down {node}")
+
+
+def bench_stress_sequence(folder):
+    vectors = read_raw(folder / "stress_sequence.raw")
+    devices = bipolar_terminals(_circuit_text(folder))
+    figures = _stress_figures(vectors, devices)
+    forward, where = forward_base_collector(vectors, _cells(devices), 1e-9)
+    figures["cell_vbc_fwd_max_v"] = forward
+    _print(figures)
+    print(f"greatest forward vbc at {where}")
+
+
+def bench_stress_iref_lost(folder):
+    """The reference current is lost at 50 ns, and the figures are taken over the whole run, which
+    must reach the settled state."""
+    vectors = read_raw(folder / "stress_iref_lost.raw")
+    devices = bipolar_terminals(_circuit_text(folder))
+    figures = _stress_figures(vectors, devices)
+    time = vector(vectors, "time").real
+    settled = lost_reference_settled(time, vector(vectors, "xdut.xpd.iref_missing").real,
+                                     vector(vectors, "xdut.vccs").real, vector(vectors, "xdut.d0").real,
+                                     vector(vectors, "vcc").real / 2.0)
+    figures["settled_ns"] = settled * 1e9
+    _print(figures)
 
 
 def _stopper_loop(folder):
@@ -681,8 +750,8 @@ def bench_mirror(folder):
     _print(figures)
 
 
-COMMANDS = {"bias_loop": bench_bias_loop, "bias_mirror": bench_mirror, "sparam": bench_sparam, "noise": bench_noise, "wake": bench_wake, "stress": bench_stress,
-            "stress_iref_lost": lambda folder: bench_stress(folder, "stress_iref_lost"), "power": bench_power, "powerdown": bench_powerdown,
+COMMANDS = {"bias_loop": bench_bias_loop, "bias_mirror": bench_mirror, "sparam": bench_sparam, "noise": bench_noise, "wake": bench_wake, "stress": bench_stress, "entry": bench_entry,
+            "stress_iref_lost": bench_stress_iref_lost, "stress_sequence": bench_stress_sequence, "power": bench_power, "powerdown": bench_powerdown,
             "powerdown_float": bench_powerdown_float, "compression": bench_compression,
             "pd_switch": bench_pd_switch, "gain_cell": bench_gain_cell}
 

@@ -45,6 +45,8 @@ Vm7128 m7128 0 dc 0 ac 1
 XM7128 m7128 0 cap_cmim w=71.28u l=71.28u m=1
 Vterm term 0 1
 XRT term 0 0 rppd w=20u l=3.58u b=0 m=1
+Vfeed feed 0 1
+XRF feed 0 0 rppd w=2u l=5.9u b=0 m=1
 
 .control
 * operating point
@@ -55,6 +57,8 @@ let termination_ohm = -1/i(vterm)
 echo "icell_a = $&icell_a"
 echo "ib_a = $&ib_a"
 echo "termination_ohm = $&termination_ohm"
+let line_feed_ohm = -1/i(vfeed)
+echo "line_feed_ohm = $&line_feed_ohm"
 
 * Y parameters at 6 GHz, base port then collector port
 ac lin 1 6g 6g

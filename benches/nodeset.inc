@@ -7,8 +7,7 @@
 + v(xdut.g1)=0.9 v(xdut.g2)=0.9 v(xdut.g3)=0.9 v(xdut.g4)=0.9
 + v(xdut.c1)={vdd-0.9} v(xdut.c2)={vdd-0.92} v(xdut.c3)={vdd-0.94} v(xdut.c4)={vdd-0.96}
 + v(xdut.xpd.pd_inverted)={vdd} v(xdut.xpd.pd_buffered)=0 v(xdut.xpd.iref_low)=0
-+ v(xdut.xpd.iref_ok_slow)={vdd} v(xdut.xpd.iref_missing)=0 v(xdut.xpd.enable_raw)={vdd}
++ v(xdut.xpd.iref_ok)={vdd} v(xdut.xpd.iref_missing)=0 v(xdut.xpd.enable_raw)={vdd}
 + v(xdut.xpd.disable)=0 v(xdut.xpd.enable)={vdd} v(xdut.xpd.header_gate)=0
 + v(xdut.xpd.header_on)={vdd} v(xdut.xpd.pulldown_gate)=0 v(xdut.xpd.clamp_gate)=0
-+ v(xdut.xpd.dummy_off)={vdd} v(xdut.xpd.dummy_top)=1.3 v(xdut.xpd.dummy_middle)=0.65
-+ v(xdut.xpd.bias_low)=0 v(xdut.xpd.vb1_low)=0 v(xdut.xpd.full_on)={vdd}
++ v(xdut.xpd.dummy_off)={vdd} v(xdut.xpd.dummy_top)=1.3 v(xdut.xpd.dummy_middle)=0 v(xdut.xpd.vb1_low)=0

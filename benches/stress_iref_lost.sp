@@ -13,8 +13,11 @@ Iref refsup iref pwl(0 200u 50n 200u 52n 0)
 Dref iref refsup compliance
 Cpin iref 0 20p
 
-* -14 dBm tone at 2 GHz from 50 ohm
-Vs src 0 dc 0 sin(0 126.2m 2g)
+* -14 dBm tone at 2 GHz from 50 ohm, cancelled from 400 ns by a second source in antiphase
+* The cells' current is gone well before 400 ns, and the run then goes on with long steps
+* until the pin sense has tripped.
+Vs src mid dc 0 sin(0 126.2m 2g)
+Vcancel mid 0 dc 0 sin(0 126.2m 2g 400n 0 180)
 Rs src rfin 50
 Rl rfout 0 50
 
@@ -22,7 +25,7 @@ XDUT rfin rfout iref vcc pd 0 sage_ladder
 .include nodeset.inc
 
 .control
-tran 20p 400n 0 20p
+tran 1n 3u 0 1n
 write stress_iref_lost.raw
 .endc
 .end

@@ -29,8 +29,11 @@ XRB1 bleed_emitter1 vss vss rppd w=4u l=0.5u b=0 m=1      ; 50 ohm
 XRB2 bleed_emitter2 vss vss rppd w=4u l=0.5u b=0 m=1
 
 * cascode bias
-XRT vccs vb2 vss rppd w=2u l=4.27u b=0 m=1                ; 590 ohm feed, 1.4 mA, so vb2 keeps up with vccs at wake-up
+* vb2 also takes a feed from the collector line's termination end in the top level. That
+* feed carries little current in operation, when the line sits near vb2, and lifts vb2
+* once the cells' current stops, so the CE and CB devices share vccs.
+XRT vccs vb2 vss rppd w=2u l=3.36u b=0 m=1                ; 470 ohm, about 1.4 mA of the stack's current
 XQS vb2 vb2 stack_emitter vss npn13G2 Nx=1                ; one Vbe, tracks the cascode devices
-XRR stack_emitter vss vss rppd w=2u l=4.43u b=0 m=1       ; 600 ohm puts the cascode node near 0.8 V
+XRR stack_emitter vss vss rppd w=2.5u l=4.45u b=0 m=1     ; 490 ohm puts the cascode node near 0.8 V, 2.2 mA at most with the cells off
 XCS vb2 vss cap_cmim w=36.5u l=36.5u m=1                  ; 2 pF beside the cells' own 8 pF, settles with vccs
 .ends bias_mirror

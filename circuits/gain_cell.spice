@@ -51,6 +51,12 @@ XQB2 c cas casc vss npn13G2 Nx=1
 XQB3 c cas casc vss npn13G2 Nx=1
 XQB4 c cas casc vss npn13G2 Nx=1
 
+* cascode node divider
+* With the CE stage off, the two resistors hold the cascode node at half the collector
+* line, so the CE and CB devices share vccs at once, whatever vb2 is doing.
+XRK c casc vss rppd w=0.5u l=18.9u b=0 m=1    ; 10 kohm from the collector, 0.1 mA in operation
+XRL casc vss vss rppd w=0.5u l=18.9u b=0 m=1  ; 10 kohm to ground, as much back out of the node
+
 * row-end dummies
 * Every terminal is grounded, because a collector on the cascode node took them to
 * 1.66 V when the cells were off with vccs up.

@@ -40,7 +40,7 @@ XG3 g3 c3 vb2 vss gain_cell
 XG4 g4 c4 vb2 vss gain_cell
 
 * collector line, fed through its termination
-XRC vccs d0 vss rppd w=20u l=3.58u b=0 m=1           ; 50 ohm, 16 mA needs 13 um of width
+XRC vccs d0 vss rppd w=20u l=3.58u b=0 m=1           ; 50 ohm, 47 ohm beside the vb2 feed; 16 mA needs 13 um of width
 XLD0 d0 c1 coil l=0.3183n
 XLD1 c1 c2 coil l=0.6366n
 XLD2 c2 c3 coil l=0.6366n
@@ -50,6 +50,23 @@ XCD1 c1 vss cap_cmim w=11.63u l=11.63u m=1     ; 205 fF, tap to 255 fF with the 
 XCD2 c2 vss cap_cmim w=11.63u l=11.63u m=1
 XCD3 c3 vss cap_cmim w=11.63u l=11.63u m=1
 XCD4 c4 vss cap_cmim w=8.0u l=8.0u m=1         ; 97 fF, lighter to offset the output DC block's bottom plate
+
+* cascode bias feed from the line
+* It lifts vb2 with the line whenever the cells' current stops. With vb2's bypass it is a
+* low-pass of about 10 MHz, so the line's reverse wave stays off vb2.
+XRF d0 vb2 vss rppd w=2u l=5.9u b=0 m=1               ; 800 ohm
+
+* vb2 bypass to vccs
+* vb2 rides on vccs through these while vccs ramps at wake-up and entry, because its
+* resistive feed cannot slew 10 pF of bypass fast enough. vccs is an AC ground too.
+XCV2A vb2 vccs cap_cmim w=51.6u l=51.6u m=1           ; 4 pF, bottom plate on vccs
+XCV2B vb2 vccs cap_cmim w=51.6u l=51.6u m=1
+
+* output loss above the band
+* The cascode's output conductance turns negative toward 60 GHz, where the port sees only
+* the half coil and the DC block. This series RC takes 4 mS there and 0.5 mS at 12 GHz.
+XRO d5 output_loss vss rppd w=2u l=0.9u b=0 m=1       ; 150 ohm
+XCO output_loss vss cap_cmim w=4.08u l=4.08u m=1     ; 25 fF
 
 * output DC block
 XCOUT1 d5 rfout cap_cmim w=66.40u l=66.40u m=1 ; 20 pF

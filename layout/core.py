@@ -108,6 +108,11 @@ def shapes(cell, name):
 # gain_cell
 
 GAIN_CELL_PITCH = 4.5
+# The CB devices (about 1 mW each against 0.15 mW for a CE device) sit mid-row, where the
+# collector tap, the snubber and the cascode base decoupling meet them with the least wire.
+# The CE devices next to them run warmer than those at the row ends, which the models do not
+# show because they heat each device alone. The mirror's reference sits in bias_mirror, away
+# from all of it.
 GAIN_CELL_ROW = ["dummy"] + ["ce"] * 10 + ["cb"] * 4 + ["ce"] * 10 + ["dummy"]
 
 
@@ -231,6 +236,29 @@ def draw_gain_cell(layout):
     rect(top, "Metal5", centre - 2.65, snubber_y + 2.1, strap + 0.5, snubber_y + 7.4)
     rect(top, "Metal5", strap - 0.5, decoupling_top, strap + 0.5, snubber_y + 7.4)
 
+    # cascode node divider above the row
+    # The lower resistor's ground end drops onto the first dummy's grounded collector, and the
+    # upper one starts at the east end of the collector bus.
+    divider_y, divider_length = 7.0, 18.9
+    span = divider_length + 0.56
+
+    def divider(left, left_layer):
+        place(top, device(layout, "rppd", w=0.5, l=divider_length, b=0), left + span - 0.28, divider_y - 0.25,
+              rotation=90)
+        for x, layer_name in ((left, left_layer), (left + span, "Metal3")):
+            gain_cell_stack(top, "Metal1", layer_name, x, divider_y, 1, 1)
+            rect(top, "Metal2", x - 0.2, divider_y - 0.2, x + 0.2, divider_y + 0.2)
+        return left + span
+
+    lower_end = divider(0.0, "Metal2")
+    rect(top, "Metal2", -0.35, 1.03, 0.35, divider_y + 0.2)
+    rect(top, "Metal3", lower_end - 0.2, cascode_bus[0], lower_end + 0.2, divider_y + 0.2)
+    upper_start = group[-1] + 1.5
+    upper_end = divider(upper_start, "Metal3")
+    rect(top, "Metal3", group[-1], collector_bus[0], upper_start + 0.2, collector_bus[1])
+    rect(top, "Metal3", upper_start - 0.2, collector_bus[0], upper_start + 0.2, divider_y + 0.2)
+    rect(top, "Metal3", upper_end - 0.2, cascode_bus[0], upper_end + 0.2, divider_y + 0.2)
+
     # ports
     label(top, "Metal3", "b", pitch, sum(base_bus) / 2)
     label(top, "Metal3", "c", group[0], sum(collector_bus) / 2)
@@ -242,7 +270,7 @@ def draw_gain_cell(layout):
 # bias_mirror
 
 BIAS_MIRROR_PITCH = 4.5
-BIAS_MIRROR_ROW = ["dummy", "reference", "dummy", "bleed", "stack", "bleed"]
+BIAS_MIRROR_ROW = ["dummy", "reference", "dummy", "dummy", "bleed", "stack", "bleed"]
 
 
 def bias_mirror_stack(cell, bottom, top, x, y, columns=2, rows=2):
@@ -297,7 +325,11 @@ def draw_bias_mirror(layout):
 
     # place the npn row
     # XQR is drawn as a CE device of the gain cell: same cell, orientation and pitch,
-    # the same ballast below its emitter, and a device on either side.
+    # the same ballast below its emitter, and a device on either side. The hot devices sit
+    # at the east end: the vb2 stack (about 1.3 mW) and the two bleed diodes (0.4 mW each),
+    # 13.5 um and more from XQR behind two dummies, because a warmer reference would set the
+    # cells' current low and the models, which heat each device alone, would not show it. The follower and the
+    # cascode are MOS devices above the row, with their heat spread over 20 fingers.
     for index, kind in enumerate(BIAS_MIRROR_ROW):
         x = index * pitch
         place(top, transistor, x, 0)
@@ -336,7 +368,7 @@ def draw_bias_mirror(layout):
         # run the emitter down to its resistor, whose top contact sits where a CE ballast's does
         rect(top, "Metal2", x - 0.4, -0.5, x + 0.4, ballast_contact)
         bias_mirror_stack(top, "Metal1", "Metal2", x, ballast_contact, 2, 1)
-        width, length = {"reference": (1.0, 0.78), "bleed": (4.0, 0.5), "stack": (2.0, 4.43)}[kind]
+        width, length = {"reference": (1.0, 0.78), "bleed": (4.0, 0.5), "stack": (2.5, 4.45)}[kind]
         bottom = ballast_contact - 0.28 - length
         place(top, device(layout, "rppd", w=width, l=length, b=0), x - width / 2, bottom)
         rect(top, "Metal1", x - width / 2 + 0.02, bottom - 0.43, x + width / 2 - 0.02, ground_bus[1])
@@ -400,13 +432,13 @@ def draw_bias_mirror(layout):
     rect(top, "Metal2", stopper - 0.4, gate[2], stopper, upper_y + 4.28)
 
     # feed vb2 from vccs
-    feed = 23.0
-    place(top, device(layout, "rppd", w=2.0, l=4.27, b=0), feed - 1.0, upper_y)
+    feed, feed_length = 23.0, 3.36
+    place(top, device(layout, "rppd", w=2.0, l=feed_length, b=0), feed - 1.0, upper_y)
     bias_mirror_stack(top, "Metal1", "Metal2", feed - 0.5, upper_y - 0.28, 1, 1)
     rect(top, "Metal2", feed - 0.7, buses["vb2"], feed - 0.3, upper_y - 0.28)
     bias_mirror_stack(top, "Metal2", "Metal3", feed - 0.5, buses["vb2"], 1, 2)
-    bias_mirror_stack(top, "Metal1", "Metal2", feed + 0.5, upper_y + 4.55, 1, 1)
-    rect(top, "Metal2", feed + 0.3, buses["vccs"], feed + 0.7, upper_y + 4.55)
+    bias_mirror_stack(top, "Metal1", "Metal2", feed + 0.5, upper_y + feed_length + 0.28, 1, 1)
+    rect(top, "Metal2", feed + 0.3, buses["vccs"], feed + 0.7, upper_y + feed_length + 0.28)
     bias_mirror_stack(top, "Metal2", "Metal3", feed + 0.5, buses["vccs"], 1, 2)
 
     # place the mirror node's conductance between iref and vb1
@@ -568,12 +600,22 @@ def pd_switch_row(cell, devices, y, flip, supply):
             extents.append((name, cursor, cursor + 8.8))
             cursor += 8.8 + PD_SWITCH_GAP
             continue
+        if model == "rppd":
+            # resistor lying along the row, both heads on Metal1 facing the channel
+            start = cursor + 1.0
+            right_head = start + l + 0.56
+            height = y + (-1 if flip else 1) * 3.0
+            place(cell, device(cell.layout(), "rppd", w=w, l=l, b=0), right_head - 0.28, height - w / 2, rotation=90)
+            points += [(drain, start, height, "Metal1"), (source, right_head, height, "Metal1")]
+            extents.append((name, cursor, right_head + 1.0))
+            cursor = right_head + 1.0 + PD_SWITCH_GAP
+            continue
         _, _, _, left, right = pd_switch_terminals(l, ng)
         x = cursor - left
         points += pd_switch_mos(cell, model, x, y, flip, w, l, ng, drain, gate, source, supply)
         extents.append((name, cursor, x + right))
         cursor = x + right + PD_SWITCH_GAP
-    widest = max(w / ng for _, model, _, _, _, w, _, ng in devices if model != "npn13G2")
+    widest = max(w / ng for _, model, _, _, _, w, _, ng in devices if model not in ("npn13G2", "rppd"))
     return points, extents, widest
 
 
@@ -607,36 +649,29 @@ def draw_pd_switch(layout):
         ("XMN1", nmos, "pd_inverted", "pd", "vss", 1, 0.45, 1),
         ("XMN2", nmos, "pd_buffered", "pd_inverted", "vss", 1, 0.45, 1),
         ("XMNS", nmos, "iref_low", "iref", "vss", 0.3, 10, 1),
-        ("XMNO", nmos, "iref_ok_slow", "iref_low", "vss", 2, 0.45, 1),
-        ("XMNM", nmos, "iref_missing", "iref_ok_slow", "vss", 1, 0.45, 1),
+        ("XMNO", nmos, "iref_ok", "iref_low", "vss", 1, 0.45, 1),
+        ("XMNM", nmos, "iref_missing", "iref_ok", "vss", 1, 0.45, 1),
         ("XMNK", nmos, "iref", "vcc", "vss", 0.3, 20, 1),
         ("XMNA", nmos, "enable_raw", "pd_buffered", "vss", 1, 0.45, 1),
         ("XMNB", nmos, "enable_raw", "iref_missing", "vss", 1, 0.45, 1),
         ("XMN3", nmos, "disable", "enable_raw", "vss", 4, 0.45, 1),
         ("XMN4", nmos, "enable", "disable", "vss", 4, 0.45, 1),
-        ("XMND", nmos, "header_gate", "enable", "vss", 1, 8, 1),
-        ("XMK1", nmos, "header_gate", "kick_gate", "kick_middle", 4, 0.45, 1),
-        ("XMK2", nmos, "kick_middle", "enable", "vss", 4, 0.45, 1),
-        ("XMRS", nmos, "header_sense", "vcc", "vss", 0.4, 20, 1),
-        ("XMNI", nmos, "kick_gate", "header_sense", "vss", 1, 0.45, 1),
-        ("XMBS", nmos, "bias_low", "vb1", "vss", 16, 2, 1),
-        ("XMNW", nmos, "full_on", "bias_low", "vss", 1, 0.45, 1),
-        ("XMNX", nmos, "full_on", "disable", "vss", 1, 0.45, 1),
-        ("XMNL", nmos, "header_gate", "full_on", "vss", 4, 0.45, 1),
+        ("XMND", nmos, "header_drive", "enable", "vss", 4, 0.45, 1),
+        ("XRG", "rppd", "header_drive", "", "header_gate", 1.0, 22.8, 1),
         ("XMNH", nmos, "header_on", "header_gate", "vss", 1, 2, 1),
         ("XMNE", nmos, "pulldown_gate", "enable", "vss", 1, 0.45, 1),
         ("XMNF", nmos, "pulldown_gate", "header_on", "vss", 1, 0.45, 1),
         ("XMPULL", nmos, "vccs", "pulldown_gate", "vss", 40, 0.45, 4),
         ("XMNG", nmos, "clamp_gate", "enable", "vss", 1, 0.45, 1),
         ("XMNV", nmos, "clamp_gate", "vccs", "vss", 4, 0.45, 1),
-        ("XMC1", nmos, "vb1", "clamp_gate", "vss", 10, 0.45, 2),
         ("XMC2", nmos, "vb2", "clamp_gate", "vss", 10, 0.45, 2),
-        ("XMIG", nmos, "irefm", "clamp_gate", "vss", 1, 0.45, 1),
-        ("XMBT", nmos, "vb1_low", "vb1", "vss", 16, 2, 1),
-        ("XMNC", nmos, "dummy_off", "clamp_gate", "vss", 1, 0.45, 1),
-        ("XMNQ", nmos, "dummy_off", "vb1_low", "vss", 1, 0.45, 1),
+        ("XMC1", nmos, "vb1", "disable", "vss", 10, 0.45, 2),
+        ("XMIG", nmos, "irefm", "disable", "vss", 1, 0.45, 1),
         ("XMDD", nmos, "dummy_top", "dummy_top", "dummy_middle", 80, 0.45, 8),
         ("XQD2", "npn13G2", "dummy_middle", "dummy_middle", "vss", 0, 0, 0),
+        ("XMBT", nmos, "vb1_low", "vb1", "vss", 16, 2, 1),
+        ("XMNC", nmos, "dummy_off", "disable", "vss", 1, 0.45, 1),
+        ("XMNQ", nmos, "dummy_off", "vb1_low", "vss", 1, 0.45, 1),
         ("XMDZ", nmos, "dummy_middle", "dummy_off", "vss", 1, 0.45, 1),
     ]
     upper_row = [
@@ -644,40 +679,33 @@ def draw_pd_switch(layout):
         ("XMP1", pmos, "pd_inverted", "pd", "vcc", 2, 0.45, 1),
         ("XMP2", pmos, "pd_buffered", "pd_inverted", "vcc", 2, 0.45, 1),
         ("XMPS", pmos, "iref_low", "iref", "vcc", 1, 10, 1),
-        ("XMPO", pmos, "iref_ok_slow", "iref_low", "vcc", 0.3, 10, 1),
-        ("XMPM", pmos, "iref_missing", "iref_ok_slow", "vcc", 2, 0.45, 1),
+        ("XMPO", pmos, "iref_ok", "iref_low", "vcc", 2, 0.45, 1),
+        ("XMPM", pmos, "iref_missing", "iref_ok", "vcc", 2, 0.45, 1),
         ("XMPA", pmos, "nor_middle", "pd_buffered", "vcc", 4, 0.45, 1),
         ("XMPB", pmos, "enable_raw", "iref_missing", "nor_middle", 4, 0.45, 1),
         ("XMP3", pmos, "disable", "enable_raw", "vcc", 4, 0.45, 1),
         ("XMP4", pmos, "enable", "disable", "vcc", 8, 0.45, 1),
-        ("XMPD", pmos, "header_gate", "enable", "vcc", 40, 0.45, 4),
-        ("XMPI", pmos, "kick_gate", "header_sense", "vcc", 2, 0.45, 1),
-        ("XMBL", pmos, "bias_low", "vss", "vcc", 3.8, 10, 1),
-        ("XMPW", pmos, "full_on_middle", "bias_low", "vcc", 2, 0.45, 1),
-        ("XMPX", pmos, "full_on", "disable", "full_on_middle", 2, 0.45, 1),
+        ("XMPD", pmos, "header_drive", "enable", "vcc", 8, 0.45, 1),
         ("XMPH", pmos, "header_on", "header_gate", "vcc", 4, 0.45, 1),
         ("XMPE", pmos, "pulldown_middle", "enable", "vcc", 2, 0.45, 1),
         ("XMPF", pmos, "pulldown_gate", "header_on", "pulldown_middle", 2, 0.45, 1),
         ("XMPG", pmos, "clamp_middle", "enable", "vcc", 0.5, 5, 1),
         ("XMPV", pmos, "clamp_gate", "vccs", "clamp_middle", 0.5, 5, 1),
-        ("XMT", pmos, "irefm", "clamp_gate", "iref", 100, 0.45, 10),
+        ("XMT", pmos, "irefm", "disable", "iref", 100, 0.45, 10),
         ("XMBU", pmos, "vb1_low", "vss", "vcc", 2.6, 10, 1),
-        ("XMPC", pmos, "dummy_off_middle", "clamp_gate", "vcc", 4, 0.45, 1),
+        ("XMPC", pmos, "dummy_off_middle", "disable", "vcc", 4, 0.45, 1),
         ("XMPQ", pmos, "dummy_off", "vb1_low", "dummy_off_middle", 4, 0.45, 1),
         ("XMDS", pmos, "dummy_top", "dummy_off", "iref", 20, 0.45, 2),
-        ("XMDB", pmos, "dummy_top", "clamp_gate", "vcc", 0.3, 20, 1),
+        ("XMDB", pmos, "dummy_top", "disable", "vcc", 0.3, 20, 1),
     ]
 
     # channel tracks, bottom up
-    # The delay cap sits west of the channel at its own track's height.
     tracks = [
-        "vss", "pd", "pd_inverted", "pd_buffered", "iref_low", "iref", "iref_ok_slow",
+        "vss", "pd", "pd_inverted", "pd_buffered", "iref_low", "iref", "iref_ok",
         "iref_missing", "enable_raw", "nor_middle", "disable", "enable",
-        "vb1", "vb2", "irefm", "kick_middle",
-        "kick_gate", "bias_low", "full_on", "full_on_middle", "header_on",
-        "pulldown_gate", "pulldown_middle", "clamp_gate", "clamp_middle", "vb1_low",
-        "dummy_off", "dummy_off_middle", "dummy_top", "dummy_middle", "header_sense",
-        "header_gate", "vccs", "vcc",
+        "vb1", "vb2", "irefm", "header_on",
+        "pulldown_gate", "pulldown_middle", "clamp_gate", "clamp_middle",
+        "vb1_low", "dummy_off", "dummy_off_middle", "dummy_top", "dummy_middle", "header_drive", "header_gate", "vccs", "vcc",
     ]
 
     # lower row with the ground rail below
@@ -695,16 +723,12 @@ def draw_pd_switch(layout):
     if upper_near < channel_top + 1.0:
         raise RuntimeError("the upper row reaches into the channel")
 
-    # header and its replica, facing up above the supply rail
+    # header, facing up above the supply rail
     header_base = upper_base + 2.4 + rail
     header = pd_switch_mos(top, pmos, 0.0, header_base, False, 3600, 0.45, 180, "vccs", "header_gate", "vcc", "vcc",
                            drain_out=False)
     header_strips, _, header_gate_x, _, header_right = pd_switch_terminals(0.45, 180)
-    _, _, _, replica_left, replica_right = pd_switch_terminals(0.45, 1)
-    replica_x = header_gate_x + 0.3 + PD_SWITCH_GAP - replica_left
-    replica = pd_switch_mos(top, pmos, replica_x, header_base, False, 20, 0.45, 1,
-                            "header_sense", "header_gate", "vcc", "vcc")
-    east = max([extent[2] for extent in lower_extents + upper_extents] + [replica_x + replica_right]) + 1.5
+    east = max([extent[2] for extent in lower_extents + upper_extents] + [header_right]) + 1.5
 
     # strap the header's drain strips onto a wide Metal3 vccs bus
     bus = header_base + 20.0 - 1.2
@@ -712,17 +736,16 @@ def draw_pd_switch(layout):
         pd_switch_stack(top, "Metal2", "Metal3", strip, bus, 1, 3)
     rect(top, "Metal3", 0.0, bus - 1.5, east + 0.5, bus + 1.5)
 
-    # header gate and replica drain tracks above the header
-    header_tracks = {"header_gate": header_base + 22.4, "header_sense": header_base + 23.1}
-    for net, x, y, arrival in header + replica:
+    # header gate track above the header
+    header_tracks = {"header_gate": header_base + 22.4}
+    for net, x, y, arrival in header:
         height = header_tracks[net]
         pd_switch_stack(top, arrival, "Metal2", x, y)
         rect(top, "Metal2", x - 0.1, y, x + 0.1, height)
         pd_switch_stack(top, "Metal2", "Metal3", x, height)
 
-    # drop vccs, header_gate and header_sense east of the rows to the channel
-    risers = {"vccs": (east, bus), "header_gate": (east + 1.5, header_tracks["header_gate"]),
-              "header_sense": (east + 3.0, header_tracks["header_sense"])}
+    # drop vccs and header_gate east of the rows to the channel
+    risers = {"vccs": (east, bus), "header_gate": (east + 1.5, header_tracks["header_gate"])}
     for net, (x, height) in risers.items():
         if net != "vccs":
             rect(top, "Metal3", header_gate_x - 0.15, height - 0.15, x + 0.3, height + 0.15)
@@ -739,17 +762,7 @@ def draw_pd_switch(layout):
     for net, (x, _) in risers.items():
         ends[net].append(x)
 
-    # delay cap west of the channel, bottom plate strapped down to the ground rail
-    cap_x = -16.0
-    for net in ("iref_ok_slow",):
-        height = heights[net]
-        place(top, device(layout, "cmim", w=8.0, l=8.0), cap_x, height - 4.0)
-        rect(top, "TopMetal1", cap_x + 7.0, height - 0.82, cap_x + 10.52, height + 0.82)
-        pd_switch_stack(top, "Metal3", "TopMetal1", cap_x + 9.7, height, 2, 2)
-        ends[net].append(cap_x + 9.7)
     ground = -1.2 - rail / 2
-    rect(top, "Metal5", cap_x - 0.6, ground, cap_x + 0.4, heights["iref_ok_slow"])
-    pd_switch_stack(top, "Metal1", "Metal5", cap_x - 0.1, ground, 2, 2)
 
     # tie the vss and vcc tracks to their rails west of the rows
     supply = upper_base + 1.2 + rail / 2
@@ -767,12 +780,28 @@ def draw_pd_switch(layout):
 
     # rails with their substrate and well ties
     lower_right = lower_extents[-1][2]
-    rect(top, "Metal1", cap_x - 1.0, -1.2 - rail, lower_right + 0.5, -1.2)
+    rect(top, "Metal1", -4.0, -1.2 - rail, lower_right + 0.5, -1.2)
     for index in range(int((lower_right - 4.0) // 8.0) + 1):
         place(top, tap(layout, "ptap1", w=4.0, l=1.0), index * 8.0, ground - 0.5)
     rect(top, "Metal1", -4.0, upper_base + 1.2, east + 3.5, upper_base + 1.2 + rail)
     for index in range(int((east - 4.0) // 8.0) + 1):
         place(top, tap(layout, "ntap1", w=4.0, l=1.0), index * 8.0, supply - 0.5)
+
+    # TopMetal1 straps over the header, fed from the middle
+    # All 18 mA of the macro cross the header. The Metal1 rail and the Metal3 bus alone,
+    # fed from one end, would carry 6 mA/um against the kit's 1 and 2 mA/um and drop about
+    # 60 mV over 150 um (110 and 88 mohm/sq). Each 3 um TopMetal1 strap (18 mohm/sq, 15
+    # mA/um) takes half the current each way from its middle pin, 3 mA/um at most and about
+    # 2 mV end to end, and a via stack every 6 um leaves 0.2 mA in each cut.
+    strap_ends = (1.0, header_right - 2.0)
+    straps = {"vcc": (supply, "Metal1"), "vccs": (bus, "Metal3")}
+    for net, (height, bottom) in straps.items():
+        rect(top, "TopMetal1", strap_ends[0] - 1.0, height - 1.5, strap_ends[1] + 1.0, height + 1.5)
+        x = strap_ends[0]
+        while x <= strap_ends[1]:
+            pd_switch_stack(top, bottom, "TopMetal1", x, height, 2, 2)
+            x += 6.0
+        label(top, "TopMetal1", net, sum(strap_ends) / 2, height)
 
     # second supply rail over the header
     # The header's fingers are 20 um long, so the far end of each is out of latch-up
@@ -788,18 +817,16 @@ def draw_pd_switch(layout):
     upper_right = upper_extents[-1][2]
     rect(top, "NWell", -0.8, upper_base - upper_widest - 1.0, east + 4.0, crest + 1.5)
     pd_switch_oxide(top, -0.5, upper_base - upper_widest - 0.8, upper_right + 0.3, upper_base + 0.62)
-    pd_switch_oxide(top, -0.62, header_base - 0.62, replica_x + replica_right, header_base + 20.8)
+    pd_switch_oxide(top, -0.62, header_base - 0.62, header_right, header_base + 20.8)
     for name, left, right in lower_extents:
-        if name.startswith("XQ"):
+        if name.startswith(("XQ", "XR")):
             continue
         pd_switch_oxide(top, left - PD_SWITCH_GAP / 2, -0.62, right + PD_SWITCH_GAP / 2, lower_widest + 0.8)
 
     # ports
     for net in ("pd", "iref", "irefm", "vb1", "vb2"):
         label(top, "Metal3", net, min(ends[net]), heights[net])
-    label(top, "Metal3", "vccs", 1.0, bus)
-    label(top, "Metal1", "vcc", -2.0, supply + 1.0)
-    label(top, "Metal1", "vss", cap_x, ground)
+    label(top, "Metal1", "vss", -3.0, ground)
     return top
 
 

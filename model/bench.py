@@ -15,7 +15,7 @@ import line  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 FREQUENCY = 6e9
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
-CELL_FIGURES = ("icell_a", "ib_a", "termination_ohm", "y11_re", "y11_im", "y21_re", "y21_im",
+CELL_FIGURES = ("icell_a", "ib_a", "termination_ohm", "line_feed_ohm", "y11_re", "y11_im", "y21_re", "y21_im",
                 "y12_re", "y12_im", "y22_re", "y22_im", "rn_ohm", "mim80_f", "mim942_f",
                 "mim1163_f", "mim711_f", "mim6640_f", "mim7040_f", "mim7128_f")
 
@@ -88,7 +88,8 @@ def ladder_from(values, temperature_c):
                        collector_padding_f=(values["mim1163_f"],) * 3 + (values["mim80_f"],),
                        arm_f=values["mim711_f"], dc_block_f=3 * values["mim6640_f"],
                        base_bypass_f=4 * values["mim7040_f"], supply_bypass_f=13 * values["mim7128_f"],
-                       termination_ohm=values["termination_ohm"], temperature_k=temperature_c + 273.15)
+                       termination_ohm=values["termination_ohm"],
+                       line_feed_ohm=values["line_feed_ohm"], temperature_k=temperature_c + 273.15)
 
 
 def corner_model(folder, header, netlist, temperature_c):

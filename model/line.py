@@ -74,6 +74,9 @@ class Ladder:
     collector_padding_f: tuple = (205e-15, 205e-15, 205e-15, 97e-15)
     wire_f: float = 5e-15
     termination_ohm: float = 50.0
+    line_feed_ohm: float = 800.0
+    output_loss_ohm: float = 150.0
+    output_loss_f: float = 25e-15
     base_bypass_f: float = 120e-12
     supply_bypass_f: float = 100e-12
     dc_block_f: float = 60e-12
@@ -158,11 +161,17 @@ def _build(ladder, cell, frequency):
 
     # collector line, fed through its termination
     resistor("vccs", "d0", ladder.termination_ohm)
+    resistor("d0", None, ladder.line_feed_ohm)
     capacitor("vccs", None, ladder.supply_bypass_f)
     coil("d0", "c1", ladder.section_h / 2)
     for k in range(1, n):
         coil(f"c{k}", f"c{k + 1}", ladder.section_h)
     coil(f"c{n}", "d5", ladder.section_h / 2)
+    if ladder.output_loss_f > 0:
+        # a series RC is a passive one-port, whose noise current is 4kT Re(Y)
+        loss = 1.0 / (ladder.output_loss_ohm + 1.0 / (1j * omega * ladder.output_loss_f))
+        net.admittance("d5", None, loss)
+        thermal.append(("d5", None, loss.real))
     capacitor("d5", "rfout", ladder.dc_block_f)
     capacitor("rfout", None, ladder.bottom_plate_f)
 

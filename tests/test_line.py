@@ -23,8 +23,9 @@ def bare_cell(gm=0.03):
 
 
 def open_blocks(**values):
-    """DC blocks and bypasses made ideal, and nothing on the ports but the lines."""
-    settings = dict(dc_block_f=1.0, base_bypass_f=1.0, supply_bypass_f=1.0, bottom_plate_f=0.0, wire_f=0.0)
+    """DC blocks and bypasses made ideal, and nothing on the ports or the terminations but the lines."""
+    settings = dict(dc_block_f=1.0, base_bypass_f=1.0, supply_bypass_f=1.0, bottom_plate_f=0.0, wire_f=0.0,
+                    line_feed_ohm=math.inf, output_loss_f=0.0)
     settings.update(values)
     return line.Ladder(**settings)
 
@@ -36,6 +37,28 @@ def test_lossless_low_frequency_gain_is_n_gm_z0_over_two(gm):
     s, _ = line.analyse(ladder, bare_cell(gm), [1e6])
     assert abs(s[0, 1, 0]) == pytest.approx(4 * gm * 50.0 / 2, rel=1e-3)
     assert abs(s[0, 0, 0]) < 1e-3
+
+
+@pytest.mark.parametrize("feed", [1200.0, 600.0])
+def test_line_feed_shunts_the_collector_termination(feed):
+    print(f"lossless lines at 1 MHz with a {feed:g} ohm feed on the collector termination")
+    gm = 0.03
+    s, _ = line.analyse(open_blocks(coil_q=1e12, line_feed_ohm=feed), bare_cell(gm), [1e6])
+    # the cells' current sees the load, the termination and the feed in parallel
+    assert abs(s[0, 1, 0]) == pytest.approx(4 * gm / (2 / 50.0 + 1 / feed), rel=1e-3)
+
+
+def test_output_loss_takes_its_conductance_at_the_output():
+    print("lossless lines at 60 GHz with and without the output RC, bare cells")
+    frequency = 60e9
+    ladder = open_blocks(coil_q=1e12, output_loss_ohm=150.0, output_loss_f=25e-15)
+    omega = 2 * math.pi * frequency
+    expected = (omega * 25e-15) ** 2 * 150.0 / (1 + (omega * 150.0 * 25e-15) ** 2)
+    assert expected == pytest.approx(4.4e-3, rel=0.02)
+    # a one-port's reflection loss is 1 - |S22|^2, which the RC must now show
+    lossless = line.analyse(open_blocks(coil_q=1e12, output_loss_f=0.0), bare_cell(1e-6), [frequency])[0]
+    lossy = line.analyse(ladder, bare_cell(1e-6), [frequency])[0]
+    assert abs(lossless[0, 1, 1]) > abs(lossy[0, 1, 1]) + 0.02
 
 
 def test_doubled_coil_loss_lowers_s21_by_the_line_attenuation():

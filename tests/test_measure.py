@@ -283,6 +283,59 @@ def test_forward_base_collector_fails_on_a_missing_node_or_a_short_run():
         measure.forward_base_collector(vectors, [])
 
 
+def test_forward_base_collector_stops_where_asked():
+    vectors = {"time": np.array([0.0, 10e-9, 20e-9, 30e-9]),
+               "c": np.array([1.0, 1.0, 1.0, 0.0]), "b": np.array([1.2, 1.3, 1.2, 1.2])}
+    # the 1.2 V forward bias at 30 ns lies past the stop
+    assert measure.forward_base_collector(vectors, [("q", "c", "b", "0")], 0.0, 20e-9)[0] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_least_terminal_picks_the_lowest_node_in_the_window_in_either_order(order):
+    vectors = {"time": np.array([0.0, 10e-9, 20e-9, 30e-9]),
+               "c1": np.array([-0.5, 0.3, 0.2, 0.3]), "b1": np.array([0.0, -0.05, 0.1, 0.1]),
+               "c2": np.array([0.2, 0.2, -0.12, 0.4]), "b2": np.array([0.1, 0.1, 0.1, 0.1])}
+    devices = [("q1", "c1", "b1", "0"), ("q2", "c2", "b2", "0")]
+    if order:
+        devices.reverse()
+    # c1 at -0.5 V before 10 ns lies outside the window
+    assert measure.least_terminal(vectors, devices, 10e-9, 30e-9) == (pytest.approx(-0.12), "c2")
+    assert measure.least_terminal(vectors, devices, 0.0, 10e-9) == (pytest.approx(-0.5), "c1")
+
+
+def test_least_terminal_keeps_its_sign_and_refuses_missing_input():
+    vectors = {"time": np.array([0.0, 1e-9]), "c": np.array([0.7, 0.6]), "b": np.array([-0.2, 0.9])}
+    assert measure.least_terminal(vectors, [("q", "c", "b", "0")], 0.0, None) == (pytest.approx(-0.2), "b")
+    assert measure.least_terminal(vectors, [("q", "c", "c", "0")], 0.0, None) == (pytest.approx(0.6), "c")
+    with pytest.raises(MeasureError, match="no vector"):
+        measure.least_terminal(vectors, [("q", "c", "e", "c")], 0.0, None)
+    with pytest.raises(MeasureError, match="fewer than two"):
+        measure.least_terminal(vectors, [("q", "c", "b", "0")], 2e-9, None)
+    with pytest.raises(MeasureError, match="no bipolar"):
+        measure.least_terminal(vectors, [], 0.0, None)
+
+
+def test_lost_reference_settles_on_the_sense_or_on_the_line():
+    time = np.linspace(0.0, 1e-6, 11)
+    supply = np.full(11, 2.6)
+    sense = np.array([0, 0, 0, 0, 0, 0, 0, 2.6, 2.6, 2.6, 2.6])
+    far_line = np.full(11, 2.5)
+    assert measure.lost_reference_settled(time, sense, supply, far_line, 1.3) == pytest.approx(0.7e-6)
+
+    # the line reaching within 10 mV of the supply first settles it at 400 ns
+    line = np.array([1.8, 2.2, 2.4, 2.55, 2.595, 2.6, 2.6, 2.6, 2.6, 2.6, 2.6])
+    assert measure.lost_reference_settled(time, sense, supply, line, 1.3) == pytest.approx(0.4e-6)
+
+    # a line above the supply counts, a sense just under the level does not
+    assert measure.lost_reference_settled(time, sense * 0.49, supply, far_line + 0.2, 1.3) == pytest.approx(0.0)
+
+
+def test_lost_reference_that_never_settles_fails():
+    time = np.linspace(0.0, 1e-6, 11)
+    with pytest.raises(MeasureError, match="before the state has settled"):
+        measure.lost_reference_settled(time, np.zeros(11), np.full(11, 2.6), np.full(11, 2.58), 1.3)
+
+
 # waveform files
 
 def test_read_table_pairs_complex_columns(tmp_path):

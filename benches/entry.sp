@@ -1,0 +1,28 @@
+sage-ladder power-down entry
+.include ../circuits/sage_ladder.spice
+.include supply.inc
+.options klu
+
+* power-down asserted at 20 ns, 200 ps edge
+Vpd pdrive 0 pwl(0 0 20n 0 20.2n {vdd})
+Rpd pdrive pd 100
+
+* reference current on its own supply, with the compliance of a real source
+Vref refsup 0 {vdd}
+Iref refsup iref 200u
+Dref iref refsup compliance
+Cpin iref 0 20p
+
+* -20 dBm tone at 2 GHz from 50 ohm
+Vs src 0 dc 0 sin(0 63.2456m 2g)
+Rs src rfin 50
+Rl rfout 0 50
+
+XDUT rfin rfout iref vcc pd 0 sage_ladder
+.include nodeset.inc
+
+.control
+tran 20p 220n 0 20p
+write entry.raw
+.endc
+.end

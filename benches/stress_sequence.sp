@@ -1,0 +1,28 @@
+sage-ladder junction stress through short power-down pulses and slow pd edges
+.include ../circuits/sage_ladder.spice
+.include supply.inc
+.options klu
+
+* pd: a 20 ns pulse, shorter than a wake-up, then 100 ns edges into and out of power-down
+Vpd pdrive 0 pwl(0 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 150n 0 250n {vdd} 350n {vdd} 450n 0)
+Rpd pdrive pd 100
+
+* reference current on its own supply, with the compliance of a real source
+Vref refsup 0 {vdd}
+Iref refsup iref 200u
+Dref iref refsup compliance
+Cpin iref 0 20p
+
+* -14 dBm tone at 2 GHz from 50 ohm
+Vs src 0 dc 0 sin(0 126.2m 2g)
+Rs src rfin 50
+Rl rfout 0 50
+
+XDUT rfin rfout iref vcc pd 0 sage_ladder
+.include nodeset.inc
+
+.control
+tran 20p 550n 0 20p
+write stress_sequence.raw
+.endc
+.end
