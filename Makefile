@@ -8,7 +8,7 @@ CONFIG := signoff/sage_ladder.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise power powerdown powerdown_float wake entry stress stress_sequence stress_iref_lost bias_loop compression model
 JOBS ?= $(shell nproc)
-CROSSINGS := sparam noise wake stress
+CROSSINGS := sparam noise wake entry stress stress_sequence stress_iref_lost
 SWEEP_CORNERS := typical slow_cold fast_hot
 CORNER ?= typical
 
@@ -49,12 +49,12 @@ layout-png: venv layout
 
 # fast and hot at the low supply, slow and cold at the high one; outside CI
 crossings: venv layout
-	@for bench in $(CROSSINGS); do \
-	  echo "== $$bench at fast_hot, 2.375 V"; \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner fast_hot --at vdd=2.375 --samples 0 || exit 1; \
-	  echo "== $$bench at slow_cold, 2.625 V"; \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner slow_cold --at vdd=2.625 --samples 0 || exit 1; \
-	done
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) $(CROSSINGS) --corner fast_hot --at vdd=2.375 --samples 0 -j $(JOBS) \
+	  --out build/signoff/crossing_fast_low || status=1; \
+	$(SIGNOFF) sim $(CONFIG) $(CROSSINGS) --corner slow_cold --at vdd=2.625 --samples 0 -j $(JOBS) \
+	  --out build/signoff/crossing_slow_high || status=1; \
+	exit $$status
 
 # model sweeps at three corners, recorded in doc/; outside CI
 sweep-frequency sweep-bias: sweep-%: venv layout

@@ -715,8 +715,28 @@ def pd_switch_figures(table):
     return figures
 
 
+def pd_trip_levels(time, pd, enable, supply):
+    """pd levels at which the enable crosses half the supply, as pd rises and as it falls back, in a
+    run whose pd rises to its peak and then falls."""
+    top = int(np.argmax(pd))
+    half = supply / 2.0
+    # the enable may move while the supplies come up, so the rise of pd starts the search
+    low = np.nonzero(pd[:top + 1] <= 0.02 * supply[:top + 1])[0]
+    if low.size == 0:
+        raise MeasureError("pd never starts low")
+    rising = crossing(time[:top + 1], enable[:top + 1] - half[:top + 1], 0.0, "fall", time[low[-1]])
+    falling = crossing(time[top:], enable[top:] - half[top:], 0.0, "rise")
+    return value_at(time, pd, rising), value_at(time, pd, falling)
+
+
 def bench_pd_switch(folder):
-    _print(pd_switch_figures(read_table(folder / "pd_switch.txt")))
+    table = read_table(folder / "pd_switch.txt")
+    figures = pd_switch_figures(table)
+    time = vector(table, "time").real
+    rising, falling = pd_trip_levels(time, vector(table, "v(xramp.pd)").real, vector(table, "v(xramp.xdut.enable)").real,
+                                     vector(table, "v(supply_ramp)").real)
+    figures.update({"pd_off_trip_v": rising, "pd_on_trip_v": falling})
+    _print(figures)
 
 
 def mirror_figures(point, wake):

@@ -48,6 +48,13 @@ Vpdlow pd_low 0 0
 Xnoref supply_noref pd_low iref_noref 0 fixture
 Rnoref iref_noref 0 1G
 
+* ramp pd up over 300 ns once the pin has settled, and down again, for its switching levels
+Vramp_supply supply_ramp 0 PWL(0 0 20n {vdd})
+Vpdramp pd_ramp 0 PWL(0 0 300n 0 600n {vdd} 900n 0)
+Iref_ramp 0 iref_ramp PWL(0 0 20n 200u)
+Dref_ramp iref_ramp reference_supply compliance
+Xramp supply_ramp pd_ramp iref_ramp 0 fixture
+
 * leave pd open with the reference current present
 Vfloat supply_float 0 PWL(0 0 20n {vdd})
 Cpad pd_open 0 1p
@@ -58,8 +65,8 @@ Xfloat supply_float pd_open iref_float 0 fixture
 .control
 set wr_singlescale
 set wr_vecnames
-save i(Vmain) v(supply_main) v(xmain.pd) v(xmain.vcc) v(xmain.vccs) v(iref_main) v(xmain.irefm) v(xmain.xdut.clamp_gate) v(xnoref.vccs) v(xfloat.vccs) v(xmain.vb1) v(xmain.vb2)
+save v(xramp.pd) v(xramp.xdut.enable) v(supply_ramp) i(Vmain) v(supply_main) v(xmain.pd) v(xmain.vcc) v(xmain.vccs) v(iref_main) v(xmain.irefm) v(xmain.xdut.clamp_gate) v(xnoref.vccs) v(xfloat.vccs) v(xmain.vb1) v(xmain.vb2)
 tran 0.1n 920n uic
-wrdata pd_switch.txt i(Vmain) v(supply_main) v(xmain.pd) v(xmain.vcc) v(xmain.vccs) v(iref_main) v(xmain.irefm) v(xmain.xdut.clamp_gate) v(xnoref.vccs) v(xfloat.vccs) v(xmain.vb1) v(xmain.vb2)
+wrdata pd_switch.txt v(xramp.pd) v(xramp.xdut.enable) v(supply_ramp) i(Vmain) v(supply_main) v(xmain.pd) v(xmain.vcc) v(xmain.vccs) v(iref_main) v(xmain.irefm) v(xmain.xdut.clamp_gate) v(xnoref.vccs) v(xfloat.vccs) v(xmain.vb1) v(xmain.vb2)
 .endc
 .end

@@ -205,11 +205,11 @@ Open cases
      - ``powerdown_float`` prints ``idd_float_ua`` with pd on its 1 pF pad alone from 0 V, at fast_hot
        (R3).
    * - Reference current absent: every cell off, no npn13G2 over 1.5 V
-     - ``stress`` with iref at zero for its first 50 ns. No device passes 1.5 V while the reference is
-       absent, but the CB devices do once the header turns on after it (row ``vce_max``, open).
-   * - Power-down entry: vccs falls before the base clamps close, and no base-emitter junction sees more
-       than 1 V reverse
-     - ``stress`` through power-down entry at 2.625 V prints ``vbe_reverse_max_v`` beside ``vce_max_v``.
+     - ``stress`` with iref at zero for its first 50 ns, then late (row ``vce_max``).
+   * - Power-down entry: the cells turn off before vccs falls, the vb2 clamp closes only once vccs is
+       down, and no base-emitter junction sees more than 1 V reverse
+     - ``entry`` (rows ``cell_vbc_entry`` and ``cell_node_powerdown``), and ``stress`` through
+       power-down entry at 2.625 V, which prints ``vbe_reverse_max_v`` beside ``vce_max_v``.
        ``pd_switch`` prints ``order_ok``.
    * - Wake-up at slow_cold within 100 ns
      - ``wake`` at slow_cold.
@@ -217,3 +217,104 @@ Open cases
      - ``stress`` carries a -14 dBm tone throughout at 2.625 V.
    * - CI time within 30 minutes on 8 cores
      - The whole CI run, its time recorded in the README.
+
+Review of the drawn core
+------------------------
+
+The netlists, the drawing and the waveforms of the drawn core (commit 1048bee) were read again, one
+corner a run, on the extracted cells. Each finding below was shown with its failing case, and its fix
+is covered by the run in the last column. The figures of the fixes are from the whole sign-off run
+of commit @@commit@@ unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Run that covers it
+   * - R6
+     - serious
+     - The two collector-emitter rows were called out of reach, but a what-if with about 500 ohm of
+       rppd from the collector line's termination end d0 to vb2 and 2.4 kohm from vccs gave
+       ``stress`` 1.31 V (was 1.73 V) and ``stress_iref_lost`` 1.35 V (was 1.65 V) at slow_cold and
+       2.625 V.
+     - A feed from d0 alone was not enough (Design failures, "A vb2 feed from the line alone"). The
+       gain cell now holds its cascode node at half the collector line with two 10 kohm resistors
+       whenever its CE stage is off, vb2 takes an 800 ohm feed from d0 and 8 pF of bypass to vccs, and
+       power-down entry turns the cells off before vccs falls. ``out_of_reach`` is gone from
+       ``vce_iref_lost``.
+     - ``stress``, ``stress_iref_lost``, ``stress_sequence`` and ``entry`` at every corner, rows
+       ``vce_max``, ``vce_iref_lost``, ``vce_pd_sequence``, ``vbe_reverse``: @@stressfig@@.
+   * - R7
+     - serious
+     - ``stress_iref_lost`` stopped at 400 ns while the cascode node was still rising (1.299 to
+       1.348 V from 200 to 399 ns), so its worst figure was its last sample.
+     - The run goes on to 3 us, with the tone cancelled from 400 ns so that the steps can grow, and
+       its measurement fails unless the pin sense has tripped or the collector line has come within
+       10 mV of vccs before the end.
+     - ``stress_iref_lost`` prints ``settled_ns``: @@settled@@.
+   * - R8
+     - serious
+     - The least mu (1.0069 at slow_cold) sat at the last point of the sweep, 60.26 GHz, and was
+       still falling, because the output there is a nearly lossless reflection.
+     - A series 150 ohm and 25 fF from the collector line's output end to ground takes 4 mS at
+       60 GHz and 0.5 mS at 12 GHz.
+     - ``sparam`` at every corner: @@mu@@. The cascode-base cases of 0.5 and 1 nH are in the README.
+   * - R9
+     - serious
+     - All 18 mA entered a 3 um Metal1 rail and left on a 3 um Metal3 bus from their west ends, about
+       60 mV by the kit's sheet resistances and 6 mA/um against the kit's 1 and 2 mA/um, and no
+       bench saw it because the extraction was capacitance only.
+     - Both are strapped with 3 um of TopMetal1 over the whole header, with a via stack every 6 um
+       and the pins in the middle, and pd_switch is extracted with its wire resistance
+       (``parasitics = "rc"``) in both configurations. The drop and current density are given in the
+       layout script.
+     - ``pd_switch`` in ``core.toml``, row ``header_drop``: @@drop@@. Every bench of
+       ``sage_ladder.toml`` simulates the resistive extraction of pd_switch.
+   * - R10
+     - minor
+     - At power-down entry vccs fell in about 15 ns while vb2 and vb1 lagged, so cell base-collector
+       junctions were forward-biased by up to 0.91 V, and the cascode nodes floated at -0.39 V
+       through power-down (``stress``, slow_cold, 2.625 V).
+     - At entry the reference pass gate opens and vb1 is clamped at once, and the header's gate
+       charges through 6 kohm, so vccs falls only once the cells are off. vb2 rides down on its vccs
+       bypass, and the cascode divider takes the cascode nodes to ground.
+     - ``entry`` at every corner, rows ``cell_vbc_entry`` (at most 0.45 V) and
+       ``cell_node_powerdown`` (at least -0.1 V): @@entry@@.
+   * - R11
+     - minor
+     - Active power spans 43.6 to 51.3 mW over the 16 samples at typical, because the 80:1 mirror
+       rests on one reference device and one ballast.
+     - Not done. A reference of several devices at the CE devices' current density needs more
+       reference current than the pin's 200 uA, and one at a lower density shifts the ratio.
+     - ``power`` over 16 samples, row ``active_power_mismatch``: @@power@@. The design target of
+       49 mW in every sample is not met.
+   * - R12
+     - minor
+     - The CB devices (about 0.9 mW each) sit mid-row, and the mirror's reference sat 9 um from the
+       vb2 stack and the bleeds. The models heat each device alone.
+     - A second dummy moves the hot devices to 13.5 um and more from the reference, and the layout
+       script says where each hot device sits and why. No bench sees the coupling.
+     - None. The thermal coupling between devices is not simulated.
+   * - R13
+     - minor
+     - Found in this work. While vcc itself powers up, the enable logic passes through a high state
+       for about 10 ns, and the header, whose gate now charges through 6 kohm, takes vccs to 1.34 V
+       at fast_hot (0.48 V at typical) with no reference current (``pd_switch``, ``noiref_vccs_v``,
+       ``floatpd_powerup_v``). The cells are off, and the cascode divider keeps their devices
+       within the rule.
+     - Not fixed. No macro bench powers up vcc itself, since every deck starts from its operating
+       point.
+     - ``pd_switch`` in ``core.toml`` prints both figures at every corner, under no row.
+
+Changes after the review
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fixes of R6 and R10 change the plan. The gain cell gained its cascode divider, vb2 its feed from
+the collector line and its bypass to vccs, and the power-down switch lost its kick, replica, slow
+ramp and full turn-on (63 to 50 devices). It now turns the cells off before the header at entry. The
+new sequence was checked by the runs above at every corner and at the crossings, not by a second
+review of its own.

@@ -94,8 +94,11 @@ CB devices pass 1.5 V. The row ``vce_iref_lost`` stays open after three simulate
    returning NaN at the first iteration. Taking out the sense's pull-up alone made it converge, and
    a stronger hold discharge or other solver options did not, so the sense and hold were removed.
 
-A sense of the loss that leaves the operating point well posed, for example one that acts only
-through the slow pin-sense node, is the next step.
+Fix. The three attempts all tried to see the loss sooner. The fix instead makes the state after
+the loss harmless. With its CE stage off, each gain cell holds its cascode node at half the collector
+line through two 10 kohm resistors, and vb2 is lifted by an 800 ohm feed from the line, so the CE
+and CB devices share vccs for as long as the pin sense takes. The bench now runs until the sense has
+tripped. ``stress_iref_lost`` gives @@iref_lost@@ (whole sign-off run of commit @@commit@@).
 
 Header stalled half-on at wake-up
 ---------------------------------
@@ -141,8 +144,16 @@ keeps the CB devices near 1 V. The row ``vce_max`` stays open after three simula
 The figures show a window of about 0.35 V between the line-to-cascode voltage in operation (up to
 1.0 V at fast_hot) and the 1.4 V that would hold the rule. A clamp of the collector line against the
 cascode node needs a threshold held inside that window over process and temperature, which neither a
-MOS threshold nor a Vbe gives alone. A header that follows the cells' current, rather than vb1, is the
-other way.
+MOS threshold nor a Vbe gives alone.
+
+Fix. A ratio does what a threshold could not. The cascode divider of each gain cell puts the cascode
+node at half the collector line within a few nanoseconds whenever the cell has no current, vb2
+follows the line through its 800 ohm feed while the cells' current is partial, and 8 pF from vb2 to
+vccs carry vb2 with vccs on fast edges. The header's gate charges through 6 kohm, which ramps vccs
+over about 15 ns instead of 5 ns. The kick, its replica and the full turn-on are gone. ``stress``
+gives @@vce_max@@, and the new ``stress_sequence``, with a 20 ns pd pulse and 100 ns pd edges, gives
+@@sequence@@ (whole sign-off run of commit @@commit@@). The design target of 1.4 V is missed by
+@@target@@ at slow_cold.
 
 Headroom read from the grounded dummies
 ---------------------------------------
@@ -238,8 +249,12 @@ Extracted benches too slow for CI
 With the gain cell and bias mirror extracted, ``stress`` at slow_cold took 12 min 50 s against 2 min
 53 s on the schematic, which would have taken the whole sign-off run past 20 minutes. ngspice was
 solving with SPARSE 1.3. The two stress decks now ask for KLU, which ran the same first 120 ns 4.4
-times faster with node voltages equal to within 1e-13 V. The other decks keep SPARSE: with KLU the
-operating point of ``wake`` at slow_cold failed (timestep too small), and KLU breaks ``.noise``.
+times faster with node voltages equal to within 1e-13 V. The other decks kept SPARSE, because with KLU
+the operating point of ``wake`` at slow_cold failed (timestep too small), and KLU breaks ``.noise``.
+Once pd_switch was extracted with its wire resistance, ``wake`` at slow_cold took over 17 minutes
+with SPARSE in the whole sign-off run of commit ba9c0b9. With KLU it now takes 2 min 20 s and gives
+the same figures (55.5 ns, 0.42 V), and its operating point converges. ``entry`` and
+``stress_sequence`` use KLU too.
 
 Two drawings at once
 --------------------
@@ -261,3 +276,47 @@ fast_hot from 0.224 to 0.518 uA, because each of the many nodes near vcc then le
 The floating-pd deck already carried that shunt through its operating-point hints and read 0.909 uA.
 Both decks now take a 1 Tohm shunt, which converges at the three corners and leaves about 3 nA in
 the figures: ``powerdown`` gives 0.227 uA and ``powerdown_float`` 0.617 uA at fast_hot.
+
+A vb2 feed from the line alone
+------------------------------
+
+A first fix of the two collector-emitter rows fed vb2 from the collector line's termination end
+through 600 and 600 ohm with 2 pF between them, took 700 ohm from vccs and 850 ohm under the stack,
+and resized the collector termination to 54.5 ohm for the feed's shunt. ``stress_iref_lost`` met its
+row (1.34 V at typical, 1.39 V at slow_cold), but ``stress`` still gave 1.60 V at typical and 1.64 V
+at slow_cold. The header's kick took vccs up in about 5 ns, faster than the feed could charge the
+10 pF on vb2, and at power-down entry, with the cells turned off first, the cascode nodes floated at
+1.13 V while vb2 was clamped, which put 1.16 V of reverse bias on the CB devices' base-emitter
+junctions and 1.6 V on a CE device at the next wake-up. The larger termination and the feed current
+also lowered the collector line by 40 to 80 mV at slow_cold, and ``wake`` there gave 0.50 to 0.53 V of
+forward Vbc against the row's 0.45 V. The figures are from ``signoff sim`` of single benches on the
+extracted cells, with circuits between commits 1048bee and ba9c0b9 that were not committed. The
+cascode divider, the vb2 bypass to vccs and the RC gate were added, the feed went to 800 ohm, and the
+termination stayed at 50 ohm, which leaves the line's AC termination at 47 ohm.
+
+Cascode divider that cost headroom
+----------------------------------
+
+With 5 kohm in each arm the divider drew 0.14 mA a cell from the collector line at slow_cold, which
+lowered the line by 28 mV and raised the CB devices' forward Vbc at the operating point to 0.32 V
+(``sparam``, slow_cold, extracted cells, circuits not committed). Each arm is now 10 kohm, whose time
+constant with the cascode node is still a few nanoseconds.
+
+Dummy load let go at once
+-------------------------
+
+With the kick and the full turn-on gone, the dummy load's release on vb1 was taken out too, so the
+dummy let go of the pin as soon as pd fell. The pin then charged past its level while the reference
+device was still off, vb1 overshot by 6 mV for about 100 ns, the cells drew about 10 percent more,
+and ``wake`` at slow_cold gave 0.515 V of forward Vbc (circuits not committed, extracted cells). The
+release on vb1 was put back. Wake-up at slow_cold then takes @@wake_slow@@ instead of 42.5 ns, because
+the mirror takes the last 0.1 V of vb1 itself.
+
+Header ramp against vb2
+-----------------------
+
+With a plain inverter on the header gate, or 2 kohm in series with it, vccs rose in 5 to 6 ns, and
+``wake`` at slow_cold and 2.375 V still put 1.48 V on a CB device at 36 ns, when the line stood at
+2.16 V and vb2 had reached only 1.48 V (circuits not committed, extracted cells). The gate now charges
+through 6 kohm, and vb2's resistive feed was lowered to 470 ohm from vccs, 490 ohm under the stack
+and 800 ohm from the line. With the divider, active power at typical went from 45.8 to @@power_typ@@.

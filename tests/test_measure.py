@@ -522,6 +522,28 @@ def test_extreme_and_settling_known_answers():
         measure.settle_time(time, signal, 5e-9, final_window=2e-9, stop=6e-9)
 
 
+@pytest.mark.parametrize("up, down", [(1.3, 1.1), (1.1, 1.3)])
+def test_pd_trip_levels_take_each_edge_in_either_order(up, down):
+    time = np.linspace(0, 800e-9, 8001)
+    pd = np.interp(time, [0, 400e-9, 800e-9], [0.0, 2.5, 0.0])
+    level = np.where(time < 400e-9, up, down)
+    enable = np.where(pd > level, 0.0, 2.5)
+    # a glitch while pd is still low must not count
+    enable[10:20] = 0.0
+    rising, falling = measure.pd_trip_levels(time, pd, enable, np.full(time.size, 2.5))
+    assert rising == pytest.approx(up, abs=2e-3)
+    assert falling == pytest.approx(down, abs=2e-3)
+
+
+def test_pd_trip_levels_fail_when_the_enable_never_moves():
+    time = np.linspace(0, 800e-9, 801)
+    pd = np.interp(time, [0, 400e-9, 800e-9], [0.0, 2.5, 0.0])
+    with pytest.raises(MeasureError, match="no fall"):
+        measure.pd_trip_levels(time, pd, np.full(time.size, 2.5), np.full(time.size, 2.5))
+    with pytest.raises(MeasureError, match="never starts low"):
+        measure.pd_trip_levels(time, pd + 1.0, np.full(time.size, 2.5), np.full(time.size, 2.5))
+
+
 def pd_switch_table(vb1=0.866, vb2=1.68, pin_after=1.95):
     time = np.linspace(0, 920e-9, 9201)
 

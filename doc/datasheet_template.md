@@ -12,8 +12,9 @@ rfin -Cdc--Lb/2-+--Lb--+--Lb--+--Lb--+-(1+m)Lb/2-+-Rb- vb1f (120 pF)
                 |      |      |      |           +- m*Cb/2 + (1-m^2)Lb/(2m) - vss
                g1     g2     g3     g4    gain_cell x4, cascode bases on vb2
                 |      |      |      |
-vccs -Rc--Lc/2--+--Lc--+--Lc--+--Lc--+-Lc/2-Cdc- rfout
-vcc --[pd_switch: header, clamps, iref pass and dummy]-- vccs --[bias_mirror]-- vb1, vb2
+vccs -Rc--Lc/2--+--Lc--+--Lc--+--Lc--+-Lc/2-+-Cdc- rfout
+      d0 -800 ohm- vb2 (8 pF to vccs)        +- 150 ohm, 25 fF - vss
+vcc --[pd_switch: header with RC gate, clamps, iref pass and dummy]-- vccs --[bias_mirror]-- vb1, vb2
 ```
 
 The coils are not part of the drawn core. They are modelled as lumped inductors with the series loss
@@ -43,17 +44,17 @@ OpenROAD flow.
 | Reference current | 200 uA | the only value simulated |
 | Capacitance on the iref pin | 20 pF | the only value simulated |
 | RF input power | -14 dBm | largest level simulated (in `stress`) |
+| pd edge | 100 ns, 10 to 90 percent of vcc | slowest edge simulated on the macro (`stress_sequence`) |
 
-No other reference current or pin capacitance was simulated, so none is rated.
+No other reference current or pin capacitance was simulated, so none is rated. The pd buffer was
+also driven with 300 ns edges in the `pd_switch` block bench, which gives its switching levels
+below.
 
-The collector-emitter rule is held in these modes. In operation the 50 ohm collector termination drops
-about 0.7 V, so in steady operation the CB devices stay under the rule with the largest signal. In power-down vccs is pulled to
-ground and the bases are clamped. With the reference current absent the header stays off. The rule
-is not held in two modes, and both rows stand open in the table below. When the header turns on before
-the cells' current is up (wake-up, or a reference current that arrives late), and when the reference
-current is lost while the macro is on, a CB device sees vccs less vb2 plus a small Vbe, which the
-`vce_max` and `vce_iref_lost` rows give in the table below. Keep the reference current present before pd falls, and do not remove it while pd
-is low.
+The collector-emitter rule is held in every mode that the benches run. In operation the 50 ohm
+collector termination drops about 0.8 V, so the CB devices stay near 1 V. Whenever the cells carry no
+current (a reference current that is late, absent or lost, the moments of wake-up and power-down
+entry, and power-down pulses shorter than a wake-up) each gain cell holds its cascode node at half
+the collector line, and vb2 follows the line, so the CE and CB devices share vccs.
 
 ## Operating conditions
 
@@ -61,8 +62,9 @@ is low.
 |---|---|
 | Supply vcc | 2.375 to 2.625 V, with at most 0.5 ohm and 0.5 nH of grid |
 | Temperature | -40 to 85 C |
-| pd low (on) | 0 V, driven through 100 ohm with a 200 ps edge |
+| pd low (on) | 0 V, driven through 100 ohm, edges of 200 ps to 100 ns |
 | pd high (off) | vcc, driven the same way, or left open on a pad of about 1 pF |
+| pd switching levels | {pd_levels} |
 | Reference current | 200 uA into iref from a source of its own, with up to 20 pF on the pin |
 
 ## Results
@@ -75,8 +77,7 @@ cells here.
 
 {results}
 
-Rows that are missed stand in signoff/pending with three recorded attempts each, as Design failures
-describes. The figures of the crossings (fast_hot at 2.375 V, slow_cold at 2.625 V) are in the README.
+A row that is missed stands in signoff/pending, as Design failures describes. The figures of the crossings (fast_hot at 2.375 V, slow_cold at 2.625 V) are in the README.
 
 ## Curves
 
@@ -122,22 +123,26 @@ The `powerdown_float` row gives the supply current in that state.
 **Reference current absent.** The header is enabled only while the iref pin is above about 1.25 V, so
 with no reference current the macro stays off and vccs stays at ground.
 
-**Reference current late.** The enable rises about 60 ns after the pin reaches its level. The header
-then turns on before the cells' current is up, and the CB devices pass the 1.5 V rule for a few
-nanoseconds (row `vce_max`).
+**Reference current late.** The header turns on once the iref pin passes about 1.25 V, while the
+pin still charges to its level. Until the cells' current is up, the cascode divider and the vb2 feed
+keep every npn13G2 within the `vce_max` row.
 
 **Reference current lost.** The cells' current is gone within about 100 ns, but the pin falls slowly
-and the header opens only after hundreds of nanoseconds. In that time the CB devices pass 1.5 V (row
-`vce_iref_lost`). Raise pd before you remove the reference current.
+and the header opens only after the sense trips, which the `stress_iref_lost` bench gives as
+`settled_ns` (hundreds of nanoseconds to over 2 us). The macro is safe in that state (row
+`vce_iref_lost`), but draws its bias current until then.
 
-**Wake-up.** When pd falls, a kick takes the header gate to its threshold and a weak pull-down ramps
-vccs. The header is closed fully once vb1 is within about 60 mV of its level. The output tone is
-within 1 dB of its final level within the `wake_time` row's figures.
+**Wake-up.** When pd falls, the clamps and the pass gate let go, and the header's gate discharges
+through 6 kohm, which ramps vccs over about 15 ns. The dummy load holds the pin until vb1 is within
+about 0.1 V of its level, and the mirror then takes vb1 the rest of the way. The output tone is within
+1 dB of its final level within the `wake_time` row's figures.
 
-**Power-down entry.** When pd rises, the header opens at once and vccs is pulled down within the `pd_switch`
-bench's `t_off_ns` (21.0 to 21.5 ns on the extracted cell in the core sign-off of the same run). The base clamps close only once vccs is below the nMOS threshold, so no base-emitter junction
-is reverse-biased by more than the `vbe_reverse` row's figure. The reference current then goes to a
-dummy load that holds the pin near its active level for the next wake-up.
+**Power-down entry.** When pd rises, the pass gate cuts the follower from the pin and vb1 is clamped at
+once, so the cells turn off first. The header's gate charges through the same 6 kohm, and vccs falls
+once the header is off. vb2 rides down on its bypass to vccs, the cascode divider takes the cascode
+nodes to ground, and the vb2 clamp closes once vccs is below the nMOS threshold. The `entry` bench
+gives the forward base-collector voltage through entry and the least cell node in power-down, and
+the dummy load holds the pin near its active level for the next wake-up.
 
 The S-parameters of the extracted core at each corner are written by `make datasheet` as Touchstone
 files under build/touchstone/.
