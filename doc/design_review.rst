@@ -304,8 +304,8 @@ of commit @@commit@@ unless the entry says otherwise.
      - Found in this work. While vcc itself powers up, the enable logic passes through a high state
        for about 10 ns, and the header, whose gate now charges through 6 kohm, takes vccs to 1.34 V
        at fast_hot (0.48 V at typical) with no reference current (``pd_switch``, ``noiref_vccs_v``,
-       ``floatpd_powerup_v``). The cells are off, and the cascode divider keeps their devices
-       within the rule.
+       ``floatpd_powerup_v``). The cells are off, and the stress of their devices in it was not
+       simulated.
      - Not fixed. No macro bench powers up vcc itself, since every deck starts from its operating
        point.
      - ``pd_switch`` in ``core.toml`` prints both figures at every corner, under no row.
