@@ -1,7 +1,7 @@
 sage-ladder wake-up
 .include ../circuits/sage_ladder.spice
 .include supply.inc
-.options klu rshunt=1e10
+.options rshunt=1e10
 
 * power-down released at 20 ns, 200 ps edge
 Vpd pdrive 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)

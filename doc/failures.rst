@@ -252,9 +252,10 @@ solving with SPARSE 1.3. The two stress decks now ask for KLU, which ran the sam
 times faster with node voltages equal to within 1e-13 V. The other decks kept SPARSE, because with KLU
 the operating point of ``wake`` at slow_cold failed (timestep too small), and KLU breaks ``.noise``.
 Once pd_switch was extracted with its wire resistance, ``wake`` at slow_cold took over 17 minutes
-with SPARSE in the whole sign-off run of commit ba9c0b9. With KLU it now takes 2 min 20 s and gives
-the same figures (55.5 ns, 0.42 V), and its operating point converges. ``entry`` and
-``stress_sequence`` use KLU too.
+with SPARSE in the whole sign-off run of commit ba9c0b9. KLU ran it in 2 min 20 s with the same
+figures, but its operating point failed at fast_hot (timestep too small) in the CI run of commit
+f5d8993, so ``wake`` stays on SPARSE and is the longest bench of the run. ``entry`` and
+``stress_sequence`` use KLU.
 
 Two drawings at once
 --------------------
