@@ -224,7 +224,7 @@ Review of the drawn core
 The netlists, the drawing and the waveforms of the drawn core (commit 1048bee) were read again, one
 corner a run, on the extracted cells. Each finding below was shown with its failing case, and its fix
 is covered by the run in the last column. The figures of the fixes are from the whole sign-off run
-of commit @@commit@@ unless the entry says otherwise.
+of commit b90348e unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -247,7 +247,7 @@ of commit @@commit@@ unless the entry says otherwise.
        power-down entry turns the cells off before vccs falls. ``out_of_reach`` is gone from
        ``vce_iref_lost``.
      - ``stress``, ``stress_iref_lost``, ``stress_sequence`` and ``entry`` at every corner, rows
-       ``vce_max``, ``vce_iref_lost``, ``vce_pd_sequence``, ``vbe_reverse``: @@stressfig@@.
+       ``vce_max``, ``vce_iref_lost``, ``vce_pd_sequence``, ``vbe_reverse``: 1.39, 1.44 and 1.35 V (typical, slow_cold, fast_hot) in ``stress``, at most 1.40 V lost reference, at most 1.44 V through the pd sequence, reverse Vbe 0.07 V.
    * - R7
      - serious
      - ``stress_iref_lost`` stopped at 400 ns while the cascode node was still rising (1.299 to
@@ -255,14 +255,14 @@ of commit @@commit@@ unless the entry says otherwise.
      - The run goes on to 3 us, with the tone cancelled from 400 ns so that the steps can grow, and
        its measurement fails unless the pin sense has tripped or the collector line has come within
        10 mV of vccs before the end.
-     - ``stress_iref_lost`` prints ``settled_ns``: @@settled@@.
+     - ``stress_iref_lost`` prints ``settled_ns``: 746 ns, 2.35 us and 280 ns.
    * - R8
      - serious
      - The least mu (1.0069 at slow_cold) sat at the last point of the sweep, 60.26 GHz, and was
        still falling, because the output there is a nearly lossless reflection.
      - A series 150 ohm and 25 fF from the collector line's output end to ground takes 4 mS at
        60 GHz and 0.5 mS at 12 GHz.
-     - ``sparam`` at every corner: @@mu@@. The cascode-base cases of 0.5 and 1 nH are in the README.
+     - ``sparam`` at every corner: least 1.0103, 1.0132 and 1.0078, all at 10 MHz, and 1.115, 1.098 and 1.132 above 1 GHz, at the top of the sweep. The cascode-base cases of 0.5 and 1 nH are in the README.
    * - R9
      - serious
      - All 18 mA entered a 3 um Metal1 rail and left on a 3 um Metal3 bus from their west ends, about
@@ -272,7 +272,7 @@ of commit @@commit@@ unless the entry says otherwise.
        and the pins in the middle, and pd_switch is extracted with its wire resistance
        (``parasitics = "rc"``) in both configurations. The drop and current density are given in the
        layout script.
-     - ``pd_switch`` in ``core.toml``, row ``header_drop``: @@drop@@. Every bench of
+     - ``pd_switch`` in ``core.toml``, row ``header_drop``: 50.0 to 51.5 mV over the corners. Every bench of
        ``sage_ladder.toml`` simulates the resistive extraction of pd_switch.
    * - R10
      - minor
@@ -283,14 +283,14 @@ of commit @@commit@@ unless the entry says otherwise.
        charges through 6 kohm, so vccs falls only once the cells are off. vb2 rides down on its vccs
        bypass, and the cascode divider takes the cascode nodes to ground.
      - ``entry`` at every corner, rows ``cell_vbc_entry`` (at most 0.45 V) and
-       ``cell_node_powerdown`` (at least -0.1 V): @@entry@@.
+       ``cell_node_powerdown`` (at least -0.1 V): 0.31, 0.42 and 0.19 V, and -0.03 V.
    * - R11
      - minor
      - Active power spans 43.6 to 51.3 mW over the 16 samples at typical, because the 80:1 mirror
        rests on one reference device and one ballast.
      - Not done. A reference of several devices at the CE devices' current density needs more
        reference current than the pin's 200 uA, and one at a lower density shifts the ratio.
-     - ``power`` over 16 samples, row ``active_power_mismatch``: @@power@@. The design target of
+     - ``power`` over 16 samples, row ``active_power_mismatch``: 44.2 to 50.3 mW over the 16 samples. The design target of
        49 mW in every sample is not met.
    * - R12
      - minor

@@ -98,7 +98,7 @@ Fix. The three attempts all tried to see the loss sooner. The fix instead makes 
 the loss harmless. With its CE stage off, each gain cell holds its cascode node at half the collector
 line through two 10 kohm resistors, and vb2 is lifted by an 800 ohm feed from the line, so the CE
 and CB devices share vccs for as long as the pin sense takes. The bench now runs until the sense has
-tripped. ``stress_iref_lost`` gives @@iref_lost@@ (whole sign-off run of commit @@commit@@).
+tripped. ``stress_iref_lost`` gives 1.35 V (typical), 1.40 V (slow_cold) and 1.35 V (fast_hot), the sense tripping 746 ns, 2.35 us and 280 ns after the loss (whole sign-off run of commit b90348e).
 
 Header stalled half-on at wake-up
 ---------------------------------
@@ -151,9 +151,9 @@ node at half the collector line within a few nanoseconds whenever the cell has n
 follows the line through its 800 ohm feed while the cells' current is partial, and 8 pF from vb2 to
 vccs carry vb2 with vccs on fast edges. The header's gate charges through 6 kohm, which ramps vccs
 over about 15 ns instead of 5 ns. The kick, its replica and the full turn-on are gone. ``stress``
-gives @@vce_max@@, and the new ``stress_sequence``, with a 20 ns pd pulse and 100 ns pd edges, gives
-@@sequence@@ (whole sign-off run of commit @@commit@@). The design target of 1.4 V is missed by
-@@target@@ at slow_cold.
+gives 1.39, 1.44 and 1.35 V (typical, slow_cold, fast_hot), and the new ``stress_sequence``, with a 20 ns pd pulse and 100 ns pd edges, gives
+1.39, 1.44 and 1.36 V (whole sign-off run of commit b90348e). The design target of 1.4 V is missed by
+0.04 V at slow_cold.
 
 Headroom read from the grounded dummies
 ---------------------------------------
@@ -310,7 +310,7 @@ With the kick and the full turn-on gone, the dummy load's release on vb1 was tak
 dummy let go of the pin as soon as pd fell. The pin then charged past its level while the reference
 device was still off, vb1 overshot by 6 mV for about 100 ns, the cells drew about 10 percent more,
 and ``wake`` at slow_cold gave 0.515 V of forward Vbc (circuits not committed, extracted cells). The
-release on vb1 was put back. Wake-up at slow_cold then takes @@wake_slow@@ instead of 42.5 ns, because
+release on vb1 was put back. Wake-up at slow_cold then takes 55.5 ns instead of 42.5 ns, because
 the mirror takes the last 0.1 V of vb1 itself.
 
 Header ramp against vb2
@@ -320,4 +320,4 @@ With a plain inverter on the header gate, or 2 kohm in series with it, vccs rose
 ``wake`` at slow_cold and 2.375 V still put 1.48 V on a CB device at 36 ns, when the line stood at
 2.16 V and vb2 had reached only 1.48 V (circuits not committed, extracted cells). The gate now charges
 through 6 kohm, and vb2's resistive feed was lowered to 470 ohm from vccs, 490 ohm under the stack
-and 800 ohm from the line. With the divider, active power at typical went from 45.8 to @@power_typ@@.
+and 800 ohm from the line. With the divider, active power at typical went from 45.8 to 47.2 mW.

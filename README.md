@@ -20,7 +20,7 @@ vcc --[pd_switch: header with RC gate, clamps, iref pass and dummy]-- vccs --[bi
 ## Results
 
 Every figure below is from the run `signoff run signoff/sage_ladder.toml` inside `.ci/run` on a clean
-clone of commit @@ci_commit@@ with an empty HOME (2026-12-23), which ended SIGNOFF PASS. All three leaf
+clone of commit b90348e with an empty HOME (2026-12-23), which ended SIGNOFF PASS. All three leaf
 cells are extracted from the drawing and sit under the lumped lines and the top level, which stays a
 schematic, with coils as lumped models of Q 10 at 10 GHz. The gain cell and the bias mirror are
 extracted with their capacitance, the power-down switch with its capacitance and wire resistance.
@@ -79,7 +79,7 @@ The margins aimed for before drawing (S21 at least 9.5 dB, flatness at most 2.5 
 most 5.2 dB) hold at every corner. Of the targets set after the drawn core, these are missed: every
 npn13G2 at most 1.4 V with the cells off at 2.625 V (1.44 V at slow_cold, at wake-up), wake-up within
 35 ns (45 and 55.5 ns at typical and slow_cold), pd_switch in half its former 18,053 um2 (now
-@@pd_area@@ um2), at most 49 mW of active power in every mismatch sample (50.3 mW), and mu of 1.05 at
+13,961 um2), at most 49 mW of active power in every mismatch sample (50.3 mW), and mu of 1.05 at
 the 10 MHz end of the sweep.
 
 ![S-parameters at the three corners](doc/datasheet_sparam.png)
@@ -128,9 +128,9 @@ make test
 `make` builds a Python environment from requirements.txt in build/venv, prints the line sizing, draws
 the three leaf cells into build/gds/ and runs every amplifier bench at the typical corner on them in
 one `signoff sim` with a job a core, the model bench included, printing their figures. A row missed
-at typical is reported and the run goes on, and a bench that gives no figure stops it. On a clean
-clone of commit @@make_commit@@ with an empty HOME, `make` took @@make_time@@ on 8 cores on
-2026-12-23. `make test` runs the Python tests and then `signoff run` on every configuration in
+at typical is reported and the run goes on, and a bench that gives no figure stops it. `make` was not
+timed on a clean clone since its benches run in one `signoff sim`; its longest bench at typical,
+`stress_iref_lost`, took about 6 minutes in the whole run. `make test` runs the Python tests and then `signoff run` on every configuration in
 signoff/. `.ci/run` installs what these need (make, rsync and Python's venv module where they are
 missing) and calls `make test`.
 
@@ -150,8 +150,9 @@ of the specification over the corners and mismatch, ngspice 45, a Python with KL
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which CI prints at the end.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, 2026-12-23) took @@ci_time@@ on 8
-cores for commit @@ci_commit@@.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, 2026-12-23) of commit f5d8993 took
+18 min 19 s on 8 cores and failed on the wake deck at fast_hot, which commit b90348e fixed. The CI run
+of commit b90348e is the run of the results table.
 
 The noise bench also prints the share of the output noise that comes from the rppd base termination
 (26 to 34 percent at 2 GHz over the corners, extracted cells, in the run of the results table), which
@@ -173,14 +174,14 @@ shows that the poly resistors are noisy in `.noise`.
 | Block | File | Contents | Drawn |
 |---|---|---|---|
 | gain_cell | circuits/gain_cell.spice | 20 CE npn13G2 at 0.2 mA, each with a 270 ohm rppd ballast, 4 CB npn13G2, a 10 + 10 kohm divider from the collector to the cascode node, cascode base decoupling behind 25 ohm, output snubber | yes, 4,757 um2 |
-| bias_mirror | circuits/bias_mirror.spice | reference device and ballast drawn as a CE device of a cell, sg13_hv cascode on vb2, 12.4 kohm base feed, sg13_hv nMOS follower with a 1 mA bleed, vb2 from one Vbe over 490 ohm, fed by 470 ohm from vccs | yes, @@bm_area@@ um2 |
-| pd_switch | circuits/pd_switch.spice | pd buffer with pull-up, reference sense at 1.25 V, pMOS header with a 6 kohm gate resistor and TopMetal1 straps, vccs pull-down, vb1 and vb2 clamps, reference pass gate, dummy load released on vb1 | yes, @@pd_area@@ um2 |
+| bias_mirror | circuits/bias_mirror.spice | reference device and ballast drawn as a CE device of a cell, sg13_hv cascode on vb2, 12.4 kohm base feed, sg13_hv nMOS follower with a 1 mA bleed, vb2 from one Vbe over 490 ohm, fed by 470 ohm from vccs | yes, 4,497 um2 |
+| pd_switch | circuits/pd_switch.spice | pd buffer with pull-up, reference sense at 1.25 V, pMOS header with a 6 kohm gate resistor and TopMetal1 straps, vccs pull-down, vb1 and vb2 clamps, reference pass gate, dummy load released on vb1 | yes, 13,961 um2 |
 | coil | circuits/coil.spice | L with series R for Q 10 at 10 GHz | no, model |
 | sage_ladder | circuits/sage_ladder.spice | both lines, m-derived half section, terminations, the vb2 feed from the line and its bypass to vccs, output loss above the band, padding and DC blocks (split into MIMs of at most 5,625 um2, bottom plates modelled), vb1 bypass behind 100 ohm, decoupling | no, top |
 
 The three leaf cells are drawn by `layout/core.py` (`make layout`, into build/gds/), from the kit's
 fixed npn13G2 and its PCells, and are clean in DRC and LVS (`signoff run signoff/core.toml`). Their
-areas are from that run in the CI run of commit @@ci_commit@@. `make layout-png` draws the pictures
+areas are from that run in the CI run of commit b90348e. `make layout-png` draws the pictures
 below.
 
 ![gain_cell](doc/gain_cell_layout.png)
@@ -214,7 +215,7 @@ enabled only while pd is low and the iref pin is above about 1.25 V, so a missin
 keeps the macro off.
 
 The header carries the macro's 18 mA between two TopMetal1 straps fed from their middle. The drop
-across it is @@drop@@ at its full current (`pd_switch` block bench, capacitance and wire resistance
+across it is 50.0 to 51.5 mV over the corners at its full current (`pd_switch` block bench, capacitance and wire resistance
 extracted, row `header_drop`).
 
 ## Operating point
