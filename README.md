@@ -150,9 +150,9 @@ of the specification over the corners and mismatch, ngspice 45, a Python with KL
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which CI prints at the end.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, 2026-12-23) of commit f5d8993 took
-18 min 19 s on 8 cores and failed on the wake deck at fast_hot, which commit b90348e fixed. The CI run
-of commit b90348e is the run of the results table.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, 2026-12-23) took 24 min 46 s on 8
+cores for commit b90348e, whose run gives the results table. The run of commit f5d8993 took 18 min
+19 s and failed on the wake deck at fast_hot, which commit b90348e fixed.
 
 The noise bench also prints the share of the output noise that comes from the rppd base termination
 (26 to 34 percent at 2 GHz over the corners, extracted cells, in the run of the results table), which

@@ -13,8 +13,9 @@ rfin -Cdc--Lb/2-+--Lb--+--Lb--+--Lb--+-(1+m)Lb/2-+-Rb- vb1f (120 pF)
                 |      |      |      |           +- m*Cb/2 + (1-m^2)Lb/(2m) - vss
                g1     g2     g3     g4    gain_cell x4, cascode bases on vb2
                 |      |      |      |
-vccs -Rc--Lc/2--+--Lc--+--Lc--+--Lc--+-Lc/2-Cdc- rfout
-vcc --[pd_switch: header, clamps, iref pass and dummy]-- vccs --[bias_mirror]-- vb1, vb2
+vccs -Rc--Lc/2--+--Lc--+--Lc--+--Lc--+-Lc/2-+-Cdc- rfout
+      d0 -800 ohm- vb2 (8 pF to vccs)        +- 150 ohm, 25 fF - vss
+vcc --[pd_switch: header with RC gate, clamps, iref pass and dummy]-- vccs --[bias_mirror]-- vb1, vb2
 ```
 
 The coils are not part of the drawn core. They are modelled as lumped inductors with the series loss
@@ -44,17 +45,17 @@ OpenROAD flow.
 | Reference current | 200 uA | the only value simulated |
 | Capacitance on the iref pin | 20 pF | the only value simulated |
 | RF input power | -14 dBm | largest level simulated (in `stress`) |
+| pd edge | 100 ns, 10 to 90 percent of vcc | slowest edge simulated on the macro (`stress_sequence`) |
 
-No other reference current or pin capacitance was simulated, so none is rated.
+No other reference current or pin capacitance was simulated, so none is rated. The pd buffer was
+also driven with 300 ns edges in the `pd_switch` block bench, which gives its switching levels
+below.
 
-The collector-emitter rule is held in these modes. In operation the 50 ohm collector termination drops
-about 0.7 V, so in steady operation the CB devices stay under the rule with the largest signal. In power-down vccs is pulled to
-ground and the bases are clamped. With the reference current absent the header stays off. The rule
-is not held in two modes, and both rows stand open in the table below. When the header turns on before
-the cells' current is up (wake-up, or a reference current that arrives late), and when the reference
-current is lost while the macro is on, a CB device sees vccs less vb2 plus a small Vbe, which the
-`vce_max` and `vce_iref_lost` rows give in the table below. Keep the reference current present before pd falls, and do not remove it while pd
-is low.
+The collector-emitter rule is held in every mode that the benches run. In operation the 50 ohm
+collector termination drops about 0.8 V, so the CB devices stay near 1 V. Whenever the cells carry no
+current (a reference current that is late, absent or lost, the moments of wake-up and power-down
+entry, and power-down pulses shorter than a wake-up) each gain cell holds its cascode node at half
+the collector line, and vb2 follows the line, so the CE and CB devices share vccs.
 
 ## Operating conditions
 
@@ -62,48 +63,51 @@ is low.
 |---|---|
 | Supply vcc | 2.375 to 2.625 V, with at most 0.5 ohm and 0.5 nH of grid |
 | Temperature | -40 to 85 C |
-| pd low (on) | 0 V, driven through 100 ohm with a 200 ps edge |
+| pd low (on) | 0 V, driven through 100 ohm, edges of 200 ps to 100 ns |
 | pd high (off) | vcc, driven the same way, or left open on a pad of about 1 pF |
+| pd switching levels | 1.10 V falling and 1.18 V rising at typical; 1.03 V falling and 1.11 V rising at slow_cold; 1.17 V falling and 1.24 V rising at fast_hot (`pd_switch` block bench, 300 ns edges) |
 | Reference current | 200 uA into iref from a source of its own, with up to 20 pF on the pin |
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sage_ladder.toml` (signoff 1.6c) on 2026-12-23, commit 34b0b45, whose verdict was OPEN. The three leaf cells are extracted
-from their drawing (capacitance only) under the lumped lines and the top level, which stays a
+Every figure below comes from `signoff run signoff/sage_ladder.toml` (signoff 1.6c) on 2026-12-23, commit b90348e, whose verdict was PASS. The three leaf cells are extracted
+from their drawing (capacitance, and wire resistance for pd_switch) under the lumped lines and the top level, which stays a
 schematic. Least and greatest run over the corners and the mismatch samples that each row is judged
 at. The compression point, which the specification gives on the schematic, is taken on the extracted
 cells here.
 
 | Row | Limit | Unit | Least | Typical | Greatest | Where judged | Source |
 |---|---|---|---|---|---|---|---|
-| S21, least from 0.5 to 12 GHz | at least 9.0 | dB | 11.18 | 11.76 | 12.18 | fast_hot, slow_cold, typical | extraction |
-| S21 greatest less least from 0.5 to 12 GHz (plus or minus 1.5 dB) | at most 3.0 | dB | 0.3542 | 1.134 | 2.256 | fast_hot, slow_cold, typical | extraction |
-| S11, greatest from 0.5 to 12 GHz | at most -8.0 | dB | -11.18 | -11.18 | -10.98 | fast_hot, slow_cold, typical | extraction |
-| S22, greatest from 0.5 to 12 GHz | at most -8.0 | dB | -13.54 | -12.81 | -12.09 | fast_hot, slow_cold, typical | extraction |
-| Noise figure from .noise with every termination noisy, greatest from 2 to 12 GHz | at most 5.5 | dB | 3.836 | 4.497 | 5.048 | fast_hot, slow_cold, typical | extraction |
-| Stability factor mu, least from 10 MHz to 60 GHz | at least 1.0 |  | 1.007 | 1.009 | 1.009 | fast_hot, slow_cold, typical | extraction |
-| Active power, settled, from a transient | at most 60.0 | mW | 45.76 | 45.76 | 45.76 | typical | extraction |
-| Supply current in power-down, reference current excluded | at most 10.0 | uA | 0.2269 |  | 0.2269 | fast_hot | extraction |
-| Power-down release until a -20 dBm 2 GHz output tone stays within 1 dB of its final level, 200 ns transient | at most 100.0 | ns | 32 | 41.5 | 50.5 | fast_hot, slow_cold, typical | extraction |
-| Greatest collector-emitter voltage of any npn13G2 at 2.625 V, signal swing and mode changes included | at most 1.5 | V | 1.544 | 1.659 | 1.731 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
-| Settled transient gain of the 2 GHz tone after wake-up, typical corner | at least 9.0 | dB | 12.52 | 12.52 | 12.52 | typical | extraction |
-| Settled transient gain of the 2 GHz tone after wake-up, every corner | at least 9.0 | dB | 12.17 | 12.52 | 12.83 | fast_hot, slow_cold, typical | extraction |
-| Phase margin of the feedback loop of the bias mirror and its follower | at least 45.0 | deg | 88.78 | 89.83 | 91.29 | fast_hot, slow_cold, typical | extraction |
-| Absolute difference of the lossy-line model and the transistors in S21 at 6 GHz | at most 1.0 | dB | 0.03665 | 0.09636 | 0.09636 | fast_hot, slow_cold, typical | model against extraction |
-| S21 least from 0.5 to 12 GHz in every mismatch sample | at least 9.0 | dB | 11.52 |  | 12.02 | typical, 16 mismatch samples | extraction |
-| S21 flatness in every mismatch sample | at most 3.0 | dB | 1.121 |  | 1.169 | typical, 16 mismatch samples | extraction |
-| Active power, set by the cell currents, in every mismatch sample | at most 60.0 | mW | 43.62 |  | 51.28 | typical, 16 mismatch samples | extraction |
-| Input 1 dB compression point at 6 GHz (stretch) | at least -14.0 | dBm | -7.359 | -7.359 | -7.359 | typical | extraction |
-| Group delay greatest less least from 1 to 12 GHz (stretch) | at most 20.0 | ps | 15.35 | 15.35 | 15.35 | typical | extraction |
-| Greatest collector-emitter voltage of any npn13G2 at 2.625 V when the reference current is lost while active (project's own row) | at most 1.5 | V | 1.551 | 1.604 | 1.645 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
-| Greatest reverse base-emitter voltage of any npn13G2 at 2.625 V through power-down entry and wake-up (project's own row) | at most 1.0 | V | 0.06783 | 0.0679 | 0.0679 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
-| Supply current with pd left floating, reference current excluded (project's own row) | at most 10.0 | uA | 0.6174 |  | 0.6174 | fast_hot | extraction |
-| Least collector-emitter voltage of the cell devices at the operating point, before swing (project's own row) | at least 0.55 | V | 0.6398 | 0.7408 | 0.8329 | fast_hot, slow_cold, typical | extraction |
-| Greatest forward base-collector voltage of any cell device from power-down release to the end of the wake-up run, tone included (project's own row) | at most 0.45 | V | 0.2039 | 0.2869 | 0.4483 | fast_hot, slow_cold, typical | extraction |
-| Greatest forward base-collector voltage of the cell devices at the operating point (project's own row) | at most 0.45 | V | -0.01687 | 0.1372 | 0.2962 | fast_hot, slow_cold, typical | extraction |
+| S21, least from 0.5 to 12 GHz | at least 9.0 | dB | 11.11 | 11.68 | 11.9 | fast_hot, slow_cold, typical | extraction |
+| S21 greatest less least from 0.5 to 12 GHz (plus or minus 1.5 dB) | at most 3.0 | dB | 0.5356 | 0.8859 | 2.01 | fast_hot, slow_cold, typical | extraction |
+| S11, greatest from 0.5 to 12 GHz | at most -8.0 | dB | -11.2 | -11.2 | -11.01 | fast_hot, slow_cold, typical | extraction |
+| S22, greatest from 0.5 to 12 GHz | at most -8.0 | dB | -13.91 | -13.42 | -12.26 | fast_hot, slow_cold, typical | extraction |
+| Noise figure from .noise with every termination noisy, greatest from 2 to 12 GHz | at most 5.5 | dB | 3.842 | 4.506 | 5.06 | fast_hot, slow_cold, typical | extraction |
+| Stability factor mu, least from 10 MHz to 60 GHz | at least 1.0 |  | 1.008 | 1.01 | 1.013 | fast_hot, slow_cold, typical | extraction |
+| Active power, settled, from a transient | at most 60.0 | mW | 47.2 | 47.2 | 47.2 | typical | extraction |
+| Supply current in power-down, reference current excluded | at most 10.0 | uA | 0.2137 |  | 0.2137 | fast_hot | extraction |
+| Power-down release until a -20 dBm 2 GHz output tone stays within 1 dB of its final level, 200 ns transient | at most 100.0 | ns | 34.5 | 45 | 55.5 | fast_hot, slow_cold, typical | extraction |
+| Greatest collector-emitter voltage of any npn13G2 at 2.625 V, signal swing and mode changes included | at most 1.5 | V | 1.354 | 1.391 | 1.441 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
+| Settled transient gain of the 2 GHz tone after wake-up, typical corner | at least 9.0 | dB | 12.29 | 12.29 | 12.29 | typical | extraction |
+| Settled transient gain of the 2 GHz tone after wake-up, every corner | at least 9.0 | dB | 11.94 | 12.29 | 12.59 | fast_hot, slow_cold, typical | extraction |
+| Phase margin of the feedback loop of the bias mirror and its follower | at least 45.0 | deg | 91.41 | 92.36 | 93.76 | fast_hot, slow_cold, typical | extraction |
+| Absolute difference of the lossy-line model and the transistors in S21 at 6 GHz | at most 1.0 | dB | 0.02759 | 0.06378 | 0.08181 | fast_hot, slow_cold, typical | model against extraction |
+| S21 least from 0.5 to 12 GHz in every mismatch sample | at least 9.0 | dB | 11.39 |  | 11.81 | typical, 16 mismatch samples | extraction |
+| S21 flatness in every mismatch sample | at most 3.0 | dB | 0.8653 |  | 0.9184 | typical, 16 mismatch samples | extraction |
+| Active power, set by the cell currents, in every mismatch sample | at most 60.0 | mW | 44.2 |  | 50.31 | typical, 16 mismatch samples | extraction |
+| Input 1 dB compression point at 6 GHz (stretch) | at least -14.0 | dBm | -7.363 | -7.363 | -7.363 | typical | extraction |
+| Group delay greatest less least from 1 to 12 GHz (stretch) | at most 20.0 | ps | 14.7 | 14.7 | 14.7 | typical | extraction |
+| Greatest collector-emitter voltage of any npn13G2 at 2.625 V when the reference current is lost while active, until the state has settled (project's own row) | at most 1.5 | V | 1.353 | 1.353 | 1.404 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
+| Greatest collector-emitter voltage of any npn13G2 at 2.625 V through a power-down pulse shorter than a wake-up and through 100 ns pd edges (project's own row) | at most 1.5 | V | 1.363 | 1.391 | 1.439 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
+| Greatest forward base-collector voltage of any cell device from power-down entry to the end of the entry run, tone included (project's own row) | at most 0.45 | V | 0.1943 | 0.3077 | 0.4225 | fast_hot, slow_cold, typical | extraction |
+| Least voltage on any terminal of a cell device from power-down entry to the end of the entry run (project's own row) | at least -0.1 | V | -0.03367 | -0.03367 | -0.03345 | fast_hot, slow_cold, typical | extraction |
+| Greatest reverse base-emitter voltage of any npn13G2 at 2.625 V through power-down entry and wake-up (project's own row) | at most 1.0 | V | 0.06761 | 0.06771 | 0.06771 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
+| Supply current with pd left floating, reference current excluded (project's own row) | at most 10.0 | uA | 0.4083 |  | 0.4083 | fast_hot | extraction |
+| Least collector-emitter voltage of the cell devices at the operating point, before swing (project's own row) | at least 0.55 | V | 0.5939 | 0.7152 | 0.763 | fast_hot, slow_cold, typical | extraction |
+| Greatest forward base-collector voltage of any cell device from power-down release to the end of the wake-up run, tone included (project's own row) | at most 0.45 | V | 0.2012 | 0.3071 | 0.4215 | fast_hot, slow_cold, typical | extraction |
+| Greatest forward base-collector voltage of the cell devices at the operating point (project's own row) | at most 0.45 | V | 0.05398 | 0.1631 | 0.2849 | fast_hot, slow_cold, typical | extraction |
 
-Rows that are missed stand in signoff/pending with three recorded attempts each, as Design failures
-describes. The figures of the crossings (fast_hot at 2.375 V, slow_cold at 2.625 V) are in the README.
+A row that is missed stands in signoff/pending, as Design failures describes. The figures of the crossings (fast_hot at 2.375 V, slow_cold at 2.625 V) are in the README.
 
 ## Curves
 
@@ -122,9 +126,9 @@ transistors at 6 GHz, from the `model` bench of the same run, and gives the nois
 
 | Corner | S21 model (dB) | S21 transistors (dB) | Difference (dB) | NF model (dB) | NF `noise` bench (dB) |
 |---|---|---|---|---|---|
-| typical | 11.97 | 11.87 | 0.10 | 3.03 | 3.43 |
-| slow_cold | 11.29 | 11.24 | 0.05 | 2.60 | 3.03 |
-| fast_hot | 12.49 | 12.53 | 0.04 | 3.41 | 3.78 |
+| typical | 11.86 | 11.80 | 0.06 | 3.06 | 3.45 |
+| slow_cold | 11.26 | 11.18 | 0.08 | 2.62 | 3.04 |
+| fast_hot | 12.41 | 12.44 | 0.03 | 3.46 | 3.81 |
 
 ![Model against transistors](datasheet_model.png)
 
@@ -141,9 +145,9 @@ The three leaf cells are drawn by layout/core.py and are clean in DRC and LVS
 
 | Cell | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
-| gain_cell | 4,757 | 102 |
-| bias_mirror | 4,525 | 113 |
-| pd_switch | 18,053 | 993 |
+| gain_cell | 4,757 | 108 |
+| bias_mirror | 4,497 | 113 |
+| pd_switch | 13,961 | 897 |
 
 ![gain_cell](gain_cell_layout.png)
 ![bias_mirror](bias_mirror_layout.png)
@@ -157,22 +161,26 @@ The `powerdown_float` row gives the supply current in that state.
 **Reference current absent.** The header is enabled only while the iref pin is above about 1.25 V, so
 with no reference current the macro stays off and vccs stays at ground.
 
-**Reference current late.** The enable rises about 60 ns after the pin reaches its level. The header
-then turns on before the cells' current is up, and the CB devices pass the 1.5 V rule for a few
-nanoseconds (row `vce_max`).
+**Reference current late.** The header turns on once the iref pin passes about 1.25 V, while the
+pin still charges to its level. Until the cells' current is up, the cascode divider and the vb2 feed
+keep every npn13G2 within the `vce_max` row.
 
 **Reference current lost.** The cells' current is gone within about 100 ns, but the pin falls slowly
-and the header opens only after hundreds of nanoseconds. In that time the CB devices pass 1.5 V (row
-`vce_iref_lost`). Raise pd before you remove the reference current.
+and the header opens only after the sense trips, which the `stress_iref_lost` bench gives as
+`settled_ns` (hundreds of nanoseconds to over 2 us). The macro is safe in that state (row
+`vce_iref_lost`), but draws its bias current until then.
 
-**Wake-up.** When pd falls, a kick takes the header gate to its threshold and a weak pull-down ramps
-vccs. The header is closed fully once vb1 is within about 60 mV of its level. The output tone is
-within 1 dB of its final level within the `wake_time` row's figures.
+**Wake-up.** When pd falls, the clamps and the pass gate let go, and the header's gate discharges
+through 6 kohm, which ramps vccs over about 15 ns. The dummy load holds the pin until vb1 is within
+about 0.1 V of its level, and the mirror then takes vb1 the rest of the way. The output tone is within
+1 dB of its final level within the `wake_time` row's figures.
 
-**Power-down entry.** When pd rises, the header opens at once and vccs is pulled down within the `pd_switch`
-bench's `t_off_ns` (21.0 to 21.5 ns on the extracted cell in the core sign-off of the same run). The base clamps close only once vccs is below the nMOS threshold, so no base-emitter junction
-is reverse-biased by more than the `vbe_reverse` row's figure. The reference current then goes to a
-dummy load that holds the pin near its active level for the next wake-up.
+**Power-down entry.** When pd rises, the pass gate cuts the follower from the pin and vb1 is clamped at
+once, so the cells turn off first. The header's gate charges through the same 6 kohm, and vccs falls
+once the header is off. vb2 rides down on its bypass to vccs, the cascode divider takes the cascode
+nodes to ground, and the vb2 clamp closes once vccs is below the nMOS threshold. The `entry` bench
+gives the forward base-collector voltage through entry and the least cell node in power-down, and
+the dummy load holds the pin near its active level for the next wake-up.
 
 The S-parameters of the extracted core at each corner are written by `make datasheet` as Touchstone
 files under build/touchstone/.

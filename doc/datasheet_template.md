@@ -70,7 +70,7 @@ the collector line, and vb2 follows the line, so the CE and CB devices share vcc
 ## Results
 
 Every figure below comes from {run}, whose verdict was {verdict}. The three leaf cells are extracted
-from their drawing (capacitance only) under the lumped lines and the top level, which stays a
+from their drawing (capacitance, and wire resistance for pd_switch) under the lumped lines and the top level, which stays a
 schematic. Least and greatest run over the corners and the mismatch samples that each row is judged
 at. The compression point, which the specification gives on the schematic, is taken on the extracted
 cells here.
