@@ -34,6 +34,6 @@ XRB2 bleed_emitter2 vss vss rppd w=4u l=0.5u b=0 m=1
 * once the cells' current stops, so the CE and CB devices share vccs.
 XRT vccs vb2 vss rppd w=2u l=3.36u b=0 m=1                ; 470 ohm, about 1.4 mA of the stack's current
 XQS vb2 vb2 stack_emitter vss npn13G2 Nx=1                ; one Vbe, tracks the cascode devices
-XRR stack_emitter vss vss rppd w=2.5u l=4.45u b=0 m=1     ; 490 ohm puts the cascode node near 0.8 V, 2.2 mA at most with the cells off
+XRR stack_emitter vss vss rppd w=2.5u l=4.45u b=0 m=1     ; 490 ohm puts the cascode node near 0.8 V, and takes 2.4 mA with vb2 at 2 V
 XCS vb2 vss cap_cmim w=36.5u l=36.5u m=1                  ; 2 pF beside the cells' own 8 pF, settles with vccs
 .ends bias_mirror

@@ -29,7 +29,7 @@ XMN4 enable disable vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1       ; drives th
 XMP4 enable disable vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 m=1
 
 * header gate driver
-* The header gate charges through XRG, so vccs ramps over about 20 ns at wake-up and vb2
+* The header gate charges through XRG, so vccs ramps over about 10 ns at wake-up and vb2
 * keeps up with it. At entry the header stays on until vb1 is clamped and the cells are
 * off, and vccs then falls with the bases already down.
 XMPD header_drive enable vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 m=1

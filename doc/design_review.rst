@@ -303,8 +303,9 @@ of commit b90348e unless the entry says otherwise.
      - minor
      - Found in this work. While vcc itself powers up, the enable logic passes through a high state
        for about 10 ns, and the header, whose gate now charges through 6 kohm, takes vccs to 1.34 V
-       at fast_hot (0.48 V at typical) with no reference current (``pd_switch``, ``noiref_vccs_v``,
-       ``floatpd_powerup_v``). The cells are off, and the stress of their devices in it was not
+       at fast_hot (0.59 V at typical, 0.19 V at slow_cold) with no reference current (``pd_switch``,
+       ``noiref_vccs_v``, in ``core.toml`` in the CI run of commit b90348e; ``floatpd_powerup_v`` is
+       alike). The cells are off, and the stress of their devices in it was not
        simulated.
      - Not fixed. No macro bench powers up vcc itself, since every deck starts from its operating
        point.

@@ -150,7 +150,7 @@ Fix. A ratio does what a threshold could not. The cascode divider of each gain c
 node at half the collector line within a few nanoseconds whenever the cell has no current, vb2
 follows the line through its 800 ohm feed while the cells' current is partial, and 8 pF from vb2 to
 vccs carry vb2 with vccs on fast edges. The header's gate charges through 6 kohm, which ramps vccs
-over about 15 ns instead of 5 ns. The kick, its replica and the full turn-on are gone. ``stress``
+in 9 to 11 ns (10 to 90 percent in the ``pd_switch`` bench) instead of about 5 ns. The kick, its replica and the full turn-on are gone. ``stress``
 gives 1.39, 1.44 and 1.35 V (typical, slow_cold, fast_hot), and the new ``stress_sequence``, with a 20 ns pd pulse and 100 ns pd edges, gives
 1.39, 1.44 and 1.36 V (whole sign-off run of commit b90348e). The design target of 1.4 V is missed by
 0.04 V at slow_cold.

@@ -68,11 +68,11 @@ in the same run, and `gain_cell_ballast_length` in `signoff run signoff/core.tom
 SIGNOFF PASS. signoff/pending lists no row.
 
 The least mu over the sweep is at its first point, 10 MHz, where the output DC block is a nearly
-lossless series capacitor. Above 1 GHz mu is at least 1.115 (typical), 1.098 (slow_cold) and 1.132
+lossless series capacitor. In the same run, above 1 GHz mu is at least 1.115 (typical), 1.098 (slow_cold) and 1.132
 (fast_hot), each at the top of the sweep.
 
 The reference current lost while active leaves the macro safe until the pin sense trips, which the
-`stress_iref_lost` bench gives as `settled_ns`: 746 ns (typical), 2.35 us (slow_cold) and 280 ns
+`stress_iref_lost` bench of the same run (extracted cells) gives as `settled_ns`: 746 ns (typical), 2.35 us (slow_cold) and 280 ns
 (fast_hot).
 
 The margins aimed for before drawing (S21 at least 9.5 dB, flatness at most 2.5 dB, noise figure at
@@ -206,7 +206,8 @@ because each ohm costs 16 mV of headroom at slow_cold.
 ### Power-down sequence
 
 When pd falls, the clamps and the reference pass gate let go and the header's gate discharges through
-6 kohm, so vccs ramps over about 15 ns. The dummy load holds the reference pin near its level until
+6 kohm, so vccs ramps in 9 to 11 ns (10 to 90 percent, `pd_switch` block bench in the CI run of
+commit b90348e). The dummy load holds the reference pin near its level until
 vb1 is within about 0.1 V of its own, and the mirror then takes over. When pd rises, the pass gate
 cuts the follower from the pin and vb1 is clamped at once, so the cells turn off before the header,
 whose gate charges through the same resistor. vccs is pulled down once the header is off, vb2 rides
@@ -216,7 +217,7 @@ keeps the macro off.
 
 The header carries the macro's 18 mA between two TopMetal1 straps fed from their middle. The drop
 across it is 50.0 to 51.5 mV over the corners at its full current (`pd_switch` block bench, capacitance and wire resistance
-extracted, row `header_drop`).
+extracted, row `header_drop`, CI run of commit b90348e).
 
 ## Operating point
 

@@ -171,7 +171,7 @@ and the header opens only after the sense trips, which the `stress_iref_lost` be
 `vce_iref_lost`), but draws its bias current until then.
 
 **Wake-up.** When pd falls, the clamps and the pass gate let go, and the header's gate discharges
-through 6 kohm, which ramps vccs over about 15 ns. The dummy load holds the pin until vb1 is within
+through 6 kohm, which ramps vccs in 9 to 11 ns (10 to 90 percent, `pd_switch` block bench). The dummy load holds the pin until vb1 is within
 about 0.1 V of its level, and the mirror then takes vb1 the rest of the way. The output tone is within
 1 dB of its final level within the `wake_time` row's figures.
 
