@@ -128,9 +128,10 @@ make test
 `make` builds a Python environment from requirements.txt in build/venv, prints the line sizing, draws
 the three leaf cells into build/gds/ and runs every amplifier bench at the typical corner on them in
 one `signoff sim` with a job a core, the model bench included, printing their figures. A row missed
-at typical is reported and the run goes on, and a bench that gives no figure stops it. `make` was not
-timed on a clean clone since its benches run in one `signoff sim`; its longest bench at typical,
-`stress_iref_lost`, took about 6 minutes in the whole run. `make test` runs the Python tests and then `signoff run` on every configuration in
+at typical is reported and the run goes on, and a bench that gives no figure stops it. On a clean clone
+of commit 803d94c with an empty HOME, `make` took 10 min 47 s on 8 cores on 2026-12-23, every row met
+at typical. The Python environment and the longest benches (`stress_iref_lost`, `compression`) set
+that time, so the 6 minutes aimed for are not reached. `make test` runs the Python tests and then `signoff run` on every configuration in
 signoff/. `.ci/run` installs what these need (make, rsync and Python's venv module where they are
 missing) and calls `make test`.
 
