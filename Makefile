@@ -15,7 +15,7 @@ CORNER ?= typical
 # benches that run Python find the project's environment first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv benches sizing layout layout-png crossings sweep-frequency sweep-bias datasheet test pytest signoff clean
+.PHONY: all venv benches sizing layout layout-png placement-png crossings sweep-frequency sweep-bias datasheet test pytest signoff clean
 
 all: venv sizing layout benches
 
@@ -41,11 +41,15 @@ layout:
 	@test -n "$(LAYOUT_PYTHON)" || { echo "no Python with the klayout module: set PYTHON_EXE" >&2; exit 1; }
 	$(LAYOUT_PYTHON) layout/core.py
 
-# pictures of the drawn cells for the datasheet
+# pictures of the drawn cells for the datasheet, read by KLayout's Python and drawn by matplotlib
 layout-png: venv layout
 	@for cell in gain_cell bias_mirror pd_switch; do \
-	  $(LAYOUT_PYTHON) doc/plot_layout.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	  LAYOUT_PYTHON=$(LAYOUT_PYTHON) $(PYTHON) doc/plot_layout.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
 	done
+
+# the macro's cells and coil sites placed without wires, with its area
+placement-png: venv layout
+	LAYOUT_PYTHON=$(LAYOUT_PYTHON) $(PYTHON) doc/plot_placement.py
 
 # fast and hot at the low supply, slow and cold at the high one; outside CI
 crossings: venv layout

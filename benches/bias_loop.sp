@@ -22,7 +22,7 @@ XDUT rfin rfout iref vcc pd 0 sage_ladder
 * current probes at both ends of the follower's gate stopper, and on the bypassed vb1
 Imirror 0 xdut.irefm dc 0 ac 0
 Ifollower 0 xdut.xbias.follower_base dc 0 ac 0
-Ibypass 0 xdut.vb1f dc 0 ac 0
+Ibypass 0 xdut.xbt.vb1f dc 0 ac 0
 
 * replica of the gate stopper, biased as the real one
 * It must stay the same device as XRS in the bias mirror.
@@ -56,6 +56,6 @@ wrdata loop_follower.txt v(xdut.irefm) v(xdut.xbias.follower_base)
 alter @Ifollower[acmag] = 0
 alter @Ibypass[acmag] = 1
 ac dec 40 10meg 2g
-wrdata bypass.txt v(xdut.vb1f)
+wrdata bypass.txt v(xdut.xbt.vb1f)
 .endc
 .end

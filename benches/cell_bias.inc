@@ -5,22 +5,17 @@
 .subckt macro_bias b c iref vcc pd vss
 XPD pd vcc vccs vb1 vb2 iref irefm vss pd_switch
 XBIAS irefm vb1 vb2 vccs vss bias_mirror
-XRB1 vb1 vb1f vss rppd w=4u l=1.27u b=0 m=1
-XCB1 vb1f vss cap_cmim w=70.40u l=70.40u m=1
-XW9 vb2 vss cparasitic c=20f
 
 * base line at DC
-XRB gm vb1f vss rppd w=20u l=3.58u b=0 m=1
+XBT gm gmx vb1 vss base_termination
+XLGM gmx vss coil l=0.3395n
 XLB4 g4 gm coil l=0.5093n
 XLB3 g3 g4 coil l=0.6366n
 XLB2 g2 g3 coil l=0.6366n
 XLB1 g1 g2 coil l=0.6366n
 
 * collector line at DC
-XRC vccs d0 vss rppd w=20u l=3.58u b=0 m=1
-XRF d0 vb2 vss rppd w=2u l=5.9u b=0 m=1
-XCV2A vb2 vccs cap_cmim w=51.6u l=51.6u m=1
-XCV2B vb2 vccs cap_cmim w=51.6u l=51.6u m=1
+XCT vccs d0 vb2 vss collector_termination
 XLD0 d0 c1 coil l=0.3183n
 XLD1 c1 c2 coil l=0.6366n
 XLD2 c2 c3 coil l=0.6366n

@@ -483,12 +483,7 @@ def bench_noise(folder):
     frequency = vector(table, "frequency").real
     figure = noise_figure(frequency, np.abs(vector(table, "inoise_spectrum")))
     inside = band(frequency, 2e9, 12e9)
-    # share of the output noise power from the rppd base termination, at the lowest point in band
-    first = np.nonzero(inside)[0][0]
-    termination = np.abs(vector(table, "onoise_n.xdut.xrb.nr1"))[first] ** 2
-    total = np.abs(vector(table, "onoise_spectrum"))[first] ** 2
-    _print({"nf_max_db": figure[inside].max(), "nf_min_db": figure[inside].min(),
-            "base_termination_share_pct": 100.0 * termination / total})
+    _print({"nf_max_db": figure[inside].max(), "nf_min_db": figure[inside].min()})
 
 
 def bench_wake(folder):
@@ -496,7 +491,7 @@ def bench_wake(folder):
     time = vector(table, "time").real
     release, stop, frequency, source = 20e-9, 200e-9, 2e9, float(os.environ.get("WAKE_SOURCE_V", "0.0632456"))
     wake, final = settling(time, vector(table, "v(rfout)").real, frequency, release, stop)
-    vb1 = settle_time(time, vector(table, "v(xdut.vb1f)").real, release)
+    vb1 = settle_time(time, vector(table, "v(xdut.xbt.vb1f)").real, release)
     cells = [device for device in bipolar_terminals(_circuit_text(folder)) if ".xg" in device[0]]
     forward, where = forward_base_collector(table, cells, release)
     _print({"wake_ns": wake * 1e9, "tone_gain_db": 20 * math.log10(final / (source / 2.0)), "vb1_settle_ns": vb1 * 1e9,
@@ -623,7 +618,7 @@ def _stopper_loop(folder):
 def bench_bias_loop(folder):
     figures = _stopper_loop(folder)
     bypass = read_table(folder / "bypass.txt")
-    figures["vb1_impedance_max_ohm"] = np.abs(vector(bypass, "v(xdut.vb1f)")).max()
+    figures["vb1_impedance_max_ohm"] = np.abs(vector(bypass, "v(xdut.xbt.vb1f)")).max()
     _print(figures)
 
 
@@ -770,10 +765,58 @@ def bench_mirror(folder):
     _print(figures)
 
 
+def at_frequency(frequency, values, at):
+    """A complex quantity at one frequency, interpolated inside the sweep."""
+    if len(frequency) < 2 or not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"the sweep does not reach {at:g} Hz")
+    return complex(np.interp(at, frequency, values.real), np.interp(at, frequency, values.imag))
+
+
+def passive_figure(kind, point, at):
+    """A passive cell's figure from its port admittance under a 1 V drive, or from its S21."""
+    omega = 2 * np.pi * at
+    if kind == "loss_db":
+        return -db(point)
+    if point == 0:
+        raise MeasureError("the port draws no current")
+    if kind == "resistance_ohm":
+        return (1 / point).real
+    if kind == "capacitance_ff":
+        return 1e15 * point.imag / omega
+    if kind == "capacitance_pf":
+        return 1e12 * point.imag / omega
+    if kind == "conductance_ms":
+        return 1e3 * point.real
+    raise MeasureError(f"unknown figure kind {kind}")
+
+
+# figure name, kind, column and frequency of each passive cell's bench
+PASSIVES = {
+    "base_termination": ("termination_ohm", "resistance_ohm", "i(vtest)", 1e9),
+    "collector_termination": ("termination_ohm", "resistance_ohm", "i(vtest)", 1e9),
+    "base_padding": ("capacitance_ff", "capacitance_ff", "i(vtest)", 6e9),
+    "collector_padding": ("capacitance_ff", "capacitance_ff", "i(vtest)", 6e9),
+    "end_padding": ("capacitance_ff", "capacitance_ff", "i(vtest)", 6e9),
+    "output_loss": ("conductance_ms", "conductance_ms", "i(vtest)", 60e9),
+    "supply_decoupling": ("vccs_capacitance_pf", "capacitance_pf", "i(vtest)", 0.5e9),
+    "dc_block": ("loss_db", "loss_db", "s_2_1", 0.5e9),
+}
+
+
+def bench_passive(name, folder):
+    figure, kind, column, at = PASSIVES[name]
+    table = read_table(folder / "passive.txt")
+    values = vector(table, column)
+    if column.startswith("i("):
+        values = -values
+    _print({figure: passive_figure(kind, at_frequency(vector(table, "frequency").real, values, at), at)})
+
+
 COMMANDS = {"bias_loop": bench_bias_loop, "bias_mirror": bench_mirror, "sparam": bench_sparam, "noise": bench_noise, "wake": bench_wake, "stress": bench_stress, "entry": bench_entry,
             "stress_iref_lost": bench_stress_iref_lost, "stress_sequence": bench_stress_sequence, "power": bench_power, "powerdown": bench_powerdown,
             "powerdown_float": bench_powerdown_float, "compression": bench_compression,
             "pd_switch": bench_pd_switch, "gain_cell": bench_gain_cell}
+COMMANDS.update({name: lambda folder, name=name: bench_passive(name, folder) for name in PASSIVES})
 
 
 def main(argv):

@@ -2,7 +2,7 @@
 * The self-heating npn13G2 models can return NaN while the operating point is
 * searched. A 10 Gohm shunt on every node steers clear of it and loads nothing here.
 .options rshunt=1e10
-.nodeset v(xdut.vccs)={vdd-0.06} v(xdut.vb1)=0.9 v(xdut.vb1f)=0.9 v(xdut.vb2)=1.65
+.nodeset v(xdut.vccs)={vdd-0.06} v(xdut.vb1)=0.9 v(xdut.xbt.vb1f)=0.9 v(xdut.vb2)=1.65
 + v(xdut.irefm)=1.81 v(iref)=1.83 v(xdut.xbias.follower_base)=1.81 v(xdut.xbias.ref_collector)=0.8
 + v(xdut.g1)=0.9 v(xdut.g2)=0.9 v(xdut.g3)=0.9 v(xdut.g4)=0.9
 + v(xdut.c1)={vdd-0.9} v(xdut.c2)={vdd-0.92} v(xdut.c3)={vdd-0.94} v(xdut.c4)={vdd-0.96}

@@ -28,6 +28,6 @@ set wr_singlescale
 set wr_vecnames
 noise v(rfout) Vs dec 50 1g 13g 1
 setplot noise1
-wrdata noise.txt inoise_spectrum onoise_spectrum onoise_n.xdut.xrb.nr1
+wrdata noise.txt inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -156,7 +156,7 @@ def plot_wake(run, target):
     axes[0].set_ylabel("rfout (V)")
     axes[1].plot(time, measure.vector(table, "v(xdut.vccs)").real, label="vccs")
     axes[1].plot(time, measure.vector(table, "v(xdut.vb2)").real, label="vb2")
-    axes[1].plot(time, measure.vector(table, "v(xdut.vb1f)").real, label="vb1f")
+    axes[1].plot(time, measure.vector(table, "v(xdut.xbt.vb1f)").real, label="vb1f")
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time (ns), pd released at 20 ns")
     axes[1].legend(fontsize=7)

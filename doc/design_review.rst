@@ -319,3 +319,55 @@ the collector line and its bypass to vccs, and the power-down switch lost its ki
 ramp and full turn-on (63 to 50 devices). It now turns the cells off before the header at entry. The
 new sequence was checked by the runs above at every corner and at the crossings, not by a second
 review of its own.
+
+Review of the drawn passives
+----------------------------
+
+Drawing the passives of the top level as leaf cells raised the findings below, each shown in the
+run named. Every cell is clean in DRC and LVS and holds its own row in ``signoff run
+signoff/core.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Run that covers it
+   * - R14
+     - minor
+     - The macro holds 139,000 um2 of MIM (layer 36/0 of the drawn cells: 79,300 in the decoupling,
+       26,500 in the two DC blocks, 19,900 in the base termination), 80 percent of the kit's
+       recommended largest MIM area for a whole chip (rule MIM.gR, 174,800 um2).
+     - Not fixed. The vccs bank (100 pF) is the collector termination's AC ground and the largest
+       share. A receiver chip that needs more MIM elsewhere must take part of the decoupling off the
+       macro, for example onto the supply pads.
+     - None. The kit's rule is a recommendation for the chip, which no check of this project reads.
+   * - R15
+     - minor
+     - Each DC block's top plate has 19.6 fF to the substrate, and each termination's wiring about
+       10 fF, none of which the hand estimates held. With the end taps padded as before, S22 at
+       typical was 0.6 dB worse.
+     - The first base tap and the last collector tap are padded to 79 fF, the other taps were
+       trimmed for the padding cells' own 2 to 3 fF in place of the 5 fF wire estimate (Design
+       failures, "Top plates of the DC blocks").
+     - ``sparam`` at every corner on the extracted cells.
+   * - R16
+     - minor
+     - The ``model`` bench now takes the extracted padding, so a padding slip no longer makes the
+       model and the transistors disagree, and ``collector_padding_width`` could not fail
+       ``model_agreement``.
+     - The fault is now a slip in the padding cell itself, drawn and netlisted ten times too wide,
+       and it must fail ``s21_min``. The cell's own row ``collector_padding_capacitance`` in
+       ``core.toml`` holds it to 210 fF within 12 percent.
+     - ``signoff run signoff/sage_ladder.toml``, fault ``collector_padding_width``.
+
+Changes after the review
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The top level now holds only the coils, the instances and the pins. The plan's terminations,
+m-derived shunt, padding, DC blocks and decoupling are eight leaf cells, each with its own bench
+and row. The DC block's loss at 0.5 GHz is 0.13 dB at typical and 0.15 dB at fast_hot, above the
+plan's 0.1 dB, and its row holds it to 0.2 dB, which the gain margin takes.

@@ -321,3 +321,23 @@ With a plain inverter on the header gate, or 2 kohm in series with it, vccs rose
 2.16 V and vb2 had reached only 1.48 V (circuits not committed, extracted cells). The gate now charges
 through 6 kohm, and vb2's resistive feed was lowered to 470 ohm from vccs, 490 ohm under the stack
 and 800 ohm from the line. With the divider, active power at typical went from 45.8 to 47.2 mW.
+
+MIM plates joined at their edge
+-------------------------------
+
+The first drawing of the DC blocks, the terminations and the decoupling joined the MIMs' top plates
+with TopMetal1 bridges that met each plate at its edge. LVS then saw every MIM of a bank on a net of
+its own, and DRC gave MIM.e (TopMetal1 within 0.6 um of a MIM) and TM1.b at each bridge
+(``signoff run`` on the new cells with ``--only drc,lvs``). Each bridge now reaches 1 um into both plates,
+as the gain cell's decoupling does, and every new cell is clean in DRC and LVS.
+
+Top plates of the DC blocks
+---------------------------
+
+The hand estimates of the top level gave each DC block only its bottom plate (116 fF). The drawn
+block also has 19.6 fF from its top plate to the substrate, which sits at rfin and at the collector
+line's output end d5, and each termination adds about 10 fF of wiring at its line end (extraction of
+the new cells). With the end taps padded to 100 fF, the padding that replaces the old 97 fF MIM and
+its 5 fF of wire, S22 at typical was -12.5 dB against -13.4 dB before the cells were drawn, and the
+least S21 11.56 dB against 11.68 dB (``sparam``, extracted cells, circuits not committed). The first
+base tap and the last collector tap are now padded to 79 fF, which gives -12.8 dB and 11.61 dB.

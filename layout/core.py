@@ -830,9 +830,240 @@ def draw_pd_switch(layout):
     return top
 
 
+# passives
+
+MIM_GAP = 3.0
+
+
+def mim_bank(cell, size, corners):
+    """Places a MIM of the given side at each lower-left corner."""
+    unit = device(cell.layout(), "cmim", w=size, l=size)
+    for x, y in corners:
+        place(cell, unit, x, y)
+
+
+def bridge_plates(cell, size, first, second, width=20.0):
+    """Joins the top plates of two neighbouring MIMs on TopMetal1."""
+    (x1, y1), (x2, y2) = sorted([first, second])
+    if y1 == y2:
+        middle = y1 + size / 2
+        rect(cell, "TopMetal1", x1 + size - 1.0, middle - width / 2, x2 + 1.0, middle + width / 2)
+    else:
+        middle = x1 + size / 2
+        low, high = sorted([y1, y2])
+        rect(cell, "TopMetal1", middle - width / 2, low + size - 1.0, middle + width / 2, high + 1.0)
+
+
+def top_vias(cell, x1, y1, x2, y2):
+    """Fills a box with TopVia1 cuts between a Metal5 and a TopMetal1 pad of its size."""
+    rect(cell, "Metal5", x1, y1, x2, y2)
+    rect(cell, "TopMetal1", x1, y1, x2, y2)
+    x = x1 + 0.45
+    while x + 0.42 <= x2 - 0.45:
+        y = y1 + 0.45
+        while y + 0.42 <= y2 - 0.45:
+            rect(cell, "TopVia1", x, y, x + 0.42, y + 0.42)
+            y += 1.0
+        x += 1.0
+
+
+def substrate_ties(cell, x1, x2, y, plate=None):
+    """A row of ptap1 on a Metal1 vss strip at y, taken up to a Metal5 plate above when given."""
+    rect(cell, "Metal1", x1, y - 0.5, x2, y + 0.5)
+    x = x1
+    while x + 4.0 <= x2:
+        place(cell, tap(cell.layout(), "ptap1", w=4.0, l=1.0), x, y - 0.5)
+        if plate is not None:
+            place(cell, via(cell.layout(), "Metal1", "Metal5", 6, 1), x + 2.0, y)
+        x += 8.0
+    if plate is not None:
+        rect(cell, "Metal5", x1, y - 0.31, x2, plate)
+    label(cell, "Metal1", "vss", x1 + 2.0, y)
+
+
+def termination_resistor(cell, x, y):
+    """The 50 ohm rppd of both line terminations with its heads on Metal5 pads.
+    Returns the lower and upper pads as (x1, y1, x2, y2)."""
+    place(cell, device(cell.layout(), "rppd", w=20.0, l=3.58, b=0), x, y)
+    pads = []
+    for low, high, middle in ((y - 2.6, -0.1 + y, y - 1.5), (y + 3.68, y + 6.2, y + 5.1)):
+        rect(cell, "Metal1", x + 0.02, low, x + 19.98, high)
+        for column in (3.5, 10.0, 16.5):
+            place(cell, via(cell.layout(), "Metal1", "Metal5", 13, 2), x + column, middle)
+        pads.append((x, middle - 1.1, x + 20.0, middle + 1.1))
+        rect(cell, "Metal5", *pads[-1])
+    return pads
+
+
+def draw_dc_block(layout):
+    top = layout.create_cell("dc_block")
+    size = 66.4
+    corners = [(index * (size + MIM_GAP), 0.0) for index in range(3)]
+    mim_bank(top, size, corners)
+    for first, second in zip(corners, corners[1:]):
+        bridge_plates(top, size, first, second)
+    right = corners[-1][0] + size
+    rect(top, "Metal5", -0.6, -0.6, right + 0.6, size + 0.6)
+
+    # substrate ties under the bank's edge
+    substrate_ties(top, 0.0, right, -3.0)
+
+    # ports
+    label(top, "TopMetal1", "a", size / 2, size / 2)
+    label(top, "Metal5", "b", -0.3, size / 2)
+    return top
+
+
+def draw_supply_decoupling(layout):
+    top = layout.create_cell("supply_decoupling")
+    size, small = 71.28, 66.4
+    pitch = size + MIM_GAP
+    columns, rows = 8, 2
+    slots = {(column, row): (column * pitch, row * pitch) for column in range(columns) for row in range(rows)}
+    supply = {(column, 1) for column in range(columns - 3, columns)}
+    switched = set(slots) - supply
+    mim_bank(top, size, [slots[key] for key in sorted(switched)])
+    mim_bank(top, small, [slots[key] for key in sorted(supply)])
+
+    # top plates, one net a group
+    for column, row in sorted(switched):
+        if (column + 1, row) in switched:
+            bridge_plates(top, size, slots[column, row], slots[column + 1, row])
+        if (column, row + 1) in switched:
+            bridge_plates(top, size, slots[column, row], slots[column, row + 1])
+    for column, row in sorted(supply):
+        if (column + 1, row) in supply:
+            rect(top, "TopMetal1", slots[column, row][0] + small - 1.0, pitch + small / 2 - 10.0,
+                 slots[column + 1, row][0] + 1.0, pitch + small / 2 + 10.0)
+
+    # bottom plates on vss
+    right, height = (columns - 1) * pitch + size, (rows - 1) * pitch + size
+    rect(top, "Metal5", -0.6, -0.6, right + 0.6, height + 0.6)
+    substrate_ties(top, 0.0, right, -3.0, plate=-0.6)
+
+    # ports
+    label(top, "TopMetal1", "vccs", size / 2, size / 2)
+    label(top, "TopMetal1", "vcc", (columns - 3) * pitch + small / 2, pitch + small / 2)
+    return top
+
+
+def draw_base_termination(layout):
+    top = layout.create_cell("base_termination")
+    size = 70.4
+    pitch = size + MIM_GAP
+    corners = [(0.0, 0.0), (pitch, 0.0), (0.0, pitch), (pitch, pitch)]
+    mim_bank(top, size, corners)
+    bridge_plates(top, size, corners[0], corners[1])
+    bridge_plates(top, size, corners[2], corners[3])
+    bridge_plates(top, size, corners[1], corners[3])
+    edge = pitch + size
+    rect(top, "Metal5", -0.6, -0.6, edge + 0.6, edge + 0.6)
+    substrate_ties(top, 0.0, edge + 40.0, -3.0, plate=-0.6)
+
+    # termination with its upper head on the bank's top plates
+    x, y = edge + 8.0, 50.0
+    lower, upper = termination_resistor(top, x, y)
+    top_vias(top, *lower)
+    top_vias(top, *upper)
+    rect(top, "TopMetal1", edge - 1.0, upper[1], upper[2], upper[3])
+
+    # vb1 feed above the upper head
+    feed_x, feed_y = x + 8.0, y + 7.0
+    place(top, device(layout, "rppd", w=4.0, l=1.27, b=0), feed_x, feed_y)
+    rect(top, "Metal1", feed_x + 0.02, y + 6.0, feed_x + 3.98, feed_y)
+    rect(top, "Metal1", feed_x + 0.02, feed_y + 1.3, feed_x + 3.98, feed_y + 3.5)
+    place(top, via(layout, "Metal1", "Metal3", 4, 2), feed_x + 2.0, feed_y + 2.6)
+
+    # m-derived shunt MIM below the lower head
+    arm = 7.11
+    arm_x, arm_y = x + 6.0, lower[1] - 12.0
+    mim_bank(top, arm, [(arm_x, arm_y)])
+    rect(top, "TopMetal1", arm_x + 1.0, arm_y + arm - 1.0, arm_x + arm - 1.0, lower[1] + 0.5)
+    rect(top, "Metal5", arm_x + arm, arm_y + 1.0, arm_x + arm + 4.0, arm_y + arm - 1.0)
+
+    # ports
+    label(top, "TopMetal1", "gm", x + 10.0, sum(lower[1::2]) / 2)
+    label(top, "Metal5", "gmx", arm_x + arm + 2.0, arm_y + arm / 2)
+    label(top, "Metal3", "vb1", feed_x + 2.0, feed_y + 2.6)
+    return top
+
+
+def draw_collector_termination(layout):
+    top = layout.create_cell("collector_termination")
+    size = 51.6
+    corners = [(0.0, 0.0), (size + MIM_GAP, 0.0)]
+    mim_bank(top, size, corners)
+    bridge_plates(top, size, *corners)
+    edge = 2 * size + MIM_GAP
+    rect(top, "Metal5", -0.6, -0.6, edge + 0.6, size + 0.6)
+
+    # termination, its upper head on the bank's bottom plates
+    x, y = 10.0, -12.0
+    lower, upper = termination_resistor(top, x, y)
+    rect(top, "Metal5", upper[0], upper[1], upper[2], -0.6)
+    top_vias(top, *lower)
+
+    # vb2 feed from d0 up to the top plates
+    feed_x, feed_y = 60.0, -14.0
+    place(top, device(layout, "rppd", w=2.0, l=5.9, b=0), feed_x, feed_y)
+    rect(top, "Metal1", feed_x + 0.02, feed_y - 2.6, feed_x + 1.98, feed_y - 0.1)
+    place(top, via(layout, "Metal1", "Metal5", 2, 2), feed_x + 1.0, feed_y - 1.5)
+    rect(top, "Metal5", lower[2] - 2.0, feed_y - 2.0, feed_x + 1.35, lower[1] + 1.0)
+    rect(top, "Metal1", feed_x + 0.02, feed_y + 5.95, feed_x + 1.98, feed_y + 9.0)
+    place(top, via(layout, "Metal1", "TopMetal1", 2, 2), feed_x + 1.0, feed_y + 8.0)
+    rect(top, "TopMetal1", feed_x + 0.18, feed_y + 7.18, feed_x + 1.82, 1.0)
+    substrate_ties(top, 0.0, edge, lower[1] - 4.0)
+
+    # ports
+    label(top, "TopMetal1", "d0", x + 10.0, sum(lower[1::2]) / 2)
+    label(top, "Metal5", "vccs", x + 10.0, -3.0)
+    label(top, "TopMetal1", "vb2", size / 2, size / 2)
+    return top
+
+
+def draw_padding(layout, name, size):
+    top = layout.create_cell(name)
+    mim_bank(top, size, [(0.0, 0.0)])
+    substrate_ties(top, 0.0, max(size, 4.0), -3.0, plate=-0.6)
+    label(top, "TopMetal1", "tap", size / 2, size / 2)
+    return top
+
+
+def draw_output_loss(layout):
+    top = layout.create_cell("output_loss")
+
+    # resistor with d5 below and the MIM above
+    place(top, device(layout, "rppd", w=2.0, l=0.9, b=0), 0.0, 0.0)
+    rect(top, "Metal1", 0.02, -2.6, 1.98, -0.1)
+    place(top, via(layout, "Metal1", "TopMetal1", 2, 2), 1.0, -1.6)
+    rect(top, "Metal1", 0.02, 0.95, 1.98, 2.7)
+    place(top, via(layout, "Metal1", "TopMetal1", 2, 2), 1.0, 1.9)
+    size = 4.08
+    mim_bank(top, size, [(-1.04, 3.6)])
+    rect(top, "TopMetal1", 0.18, 1.08, 1.82, 4.6)
+
+    # bottom plate to the substrate ties on its right
+    place(top, tap(layout, "ptap1", w=1.0, l=4.0), 5.0, 3.6)
+    place(top, via(layout, "Metal1", "Metal5", 1, 4), 5.5, 5.6)
+    rect(top, "Metal5", 2.5, 4.0, 5.85, 7.2)
+
+    # ports
+    label(top, "TopMetal1", "d5", 1.0, -1.6)
+    label(top, "Metal1", "vss", 5.5, 5.6)
+    return top
+
+
 # cells and output
 
-CELLS = {"gain_cell": draw_gain_cell, "bias_mirror": draw_bias_mirror, "pd_switch": draw_pd_switch}
+CELLS = {
+    "gain_cell": draw_gain_cell, "bias_mirror": draw_bias_mirror, "pd_switch": draw_pd_switch,
+    "dc_block": draw_dc_block, "supply_decoupling": draw_supply_decoupling,
+    "base_termination": draw_base_termination, "collector_termination": draw_collector_termination,
+    "base_padding": lambda layout: draw_padding(layout, "base_padding", 9.52),
+    "collector_padding": lambda layout: draw_padding(layout, "collector_padding", 11.69),
+    "end_padding": lambda layout: draw_padding(layout, "end_padding", 7.17),
+    "output_loss": draw_output_loss,
+}
 
 
 def main(names):

@@ -94,6 +94,11 @@ def coil_outer(inductance=None, turns=None, width=None, spacing=None, k1=K1_OCTA
     return high, high - track
 
 
+# the macro's lines and coils
+DESIGN = {"z0": 50.0, "fc": 25e9, "cells": 4, "a0": 3.8, "m": 0.6, "q": 10.0, "q_frequency": 10e9,
+          "turns": 2.0, "width": 5e-6, "spacing": 2e-6}
+
+
 def plan(z0, fc, cells, a0, m, q, q_frequency, turns, width, spacing):
     inductance, capacitance = section_lc(z0, fc)
     series, shunt_c, shunt_l = m_derived_half(inductance, capacitance, m)
@@ -120,16 +125,16 @@ def plan(z0, fc, cells, a0, m, q, q_frequency, turns, width, spacing):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Size the artificial lines and their coils.")
-    parser.add_argument("--z0", type=float, default=50.0, help="line impedance, ohm")
-    parser.add_argument("--fc", type=float, default=25e9, help="line cutoff, Hz")
-    parser.add_argument("--cells", type=int, default=4)
-    parser.add_argument("--a0", type=float, default=3.8, help="low-frequency gain, V/V")
-    parser.add_argument("--m", type=float, default=0.6)
-    parser.add_argument("--q", type=float, default=10.0)
-    parser.add_argument("--q-frequency", type=float, default=10e9)
-    parser.add_argument("--turns", type=float, default=2.0)
-    parser.add_argument("--width", type=float, default=5e-6)
-    parser.add_argument("--spacing", type=float, default=2e-6)
+    parser.add_argument("--z0", type=float, default=DESIGN["z0"], help="line impedance, ohm")
+    parser.add_argument("--fc", type=float, default=DESIGN["fc"], help="line cutoff, Hz")
+    parser.add_argument("--cells", type=int, default=DESIGN["cells"])
+    parser.add_argument("--a0", type=float, default=DESIGN["a0"], help="low-frequency gain, V/V")
+    parser.add_argument("--m", type=float, default=DESIGN["m"])
+    parser.add_argument("--q", type=float, default=DESIGN["q"])
+    parser.add_argument("--q-frequency", type=float, default=DESIGN["q_frequency"])
+    parser.add_argument("--turns", type=float, default=DESIGN["turns"])
+    parser.add_argument("--width", type=float, default=DESIGN["width"])
+    parser.add_argument("--spacing", type=float, default=DESIGN["spacing"])
     args = parser.parse_args(argv)
     try:
         result = plan(args.z0, args.fc, args.cells, args.a0, args.m, args.q, args.q_frequency,

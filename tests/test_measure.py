@@ -673,3 +673,67 @@ def test_gain_cell_figures_refuse_a_missing_frequency():
     inputs[1] = {name: values[:5] for name, values in inputs[1].items()}
     with pytest.raises(MeasureError, match="no point at 1.2e"):
         measure.gain_cell_figures(*inputs)
+
+
+# passive cells
+
+def test_passive_figures_known_answers():
+    at = 6e9
+    omega = 2 * np.pi * at
+    assert measure.passive_figure("resistance_ohm", 1 / 50 + 0j, at) == pytest.approx(50.0)
+    assert measure.passive_figure("capacitance_ff", 1j * omega * 140e-15, at) == pytest.approx(140.0)
+    assert measure.passive_figure("capacitance_pf", 1e-6 + 1j * omega * 100e-12, at) == pytest.approx(100.0)
+    assert measure.passive_figure("conductance_ms", 4.5e-3 + 2e-3j, at) == pytest.approx(4.5)
+    # a through of 0.9857 loses 0.125 dB, and a gain is a negative loss
+    assert measure.passive_figure("loss_db", 0.9857 + 0j, at) == pytest.approx(0.1250, abs=1e-3)
+    assert measure.passive_figure("loss_db", 1.1 + 0j, at) < 0
+
+
+def test_passive_figure_rejects_an_unknown_kind_and_an_open_port():
+    with pytest.raises(MeasureError, match="unknown"):
+        measure.passive_figure("inductance_nh", 1 + 0j, 1e9)
+    with pytest.raises(MeasureError, match="no current"):
+        measure.passive_figure("resistance_ohm", 0j, 1e9)
+
+
+def test_at_frequency_interpolates_inside_the_sweep_only():
+    frequency = np.array([1e9, 2e9])
+    values = np.array([1 + 1j, 3 - 1j])
+    assert measure.at_frequency(frequency, values, 1.5e9) == pytest.approx(2 + 0j)
+    with pytest.raises(MeasureError, match="does not reach"):
+        measure.at_frequency(frequency, values, 3e9)
+
+
+def write_passive_table(folder, column, rows):
+    lines = [f" frequency {column} {column}"] + [f" {f:.10e} {v.real:.10e} {v.imag:.10e}" for f, v in rows]
+    (folder / "passive.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_termination_bench_reads_the_source_current_as_drawn(monkeypatch, tmp_path, capsys):
+    # ngspice gives a loaded source a negative current: 50 ohm draws -20 mA from 1 V
+    write_passive_table(tmp_path, "i(vtest)", [(f, -0.02 + 0j) for f in (0.5e9, 1e9, 1.5e9)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["base_termination"]) == 0
+    assert "termination_ohm = 50" in capsys.readouterr().out
+
+
+def test_padding_bench_prints_its_capacitance(monkeypatch, tmp_path, capsys):
+    rows = [(f, -1j * 2 * np.pi * f * 210e-15) for f in (5e9, 6e9, 7e9)]
+    write_passive_table(tmp_path, "i(vtest)", rows)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["collector_padding"]) == 0
+    assert "capacitance_ff = 210" in capsys.readouterr().out
+
+
+def test_dc_block_bench_fails_on_a_table_without_s21(monkeypatch, tmp_path):
+    write_passive_table(tmp_path, "i(vtest)", [(f, 1 + 0j) for f in (0.4e9, 0.5e9, 0.6e9)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["dc_block"]) == 1
+
+
+def test_passive_bench_fails_on_a_garbled_table(monkeypatch, tmp_path):
+    write_passive_table(tmp_path, "i(vtest)", [(f, -0.02 + 0j) for f in (0.5e9, 1e9, 1.5e9)])
+    text = (tmp_path / "passive.txt").read_text().replace("-2.0000000000e-02", "-2.0e-02x", 1)
+    (tmp_path / "passive.txt").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["collector_termination"]) == 1

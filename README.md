@@ -143,7 +143,8 @@ These targets run outside CI:
 | `make sweep-frequency` | the line model's S21 and noise figure from 0.1 to 30 GHz at the three corners, into doc/sweep_frequency.csv and .png |
 | `make sweep-bias` | the model's S21 and noise figure at 6 GHz with the cell current from half to twice its design value, into doc/sweep_bias.csv and .png |
 | `make datasheet` | the datasheet (doc/datasheet.md) from its template, with its tables and curves, from the last whole sign-off run, and Touchstone files of the extracted core under build/touchstone/ |
-| `make layout-png` | the layout pictures |
+| `make layout-png` | the layout pictures of the active cells |
+| `make placement-png` | the macro's placement picture and the areas of its cells, core and macro |
 
 The project needs these tools on the machine: `signoff`, the sign-off command, which judges every row
 of the specification over the corners and mismatch, ngspice 45, a Python with KLayout's module
@@ -154,10 +155,6 @@ signoff/pending, which CI prints at the end.
 The whole CI run (`.ci/run` on a clean clone with an empty HOME, 2026-12-23) took 24 min 46 s on 8
 cores for commit b90348e, whose run gives the results table. The run of commit f5d8993 took 18 min
 19 s and failed on the wake deck at fast_hot, which commit b90348e fixed.
-
-The noise bench also prints the share of the output noise that comes from the rppd base termination
-(26 to 34 percent at 2 GHz over the corners, extracted cells, in the run of the results table), which
-shows that the poly resistors are noisy in `.noise`.
 
 ## Pins
 
@@ -172,26 +169,53 @@ shows that the poly resistors are noisy in `.noise`.
 
 ## Blocks
 
-| Block | File | Contents | Drawn |
-|---|---|---|---|
-| gain_cell | circuits/gain_cell.spice | 20 CE npn13G2 at 0.2 mA, each with a 270 ohm rppd ballast, 4 CB npn13G2, a 10 + 10 kohm divider from the collector to the cascode node, cascode base decoupling behind 25 ohm, output snubber | yes, 4,757 um2 |
-| bias_mirror | circuits/bias_mirror.spice | reference device and ballast drawn as a CE device of a cell, sg13_hv cascode on vb2, 12.4 kohm base feed, sg13_hv nMOS follower with a 1 mA bleed, vb2 from one Vbe over 490 ohm, fed by 470 ohm from vccs | yes, 4,497 um2 |
-| pd_switch | circuits/pd_switch.spice | pd buffer with pull-up, reference sense at 1.25 V, pMOS header with a 6 kohm gate resistor and TopMetal1 straps, vccs pull-down, vb1 and vb2 clamps, reference pass gate, dummy load released on vb1 | yes, 13,961 um2 |
-| coil | circuits/coil.spice | L with series R for Q 10 at 10 GHz | no, model |
-| sage_ladder | circuits/sage_ladder.spice | both lines, m-derived half section, terminations, the vb2 feed from the line and its bypass to vccs, output loss above the band, padding and DC blocks (split into MIMs of at most 5,625 um2, bottom plates modelled), vb1 bypass behind 100 ohm, decoupling | no, top |
+Every block is a leaf cell drawn by `layout/core.py` (`make layout`, into build/gds/) from the kit's
+fixed npn13G2 and its PCells, except the coils and the top level. Every cell is clean in DRC and LVS
+and holds a row of its own in `signoff run signoff/core.toml`, whose `area_um2` figures give the areas
+below (the CI run named under Results).
 
-The three leaf cells are drawn by `layout/core.py` (`make layout`, into build/gds/), from the kit's
-fixed npn13G2 and its PCells, and are clean in DRC and LVS (`signoff run signoff/core.toml`). Their
-areas are from that run in the CI run of commit b90348e. `make layout-png` draws the pictures
-below.
+| Block | File | Contents | Area (um2) |
+|---|---|---|---|
+| gain_cell | circuits/gain_cell.spice | 20 CE npn13G2 at 0.2 mA, each with a 270 ohm rppd ballast, 4 CB npn13G2, a 10 + 10 kohm divider from the collector to the cascode node, cascode base decoupling behind 25 ohm, output snubber | 4,757 |
+| bias_mirror | circuits/bias_mirror.spice | reference device and ballast drawn as a CE device of a cell, sg13_hv cascode on vb2, 12.4 kohm base feed, sg13_hv nMOS follower with a 1 mA bleed, vb2 from one Vbe over 490 ohm, fed by 470 ohm from vccs | 4,498 |
+| pd_switch | circuits/pd_switch.spice | pd buffer with pull-up, reference sense at 1.25 V, pMOS header with a 6 kohm gate resistor and TopMetal1 straps, vccs pull-down, vb1 and vb2 clamps, reference pass gate, dummy load released on vb1 | 13,961 |
+| base_termination | circuits/base_termination.spice | 50 ohm rppd to vb1f, 30 pF from vb1f to vss, 100 ohm feed from vb1, the m-derived shunt's 76 fF MIM | 27,278 |
+| collector_termination | circuits/collector_termination.spice | 50 ohm rppd from vccs to d0, drawn as the base termination's, 800 ohm vb2 feed from d0, 8 pF from vb2 to vccs | 7,661 |
+| dc_block | circuits/dc_block.spice | 20 pF in three MIMs, used at rfin and rfout | 14,557 |
+| base_padding | circuits/base_padding.spice | 138 fF MIM on taps g2 to g4 | 146 |
+| collector_padding | circuits/collector_padding.spice | 207 fF MIM on taps c1 to c3 | 204 |
+| end_padding | circuits/end_padding.spice | 79 fF MIM on taps g1 and c4 | 95 |
+| output_loss | circuits/output_loss.spice | 150 ohm and 25 fF from d5 to vss, the loss above the band | 83 |
+| supply_decoupling | circuits/supply_decoupling.spice | 100 pF on vccs and 20 pF on vcc | 88,682 |
+| coil | circuits/coil.spice | L with series R for Q 10 at 10 GHz | model, not drawn |
+| sage_ladder | circuits/sage_ladder.spice | the 11 coils, the 20 cell instances and the pins, with no device of the kit | top, not drawn |
+
+### Area
+
+The drawn core (four gain cells, bias_mirror and pd_switch) takes 37,488 um2, and the 20 cell
+instances take 191,547 um2. The macro with its coils fits in 1,103 x 455 um (0.50 mm2), as placed by
+`make placement-png` (doc/plot_placement.py), which reads the cells' GDS and places them and the
+coil sites without wires. The coils are octagons of two turns, 5 um track and 2 um gap, whose outer
+diameters (96.6 um for a section coil, 63.4 um for a half coil, 83.8 um at the base line's end and
+65.8 um in the m-derived arm) come from the modified Wheeler formula in model/sizing.py. Coils are
+kept half the larger diameter apart, edge to edge, where a filament estimate gives two section coils
+a coupling factor of 0.8 percent, because the line model has no mutual inductance. Cells are kept a
+quarter of a coil's diameter from it, so that their metal lowers its Q little, and 10 um from each
+other for the wires. The decoupling (88,682 um2) is the largest cell. The macro holds 139,000 um2 of
+MIM, which Design review (R14) compares with the kit's recommendation for a whole chip.
+
+![Placement of the macro](doc/macro_placement.png)
+
+`make layout-png` draws the pictures of the active cells below, without the kit's device text.
 
 ![gain_cell](doc/gain_cell_layout.png)
 ![bias_mirror](doc/bias_mirror_layout.png)
 ![pd_switch](doc/pd_switch_layout.png)
 
-The line values come from `python3 model/sizing.py` (0.637 nH and 255 fF a section). The taps are
-padded with MIM to 255 fF with the drawn cell's 116 fF input and 45 fF output capacitance. The first
-base tap and the last collector tap are padded 116 fF lighter, to take up the DC blocks' bottom plates.
+The line values come from `python3 model/sizing.py` (0.637 nH and 255 fF a section). Each tap is
+padded to 255 fF with the drawn cell's 116 fF input or 45 fF output capacitance, and the padding
+cells' own 2 to 3 fF of wiring. The first base tap and the last collector tap are padded lighter, to
+take up the DC blocks' plates (116 fF on the bottom plate, 20 fF on the top plate).
 
 ### The cascode in every mode
 
