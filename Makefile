@@ -49,7 +49,8 @@ layout-png: venv layout
 
 # the macro's cells and coil sites placed without wires, with its area
 placement-png: venv layout
-	LAYOUT_PYTHON=$(LAYOUT_PYTHON) $(PYTHON) doc/plot_placement.py
+	@LAYOUT_PYTHON=$(LAYOUT_PYTHON) $(PYTHON) doc/plot_placement.py > build/placement.txt; \
+	status=$$?; cat build/placement.txt; exit $$status
 
 # fast and hot at the low supply, slow and cold at the high one; outside CI
 crossings: venv layout
@@ -75,6 +76,7 @@ datasheet: venv
 	@test -f build/signoff/sage_ladder/report.json || $(MAKE) layout signoff
 	@test -f build/sweeps/frequency_fast_hot.csv || $(MAKE) sweep-frequency
 	@test -f build/sweeps/bias_fast_hot.csv || $(MAKE) sweep-bias
+	@test -f build/placement.txt || $(MAKE) placement-png
 	$(PYTHON) doc/datasheet.py build/signoff/sage_ladder build/sweeps build/touchstone
 
 test: venv pytest layout signoff

@@ -134,10 +134,12 @@ def sparam_figures(frequency, s11, s21, s12, s22):
 
 
 def noise_figure(frequency, input_noise, source_ohm=50.0):
-    """Noise figure from the input-referred noise density of a source at 290 K."""
+    """Noise figure from the input-referred noise density of the amplifier behind a noiseless
+    source, to which the source's own noise at 290 K is added."""
     if np.any(input_noise <= 0) or np.any(~np.isfinite(input_noise)):
         raise MeasureError("input noise has a value that is not positive")
-    return 10.0 * np.log10(input_noise ** 2 / (4.0 * BOLTZMANN * T0 * source_ohm))
+    source = 4.0 * BOLTZMANN * T0 * source_ohm
+    return 10.0 * np.log10(1.0 + input_noise ** 2 / source)
 
 
 # transient figures

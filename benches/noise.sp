@@ -15,9 +15,11 @@ Iref refsup iref 200u
 Dref iref refsup compliance
 Cpin iref 0 20p
 
-* source resistor at 290 K, load at the corner's temperature
+* noiseless source resistor, load at the corner's temperature
+* The measurement adds the source's own noise at 290 K, because ngspice 45 gives a resistor
+* with temp=16.85 the noise of 317 K, 27 degrees high, which read the noise figure 0.2 dB high.
 Vs src 0 dc 0 ac 1
-Rs src rfin 50 temp=16.85
+Rs src rfin 50 noisy=0
 Rl rfout 0 50
 
 XDUT rfin rfout iref vcc pd 0 sage_ladder

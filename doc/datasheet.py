@@ -27,6 +27,11 @@ import bench  # noqa: E402
 CORNERS = ("typical", "slow_cold", "fast_hot")
 
 
+CELL_COUNTS = {"gain_cell": 4, "bias_mirror": 1, "pd_switch": 1, "base_termination": 1, "collector_termination": 1,
+               "dc_block": 2, "base_padding": 3, "collector_padding": 3, "end_padding": 2, "output_loss": 1,
+               "supply_decoupling": 1}
+
+
 def load_limits():
     """Rows of the specification and of the project, in the order of the configuration files."""
     rows = OrderedDict()
@@ -135,17 +140,22 @@ def noise_at(run, corner):
     return frequency, measure.noise_figure(frequency, np.abs(measure.vector(table, "inoise_spectrum")))
 
 
-def plot_noise(run, target):
+def plot_noise(run, sweeps, target):
     figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
-    for corner in CORNERS:
+    for number_, corner in enumerate(CORNERS):
         frequency, noise_figure = noise_at(run, corner)
-        axis.plot(frequency / 1e9, noise_figure, label=corner)
+        colour = f"C{number_}"
+        axis.plot(frequency / 1e9, noise_figure, color=colour, label=f"transistors {corner}")
+        with open(sweeps / f"frequency_{corner}.csv", newline="") as handle:
+            rows = [row for row in csv.DictReader(handle) if 1.0 <= float(row["frequency_ghz"]) <= 13.0]
+        axis.plot([float(row["frequency_ghz"]) for row in rows], [float(row["nf_db"]) for row in rows],
+                  color=colour, linestyle="--", label=f"model {corner}")
     axis.axhline(5.5, color="0.5", linewidth=0.8, linestyle=":")
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("noise figure (dB)")
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7)
-    save(figure, target / "datasheet_noise.png", "noise figure, extracted cells")
+    axis.legend(fontsize=6)
+    save(figure, target / "datasheet_noise.png", "noise figure, extracted cells, and the line model (dashed)")
 
 
 def plot_wake(run, target):
@@ -194,15 +204,18 @@ def save(figure, path, title):
 
 
 def model_table(run):
-    lines = ["| Corner | S21 model (dB) | S21 transistors (dB) | Difference (dB) | NF model (dB) | NF `noise` bench (dB) |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| Corner | S21 model (dB) | S21 transistors (dB) | S21 difference at 6 GHz (dB) "
+             "| Greatest S21 difference, 0.5 to 12 GHz (dB) | NF model (dB) | NF `noise` bench (dB) | NF difference (dB) |",
+             "|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         figures = command_figures(run / f"spec/model/{corner}/command.log",
-                                  ("model_s21_db", "transistor_s21_db", "s21_error_db", "model_nf_db"))
+                                  ("model_s21_db", "transistor_s21_db", "s21_error_db", "s21_band_error_db",
+                                   "model_nf_db", "nf_error_db"))
         frequency, noise_figure = noise_at(run, corner)
         bench_nf = float(np.interp(6e9, frequency, noise_figure))
         lines.append(f"| {corner} | {figures['model_s21_db']:.2f} | {figures['transistor_s21_db']:.2f} "
-                     f"| {figures['s21_error_db']:.2f} | {figures['model_nf_db']:.2f} | {bench_nf:.2f} |")
+                     f"| {figures['s21_error_db']:.2f} | {figures['s21_band_error_db']:.2f} "
+                     f"| {figures['model_nf_db']:.2f} | {bench_nf:.2f} | {figures['nf_error_db']:.2f} |")
     return "\n".join(lines)
 
 
@@ -216,14 +229,24 @@ def touchstone(run, folder):
         print(f"wrote {folder / f'sage_ladder_{corner}.s2p'}")
 
 
-def areas(core):
+def areas(core, placement):
     report = core / "report.json"
     if not report.is_file():
         raise SystemExit(f"missing {report}: run make signoff first")
     figures = json.loads(report.read_text())["figures"]
-    lines = ["| Cell | Area (um2) | Wiring capacitance (fF) |", "|---|---|---|"]
-    for cell in ("gain_cell", "bias_mirror", "pd_switch"):
-        lines.append(f"| {cell} | {figures[f'{cell}.area_um2']:,.0f} | {figures[f'{cell}.wiring_fF']:.0f} |")
+    lines = ["| Cell | Instances | Area (um2) | Wiring capacitance (fF) |", "|---|---|---|---|"]
+    for cell, count in CELL_COUNTS.items():
+        lines.append(f"| {cell} | {count} | {figures[f'{cell}.area_um2']:,.0f} | {figures[f'{cell}.wiring_fF']:.0f} |")
+    core_area = sum(CELL_COUNTS[cell] * figures[f"{cell}.area_um2"] for cell in ("gain_cell", "bias_mirror", "pd_switch"))
+    total = sum(count * figures[f"{cell}.area_um2"] for cell, count in CELL_COUNTS.items())
+    if not placement.is_file():
+        raise SystemExit(f"missing {placement}: run make placement-png first")
+    macro = [row for row in placement.read_text().splitlines() if row.startswith("macro with its coils:")]
+    if len(macro) != 1:
+        raise SystemExit(f"{placement} gives no single area of the macro")
+    lines += ["", f"The drawn core (four gain cells, bias_mirror and pd_switch) takes {core_area:,.0f} um2 and "
+              f"all cell instances {total:,.0f} um2. The {macro[0][0].lower()}{macro[0][1:]} "
+              "(doc/plot_placement.py, `make placement-png`)."]
     return "\n".join(lines)
 
 
@@ -258,7 +281,7 @@ def main(argv):
     print(f"reading the run in {run}, verdict {verdict['verdict']}")
 
     plot_sparameters(run, target)
-    plot_noise(run, target)
+    plot_noise(run, sweeps, target)
     plot_wake(run, target)
     plot_model(run, sweeps, target)
     touchstone(run, touch)
@@ -267,7 +290,7 @@ def main(argv):
     text = template.format(
         run=f"`signoff run signoff/sage_ladder.toml` (signoff {verdict['version']}) on {stamp}, commit {made_at(run)}",
         verdict=verdict["verdict"], results=results_table(load_limits(), load_values(run)), model=model_table(run),
-        areas=areas(run.parent / "core"), pd_levels=pd_levels(run.parent / "core"))
+        areas=areas(run.parent / "core", ROOT / "build/placement.txt"), pd_levels=pd_levels(run.parent / "core"))
     header = "<!-- Generated by doc/datasheet.py (make datasheet) from doc/datasheet_template.md; edit those. -->\n"
     (target / "datasheet.md").write_text(header + text)
     print(f"wrote {target / 'datasheet.md'}")

@@ -341,3 +341,22 @@ the new cells). With the end taps padded to 100 fF, the padding that replaces th
 its 5 fF of wire, S22 at typical was -12.5 dB against -13.4 dB before the cells were drawn, and the
 least S21 11.56 dB against 11.68 dB (``sparam``, extracted cells, circuits not committed). The first
 base tap and the last collector tap are now padded to 79 fF, which gives -12.8 dB and 11.61 dB.
+
+Source resistor noisier than its label
+--------------------------------------
+
+The ``noise`` bench gave its 50 ohm source ``temp=16.85`` so that it would have the noise of 290 K.
+A one-resistor deck shows that ngspice 45 gives such a resistor the noise of 317 K, 27 degrees more
+than its label, while ``dtemp`` behaves as written. Every noise figure of the bench read 0.17 to
+0.21 dB high, and the line model seemed 0.4 dB low against it. The source is now noiseless, and the
+measurement adds the source's own noise at 290 K.
+
+Model grounded through its bypasses alone
+-----------------------------------------
+
+Below 0.5 GHz the line model fell up to 2 dB short of the transistors, because it took vb1f and vccs
+to ground through their bypass MIMs only. In the circuit the vb1 follower holds vb1f through 100 ohm,
+and the header ties vccs to the pin's decoupling and the supply. The model now has both paths, and
+its cell takes its Y parameters and noise correlation over frequency from the cell's own simulation
+instead of a fit at 6 GHz, whose base and collector noise were 94 percent correlated against 45
+percent in the cell's ``.noise``.

@@ -50,6 +50,63 @@ class Cell:
         y22 = self.gout_s + 1j * omega * self.cout_f
         return y11, y12, y21, y22
 
+    def noise(self, frequency):
+        """Correlation matrix of the short-circuit noise currents at base and collector, A^2/Hz.
+
+        The input noise voltage drives both ports through y11 and y21, and the base shot noise is
+        taken as uncorrelated with it.
+        """
+        y11, _, y21, _ = self.y(frequency)
+        drive = np.array([y11, y21])
+        matrix = 4 * BOLTZMANN * T0 * self.rn_ohm * np.outer(drive, drive.conj())
+        matrix[0, 0] += 2 * CHARGE * self.ib_a
+        return matrix
+
+
+@dataclass
+class TabulatedCell:
+    """Gain cell as simulated over frequency: its Y parameters and the correlation matrix of its
+    short-circuit noise currents (base, collector), both interpolated on log frequency."""
+    frequency_hz: np.ndarray
+    admittance_s: np.ndarray
+    noise_a2: np.ndarray
+
+    def __post_init__(self):
+        self.frequency_hz = np.asarray(self.frequency_hz, dtype=float)
+        self.admittance_s = np.asarray(self.admittance_s, dtype=complex)
+        self.noise_a2 = np.asarray(self.noise_a2, dtype=complex)
+        count = len(self.frequency_hz)
+        if self.frequency_hz.ndim != 1 or count < 2:
+            raise ValueError("the cell table needs at least two frequencies")
+        if self.admittance_s.shape != (count, 2, 2) or self.noise_a2.shape != (count, 2, 2):
+            raise ValueError(f"the cell table needs a 2 by 2 matrix at each of its {count} frequencies")
+        for name in ("frequency_hz", "admittance_s", "noise_a2"):
+            if not np.all(np.isfinite(getattr(self, name))):
+                raise ValueError(f"cell table {name} has a value that is not finite")
+        if self.frequency_hz[0] <= 0 or np.any(np.diff(self.frequency_hz) <= 0):
+            raise ValueError("cell table frequencies must be positive and rise")
+        if np.any(self.noise_a2[:, 0, 0].real <= 0) or np.any(self.noise_a2[:, 1, 1].real <= 0):
+            raise ValueError("cell noise must be positive at both ports")
+
+    def _interpolate(self, table, frequency):
+        low, high = self.frequency_hz[0], self.frequency_hz[-1]
+        # a point a rounding error past either end is taken at the end
+        if not low * (1 - 1e-9) <= frequency <= high * (1 + 1e-9):
+            raise ValueError(f"{frequency:g} Hz is outside the cell table, {low:g} to {high:g} Hz")
+        position = np.log(np.clip(frequency, low, high))
+        grid = np.log(self.frequency_hz)
+        flat = table.reshape(len(grid), -1)
+        values = [np.interp(position, grid, column.real) + 1j * np.interp(position, grid, column.imag)
+                  for column in flat.T]
+        return np.array(values).reshape(table.shape[1:])
+
+    def y(self, frequency):
+        matrix = self._interpolate(self.admittance_s, frequency)
+        return matrix[0, 0], matrix[0, 1], matrix[1, 0], matrix[1, 1]
+
+    def noise(self, frequency):
+        return self._interpolate(self.noise_a2, frequency)
+
 
 def _design_section():
     inductance, capacitance = sizing.section_lc(z0=50.0, fc=25e9)
@@ -58,9 +115,10 @@ def _design_section():
 
 @dataclass
 class Ladder:
-    """Passive part of the amplifier as designed: lines, terminations, padding, DC blocks.
+    """Passive part of the amplifier as designed: lines, terminations, padding, DC blocks, the bias
+    feed of the base termination and the supply behind the header.
 
-    The defaults are the designed MIMs and rppd at the typical corner. The model bench replaces
+    The defaults are the designed cells at the typical corner. The model bench replaces
     them with the same devices simulated at its corner.
     """
     cells: int = 4
@@ -70,17 +128,26 @@ class Ladder:
     arm_f: float = 76e-15
     coil_q: float = 10.0
     coil_q_hz: float = 10e9
-    base_padding_f: tuple = (97e-15, 135e-15, 135e-15, 135e-15)
-    collector_padding_f: tuple = (205e-15, 205e-15, 205e-15, 97e-15)
-    wire_f: float = 5e-15
+    base_padding_f: tuple = (80e-15, 140e-15, 140e-15, 140e-15)
+    collector_padding_f: tuple = (210e-15, 210e-15, 210e-15, 80e-15)
     termination_ohm: float = 50.0
+    collector_termination_ohm: float = 50.0
     line_feed_ohm: float = 800.0
     output_loss_ohm: float = 150.0
     output_loss_f: float = 25e-15
     base_bypass_f: float = 120e-12
+    # vb1 follower and bleed, about 30 ohm at every corner
+    bias_feed_ohm: float = 100.0
+    bias_source_ohm: float = 30.0
     supply_bypass_f: float = 100e-12
+    # header, pin decoupling and the benches' supply grid
+    header_ohm: float = 2.0
+    pin_bypass_f: float = 20e-12
+    grid_ohm: float = 0.5
+    grid_h: float = 0.5e-9
     dc_block_f: float = 60e-12
     bottom_plate_f: float = 116e-15
+    top_plate_f: float = 20e-15
     port_ohm: float = 50.0
     temperature_k: float = 300.15
 
@@ -114,7 +181,7 @@ class Network:
 def _nodes(ladder):
     base = [f"g{k}" for k in range(1, ladder.cells + 1)]
     collector = [f"c{k}" for k in range(1, ladder.cells + 1)]
-    return ["rfin", "b0", *base, "gm", "gmx", "vb1f", "d0", *collector, "d5", "rfout", "vccs"]
+    return ["rfin", "b0", *base, "gm", "gmx", "vb1f", "vb1", "d0", *collector, "d5", "rfout", "vccs", "vcc"]
 
 
 def _coil(ladder, inductance, omega):
@@ -145,8 +212,9 @@ def _build(ladder, cell, frequency):
         net.admittance(first, second, 1.0 / ohms)
         thermal.append((first, second, 1.0 / ohms))
 
-    # input DC block and its bottom plate
+    # input DC block and its plates
     capacitor("rfin", "b0", ladder.dc_block_f)
+    capacitor("rfin", None, ladder.top_plate_f)
     capacitor("b0", None, ladder.bottom_plate_f)
 
     # base line: T-sections, then the m-derived half section and its termination
@@ -159,28 +227,45 @@ def _build(ladder, cell, frequency):
     resistor("gm", "vb1f", ladder.termination_ohm)
     capacitor("vb1f", None, ladder.base_bypass_f)
 
+    # vb1 feed
+    # Below 0.5 GHz the bypass alone leaves vb1f well off ground, so the 100 ohm to the follower
+    # sets the termination there.
+    resistor("vb1f", "vb1", ladder.bias_feed_ohm)
+    resistor("vb1", None, ladder.bias_source_ohm)
+
     # collector line, fed through its termination
-    resistor("vccs", "d0", ladder.termination_ohm)
+    resistor("vccs", "d0", ladder.collector_termination_ohm)
     resistor("d0", None, ladder.line_feed_ohm)
     capacitor("vccs", None, ladder.supply_bypass_f)
     coil("d0", "c1", ladder.section_h / 2)
     for k in range(1, n):
         coil(f"c{k}", f"c{k + 1}", ladder.section_h)
     coil(f"c{n}", "d5", ladder.section_h / 2)
+
+    # supply behind the header
+    # The same holds for vccs, which the header ties to the pin's decoupling and the supply.
+    resistor("vccs", "vcc", ladder.header_ohm)
+    capacitor("vcc", None, ladder.pin_bypass_f)
+    grid = 1.0 / (ladder.grid_ohm + 1j * omega * ladder.grid_h)
+    net.admittance("vcc", None, grid)
+    thermal.append(("vcc", None, grid.real))
+
+    # output loss and DC block
     if ladder.output_loss_f > 0:
         # a series RC is a passive one-port, whose noise current is 4kT Re(Y)
         loss = 1.0 / (ladder.output_loss_ohm + 1.0 / (1j * omega * ladder.output_loss_f))
         net.admittance("d5", None, loss)
         thermal.append(("d5", None, loss.real))
     capacitor("d5", "rfout", ladder.dc_block_f)
+    capacitor("d5", None, ladder.top_plate_f)
     capacitor("rfout", None, ladder.bottom_plate_f)
 
-    # taps: padding, wiring and the cells
+    # taps: padding and the cells
     y11, y12, y21, y22 = cell.y(frequency)
     for k in range(1, n + 1):
         g, c = f"g{k}", f"c{k}"
-        capacitor(g, None, ladder.base_padding_f[k - 1] + ladder.wire_f)
-        capacitor(c, None, ladder.collector_padding_f[k - 1] + ladder.wire_f)
+        capacitor(g, None, ladder.base_padding_f[k - 1])
+        capacitor(c, None, ladder.collector_padding_f[k - 1])
         net.admittance(g, None, y11)
         net.transadmittance(g, c, y12)
         net.transadmittance(c, g, y21)
@@ -194,8 +279,8 @@ def analyse(ladder, cell, frequency):
     The gain follows the complete analysis of a distributed amplifier with y-parameter cells,
     lossy lines and resistive terminations ("0.1-8GHz CMOS Distributed Amplifier", section 2.6),
     solved here on the node voltages. The noise counts the sources of its section 2.4: the
-    source, both line terminations, the coils' series loss, the load, and each cell's input noise
-    voltage and base shot noise.
+    source, both line terminations, the coils' series loss and the load, and each cell's base and
+    collector noise currents with their correlation.
     """
     frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
     if np.any(frequency <= 0):
@@ -224,12 +309,10 @@ def analyse(ladder, cell, frequency):
         total = source + kt / ladder.port_ohm * abs(z[out, out]) ** 2
         for first, second, conductance in thermal:
             total += kt * conductance * abs(across(first, second)) ** 2
-        y11, _, y21, _ = cell.y(f)
+        correlation = cell.noise(f)
         for k in range(1, ladder.cells + 1):
-            g, c = index[f"g{k}"], index[f"c{k}"]
-            voltage = 4 * BOLTZMANN * T0 * cell.rn_ohm
-            total += voltage * abs(z[out, g] * y11 + z[out, c] * y21) ** 2
-            total += 2 * CHARGE * cell.ib_a * abs(z[out, g]) ** 2
+            transfer = np.array([z[out, index[f"g{k}"]], z[out, index[f"c{k}"]]])
+            total += (transfer @ correlation @ transfer.conj()).real
         noise_figure[number] = 10 * math.log10(total / source)
     s = skrf.network.z2s(z_ports, z0=ladder.port_ohm)
     return s, noise_figure

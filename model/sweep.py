@@ -48,10 +48,10 @@ def bias_point(folder, header, netlist, temperature, scale):
     text = bench.deck("model_cell.sp", header, netlist).replace(".param bias=1\n", f".param bias={scale:g}\n")
     if f".param bias={scale:g}\n" not in text:
         raise bench.BenchError("the cell deck has no bias parameter")
-    values = bench.simulate(point, "model_cell.sp", text, bench.CELL_FIGURES)
-    cell, ladder = bench.cell_from(values), bench.ladder_from(values, temperature)
+    values, cell, ladder = bench.cell_model(point, text, temperature)
     s, noise_figure = line.analyse(ladder, cell, bench.FREQUENCY)
-    return [f"{scale:g}", f"{values['icell_a'] * 1e3:.3f}", f"{cell.gm_s * 1e3:.2f}",
+    _, _, y21, _ = cell.y(bench.FREQUENCY)
+    return [f"{scale:g}", f"{values['icell_a'] * 1e3:.3f}", f"{abs(y21) * 1e3:.2f}",
             f"{20 * math.log10(abs(s[0, 1, 0])):.3f}", f"{noise_figure[0]:.3f}"]
 
 

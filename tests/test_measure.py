@@ -91,8 +91,15 @@ def test_sparam_rejects_vectors_of_other_lengths():
 # noise figure
 
 def test_noise_figure_of_a_3_db_amplifier():
-    density = np.sqrt(2 * 4 * measure.BOLTZMANN * 290 * 50) * np.ones(3)
+    # the amplifier adds as much noise as the source gives
+    density = np.sqrt(4 * measure.BOLTZMANN * 290 * 50) * np.ones(3)
     assert measure.noise_figure(np.array([2e9, 6e9, 12e9]), density) == pytest.approx([3.0103] * 3, abs=1e-3)
+
+
+def test_noise_figure_counts_the_source_once():
+    # three times the source's noise power added gives 6.02 dB, not the 4.77 dB of counting it in the input
+    density = np.sqrt(3 * 4 * measure.BOLTZMANN * 290 * 50) * np.ones(2)
+    assert measure.noise_figure(np.array([2e9, 6e9]), density) == pytest.approx([6.0206] * 2, abs=1e-3)
 
 
 def test_noise_figure_rejects_a_zero_density():

@@ -126,7 +126,7 @@ make test
 ```
 
 `make` builds a Python environment from requirements.txt in build/venv, prints the line sizing, draws
-the three leaf cells into build/gds/ and runs every amplifier bench at the typical corner on them in
+the leaf cells into build/gds/ and runs every amplifier bench at the typical corner on them in
 one `signoff sim` with a job a core, the model bench included, printing their figures. A row missed
 at typical is reported and the run goes on, and a bench that gives no figure stops it. On a clean clone
 of commit 803d94c with an empty HOME, `make` took 10 min 47 s on 8 cores on 2026-12-23, every row met
@@ -259,15 +259,23 @@ the run above (extracted cells).
 ## Line model
 
 model/line.py is a lossy-line model of the amplifier. It solves the node voltages of both lines with
-each cell as a two-port, and takes gm, the capacitances and the losses of a cell from a simulation of
-the extracted gain cell, biased as in the macro, at the same corner. The collector termination is
-shunted by the vb2 feed, and the output loss sits at the line's end. The `model` bench
-(model/bench.py) simulates that cell and the designed passives, feeds the model, simulates the whole
-transistor amplifier at 6 GHz, and prints the difference, which the row `model_agreement` holds to
-1 dB. The planted fault `collector_padding_width`, a collector padding MIM ten times too wide, is
-caught by that row. The datasheet gives the model's figures beside the transistors' at each corner.
-The model takes its cell parameters at 6 GHz alone. Its noise figure and its S21 below 0.5 GHz part
-from the transistors' (see the datasheet's curves), and the causes have not been looked into.
+each cell as a two-port. The `model` bench (model/bench.py) simulates the extracted gain cell, biased
+as in the macro, from 60 MHz to 60 GHz at the same corner, and the model takes its Y parameters and
+the correlation matrix of its base and collector noise currents at each frequency. The bench also
+simulates every extracted passive cell alone and places each where the design puts it, so a slip in
+the top level shows as a disagreement. The model then gives S21 over the band and the noise figure at
+6 GHz beside the whole transistor amplifier's, and the rows `model_agreement` (S21 at 6 GHz, at most
+1 dB), `model_band_agreement` (S21 from 0.5 to 12 GHz, at most 0.5 dB) and `model_noise_agreement`
+(noise figure at 6 GHz, at most 0.2 dB) hold the differences.
+
+Two gaps of an earlier model were closed. Its S21 fell up to 2 dB short of the transistors below
+0.5 GHz, because it took vb1f and vccs to ground through their bypasses alone, where the circuit
+also holds them through the vb1 follower and through the header and the supply. Its noise figure was
+0.4 dB low. About half of that came from the cell's base and collector noise taken as 94 percent
+correlated from a fit at one frequency, where the cell's own `.noise` gives 45 percent at 6 GHz. The
+other half was in the `noise` bench, whose source resistor at `temp=16.85` had the noise of 317 K in
+ngspice 45. The bench now uses a noiseless source and adds the source's noise at 290 K, which lowered
+its noise figure by about 0.2 dB.
 
 ## Open items
 

@@ -17,8 +17,8 @@ vccs -Rc--Lc/2--+--Lc--+--Lc--+--Lc--+-Lc/2-+-Cdc- rfout
 vcc --[pd_switch: header with RC gate, clamps, iref pass and dummy]-- vccs --[bias_mirror]-- vb1, vb2
 ```
 
-The coils are not part of the drawn core. They are modelled as lumped inductors with the series loss
-of a Q of 10 at 10 GHz, and you place them in the top-level layout. The macro has no synthesisable
+The coils are not drawn. They are modelled as lumped inductors with the series loss of a Q of 10 at
+10 GHz, and you place them in the top-level layout. The macro has no synthesisable
 logic. Its power-down sequencing is transistor-level, inside pd_switch, so there is no RTL and no
 OpenROAD flow.
 
@@ -69,11 +69,11 @@ the collector line, and vb2 follows the line, so the CE and CB devices share vcc
 
 ## Results
 
-Every figure below comes from {run}, whose verdict was {verdict}. The three leaf cells are extracted
-from their drawing (capacitance, and wire resistance for pd_switch) under the lumped lines and the top level, which stays a
-schematic. Least and greatest run over the corners and the mismatch samples that each row is judged
-at. The compression point, which the specification gives on the schematic, is taken on the extracted
-cells here.
+Every figure below comes from {run}, whose verdict was {verdict}. Every cell of the macro is
+extracted from its drawing (capacitance, and wire resistance for pd_switch) under the lumped coils.
+Least and greatest run over the corners and the mismatch samples that each row is judged at. The
+compression point, which the specification gives on the schematic, is taken on the extracted cells
+here.
 
 {results}
 
@@ -89,10 +89,11 @@ A row that is missed stands in signoff/pending, as Design failures describes. Th
 
 ## Line model
 
-A Python model of the lossy lines (model/line.py) takes each cell's gm, capacitances and losses from a
-simulation of the extracted gain cell, biased as in the macro, at the same corner. The designed MIMs
-and terminations are simulated alone at that corner too. The table compares the model with the
-transistors at 6 GHz, from the `model` bench of the same run, and gives the noise figure of both.
+A Python model of the lossy lines (model/line.py) takes each cell's Y parameters and noise
+correlation over frequency from a simulation of the extracted gain cell, biased as in the macro, at
+the same corner, and the values of every extracted passive cell simulated alone. The table compares
+the model with the transistors, from the `model` bench of the same run. The curves of S21 and of the
+noise figure above give the model dashed beside the transistors.
 
 {model}
 
@@ -106,10 +107,18 @@ doc/sweep_bias.csv. At twice the current the collector line drops so far that th
 
 ## Layout
 
-The three leaf cells are drawn by layout/core.py and are clean in DRC and LVS
-(`signoff run signoff/core.toml`, in the same `make signoff` as the results).
+Every cell of the macro is drawn by layout/core.py and is clean in DRC and LVS
+(`signoff run signoff/core.toml`, in the same `make signoff` as the results). The top level holds
+only the coils and the cell instances, which you wire in the receiver's layout.
 
 {areas}
+
+The placement below puts the cells in their order along the two lines, with the coil sites as
+octagons of the outer diameter that the modified Wheeler formula gives for two turns of 5 um track
+and 2 um gap. Coils are kept half the larger diameter apart and cells a quarter of a coil's diameter
+from it.
+
+![Placement](macro_placement.png)
 
 ![gain_cell](gain_cell_layout.png)
 ![bias_mirror](bias_mirror_layout.png)
