@@ -85,13 +85,24 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # the commit goes beside the runs, for the datasheet to name
+# The drawn cells' run goes on in the background beside the amplifier's, whose longest benches
+# leave most cores idle, and its log is printed once both have ended.
 signoff: venv
 	@mkdir -p build/signoff
 	@$(PYTHON) doc/provenance.py > build/signoff/run_commit.txt
-	@for config in $(CONFIGS); do \
+	@status=0; pids=""; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+	  echo "== signoff run $$config started, log in build/signoff/$$(basename $$config .toml).log"; \
+	  $(SIGNOFF) run $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run $(CONFIG)"; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  cat build/signoff/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

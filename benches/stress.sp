@@ -2,8 +2,10 @@ sage-ladder junction stress
 .include ../circuits/sage_ladder.spice
 .include supply.inc
 * The operating point with the reference current absent failed at slow_cold without
-* the shunt, as the wake-up deck's did.
-.options klu rshunt=1e10
+* the shunt, as the wake-up deck's did, and at fast_hot with some orderings of the
+* extracted header unless gmin is raised to 100 pS, which moves no junction current that
+* this deck reads.
+.options klu rshunt=1e10 gmin=1e-10
 
 * power-down: low, entry at 400 ns, release at 500 ns
 Vpd pdrive 0 pwl(0 0 400n 0 400.2n {vdd} 500n {vdd} 500.2n 0)

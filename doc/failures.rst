@@ -360,3 +360,12 @@ and the header ties vccs to the pin's decoupling and the supply. The model now h
 its cell takes its Y parameters and noise correlation over frequency from the cell's own simulation
 instead of a fit at 6 GHz, whose base and collector noise were 94 percent correlated against 45
 percent in the cell's ``.noise``.
+
+Stress operating point lost at fast_hot
+---------------------------------------
+
+In the CI run of the drawn passives, ``stress`` at fast_hot and 2.625 V found no operating point
+with the reference current absent (dynamic gmin, true gmin and source stepping all failed, with the
+dummy's npn13G2 named at the first time point), though the same deck converged on another
+extraction of the same layout, whose header came out with its pieces in another order. The deck
+now raises gmin to 100 pS. With the failing netlist it then converges and runs to its end in 390 s.
