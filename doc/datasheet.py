@@ -241,12 +241,14 @@ def areas(core, placement):
     total = sum(count * figures[f"{cell}.area_um2"] for cell, count in CELL_COUNTS.items())
     if not placement.is_file():
         raise SystemExit(f"missing {placement}: run make placement-png first")
-    macro = [row for row in placement.read_text().splitlines() if row.startswith("macro with its coils:")]
-    if len(macro) != 1:
+    macro = [re.fullmatch(r"macro with its coils: ([\d.]+) x ([\d.]+) um, (\d+) um2", row)
+             for row in placement.read_text().splitlines() if row.startswith("macro with its coils:")]
+    if len(macro) != 1 or macro[0] is None:
         raise SystemExit(f"{placement} gives no single area of the macro")
+    width, height, area = macro[0].groups()
     lines += ["", f"The drawn core (four gain cells, bias_mirror and pd_switch) takes {core_area:,.0f} um2 and "
-              f"all cell instances {total:,.0f} um2. The {macro[0][0].lower()}{macro[0][1:]} "
-              "(doc/plot_placement.py, `make placement-png`)."]
+              f"all cell instances {total:,.0f} um2. The macro with its coils takes {width} x {height} um "
+              f"({int(area):,} um2), as placed by doc/plot_placement.py (`make placement-png`)."]
     return "\n".join(lines)
 
 

@@ -353,7 +353,9 @@ signoff/core.toml``.
      - The first base tap and the last collector tap are padded to 79 fF, the other taps were
        trimmed for the padding cells' own 2 to 3 fF in place of the 5 fF wire estimate (Design
        failures, "Top plates of the DC blocks").
-     - ``sparam`` at every corner on the extracted cells.
+     - ``sparam`` at every corner in the CI run of commit 4f5710d: S22 -12.8, -12.4 and -13.9 dB
+       (typical, slow_cold, fast_hot). The least mu above 1 GHz fell from 1.098 to 1.086, at the top
+       of the sweep, with the top plate on the line's end.
    * - R16
      - minor
      - The ``model`` bench now takes the extracted padding, so a padding slip no longer makes the

@@ -135,7 +135,7 @@ class Ladder:
     line_feed_ohm: float = 800.0
     output_loss_ohm: float = 150.0
     output_loss_f: float = 25e-15
-    base_bypass_f: float = 120e-12
+    base_bypass_f: float = 30e-12
     # vb1 follower and bleed, about 30 ohm at every corner
     bias_feed_ohm: float = 100.0
     bias_source_ohm: float = 30.0

@@ -8,7 +8,7 @@ section (m = 0.6) before its rppd termination. The macro is powered down between
 header, and wakes from a pd pin within the 100 ns the receiver allows.
 
 ```
-rfin -Cdc--Lb/2-+--Lb--+--Lb--+--Lb--+-(1+m)Lb/2-+-Rb- vb1f (120 pF)
+rfin -Cdc--Lb/2-+--Lb--+--Lb--+--Lb--+-(1+m)Lb/2-+-Rb- vb1f (30 pF)
                 |      |      |      |           +- m*Cb/2 + (1-m^2)Lb/(2m) - vss
                g1     g2     g3     g4    gain_cell x4, cascode bases on vb2
                 |      |      |      |
@@ -20,39 +20,40 @@ vcc --[pd_switch: header with RC gate, clamps, iref pass and dummy]-- vccs --[bi
 ## Results
 
 Every figure below is from the run `signoff run signoff/sage_ladder.toml` inside `.ci/run` on a clean
-clone of commit b90348e with an empty HOME (2026-12-23), which ended SIGNOFF PASS. All three leaf
-cells are extracted from the drawing and sit under the lumped lines and the top level, which stays a
-schematic, with coils as lumped models of Q 10 at 10 GHz. The gain cell and the bias mirror are
-extracted with their capacitance, the power-down switch with its capacitance and wire resistance.
-Worst is the worst of the typical, slow_cold and fast_hot corners that the row is judged at. The
-compression point, which the specification asks of the schematic, is also taken on the extracted
-cells.
+clone of commit 4f5710d with an empty HOME (2026-12-23), which ended SIGNOFF PASS. Every cell of the
+macro is extracted from its drawing and sits under the lumped coils, modelled with a Q of 10 at
+10 GHz. The pd_switch cell is extracted with its capacitance and wire resistance, every other cell
+with its capacitance. Worst is the worst of the typical, slow_cold and fast_hot corners that the row is
+judged at. The compression point, which the specification asks of the schematic, is also taken on the
+extracted cells.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
-| S21, least from 0.5 to 12 GHz | at least 9 dB | 11.68 dB | 11.11 dB (slow_cold) | met |
-| S21 flatness | at most 3 dB (plus or minus 1.5 dB) | 0.89 dB | 2.01 dB (slow_cold) | met |
-| S11 | at most -8 dB | -11.2 dB | -11.0 dB (slow_cold) | met |
-| S22 | at most -8 dB | -13.4 dB | -12.3 dB (slow_cold) | met |
-| Noise figure, 2 to 12 GHz | at most 5.5 dB | 4.51 dB | 5.06 dB (fast_hot) | met |
+| S21, least from 0.5 to 12 GHz | at least 9 dB | 11.61 dB | 11.08 dB (slow_cold) | met |
+| S21 flatness | at most 3 dB (plus or minus 1.5 dB) | 0.95 dB | 2.04 dB (slow_cold) | met |
+| S11 | at most -8 dB | -11.2 dB | -11.05 dB (slow_cold) | met |
+| S22 | at most -8 dB | -12.8 dB | -12.4 dB (slow_cold) | met |
+| Noise figure, 2 to 12 GHz | at most 5.5 dB | 4.37 dB | 4.94 dB (fast_hot) | met |
 | Stability factor mu, 10 MHz to 60 GHz | above 1 | 1.0103 | 1.0078 (fast_hot) | met |
-| Active power | at most 60 mW | 47.2 mW | 50.3 mW (mismatch sample) | met |
+| Active power | at most 60 mW | 47.2 mW | 50.2 mW (mismatch sample) | met |
 | Power-down current at 2.625 V, 85 C, fast | at most 10 uA | | 0.21 uA | met |
 | Wake-up to within 1 dB of the 2 GHz tone | at most 100 ns | 45 ns | 55.5 ns (slow_cold) | met |
 | Collector-emitter voltage of any npn13G2 at 2.625 V | at most 1.5 V | 1.39 V | 1.44 V (slow_cold) | met |
-| Settled 2 GHz tone gain after wake-up | at least 9 dB | 12.29 dB | 11.94 dB (fast_hot) | met |
+| Settled 2 GHz tone gain after wake-up | at least 9 dB | 12.25 dB | 11.90 dB (fast_hot) | met |
 | Phase margin of the bias loop | at least 45 deg | 92.4 deg | 91.4 deg (slow_cold) | met |
-| Model against transistors, S21 at 6 GHz | at most 1 dB | 0.06 dB | 0.08 dB (slow_cold) | met |
-| S21 least, 16 mismatch samples | at least 9 dB | | 11.39 dB | met |
-| S21 flatness, 16 mismatch samples | at most 3 dB | | 0.92 dB | met |
-| Active power, 16 mismatch samples | at most 60 mW | | 50.3 mW | met |
-| Input 1 dB compression at 6 GHz (stretch) | at least -14 dBm | -7.36 dBm | | met |
-| Group delay variation, 1 to 12 GHz (stretch) | at most 20 ps | 14.7 ps | | met |
+| Model against transistors, S21 at 6 GHz | at most 1 dB | 0.14 dB | 0.14 dB (typical) | met |
+| S21 least, 16 mismatch samples | at least 9 dB | | 11.29 dB | met |
+| S21 flatness, 16 mismatch samples | at most 3 dB | | 0.99 dB | met |
+| Active power, 16 mismatch samples | at most 60 mW | | 50.2 mW | met |
+| Input 1 dB compression at 6 GHz (stretch) | at least -14 dBm | -7.30 dBm | | met |
+| Group delay variation, 1 to 12 GHz (stretch) | at most 20 ps | 15.2 ps | | met |
 
 The project adds rows of its own to the same configuration.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
+| Model against transistors, S21 from 0.5 to 12 GHz | at most 0.5 dB | 0.15 dB | 0.16 dB (slow_cold) | met |
+| Model against transistors, noise figure at 6 GHz | at most 0.2 dB | 0.03 dB | 0.03 dB (fast_hot) | met |
 | npn13G2 collector-emitter voltage with the reference current lost while active, until settled, 2.625 V | at most 1.5 V | 1.35 V | 1.40 V (slow_cold) | met |
 | npn13G2 collector-emitter voltage through a 20 ns pd pulse and 100 ns pd edges, 2.625 V | at most 1.5 V | 1.39 V | 1.44 V (slow_cold) | met |
 | Reverse base-emitter voltage through power-down entry and wake-up, 2.625 V | at most 1.0 V | 0.07 V | 0.07 V | met |
@@ -63,23 +64,41 @@ The project adds rows of its own to the same configuration.
 | Greatest forward Vbc of the cell devices | at most 0.45 V | 0.16 V | 0.28 V (slow_cold) | met |
 | Greatest forward Vbc of the cell devices through wake-up | at most 0.45 V | 0.31 V | 0.42 V (slow_cold) | met |
 
+Each cell holds one row in `signoff run signoff/core.toml` of the same CI run, on its own block bench
+and extracted, which also ended SIGNOFF PASS.
+
+| Cell | Row | Limit | Least | Greatest |
+|---|---|---|---|---|
+| gain_cell | transconductance at 1 GHz | at least 38 mS | 44.9 mS | 45.0 mS |
+| bias_mirror | cells' current from 200 uA | 14.4 to 17.6 mA | 16.26 mA | 16.32 mA |
+| pd_switch | drop across the header at full current | at most 60 mV | 50.0 mV | 51.5 mV |
+| base_termination | resistance at 1 GHz | 45 to 55 ohm | 45.7 ohm | 54.2 ohm |
+| collector_termination | resistance at 1 GHz, beside the vb2 feed | 42.3 to 51.7 ohm | 43.0 ohm | 51.2 ohm |
+| base_padding | capacitance at 6 GHz | 123 to 157 fF | 125.9 fF | 153.1 fF |
+| collector_padding | capacitance at 6 GHz | 184 to 234 fF | 189.1 fF | 230.0 fF |
+| end_padding | capacitance at 6 GHz | 70 to 90 fF | 72.0 fF | 87.4 fF |
+| output_loss | conductance at 60 GHz | at least 3 mS | 4.54 mS | 4.69 mS |
+| supply_decoupling | vccs capacitance at 0.5 GHz | at least 85 pF | 89.5 pF | 109.3 pF |
+| dc_block | loss between 50 ohm ports at 0.5 GHz | at most 0.2 dB | 0.106 dB | 0.153 dB |
+
 The planted faults `header_gate_phase`, `pd_pullup_removed` and `collector_padding_width` are caught
-in the same run, and `gain_cell_ballast_length` in `signoff run signoff/core.toml`, which also ends
-SIGNOFF PASS. signoff/pending lists no row.
+in the same run, and `gain_cell_ballast_length` in `signoff run signoff/core.toml`. signoff/pending
+lists no row.
 
 The least mu over the sweep is at its first point, 10 MHz, where the output DC block is a nearly
-lossless series capacitor. In the same run, above 1 GHz mu is at least 1.115 (typical), 1.098 (slow_cold) and 1.132
-(fast_hot), each at the top of the sweep.
+lossless series capacitor. In the same run, above 1 GHz mu is at least 1.089 (typical), 1.090
+(slow_cold) and 1.086 (fast_hot), each at the top of the sweep, against 1.115, 1.098 and 1.132 before
+the passives were drawn, since the output DC block's top plate now sits on the line's end.
 
 The reference current lost while active leaves the macro safe until the pin sense trips, which the
-`stress_iref_lost` bench of the same run (extracted cells) gives as `settled_ns`: 746 ns (typical), 2.35 us (slow_cold) and 280 ns
-(fast_hot).
+`stress_iref_lost` bench of the same run gives as `settled_ns`: 746 ns (typical), 2.34 us (slow_cold)
+and 280 ns (fast_hot).
 
 The margins aimed for before drawing (S21 at least 9.5 dB, flatness at most 2.5 dB, noise figure at
 most 5.2 dB) hold at every corner. Of the targets set after the drawn core, these are missed: every
 npn13G2 at most 1.4 V with the cells off at 2.625 V (1.44 V at slow_cold, at wake-up), wake-up within
 35 ns (45 and 55.5 ns at typical and slow_cold), pd_switch in half its former 18,053 um2 (now
-13,961 um2), at most 49 mW of active power in every mismatch sample (50.3 mW), and mu of 1.05 at
+13,961 um2), at most 49 mW of active power in every mismatch sample (50.2 mW), and mu of 1.05 at
 the 10 MHz end of the sweep.
 
 ![S-parameters at the three corners](doc/datasheet_sparam.png)
@@ -92,7 +111,7 @@ The datasheet (doc/datasheet.md) gives every row with its least, typical and gre
 `make crossings` runs sparam, noise, wake, entry, stress, stress_sequence and stress_iref_lost at
 fast_hot with 2.375 V and at slow_cold with 2.625 V, outside CI. The figures below are from that run
 on 2026-12-23, with the circuits and drawing of commit ba9c0b9 and the wake deck of the commit after
-it, extracted cells.
+it, extracted cells. They were not run again after the passives were drawn.
 
 | Figure | fast_hot, 2.375 V | slow_cold, 2.625 V |
 |---|---|---|
@@ -152,9 +171,11 @@ of the specification over the corners and mismatch, ngspice 45, a Python with KL
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which CI prints at the end.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, 2026-12-23) took 24 min 46 s on 8
-cores for commit b90348e, whose run gives the results table. The run of commit f5d8993 took 18 min
-19 s and failed on the wake deck at fast_hot, which commit b90348e fixed.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, 2026-12-23) took 19 min 12 s on 8
+cores for commit 4f5710d, whose run gives the results table. `make test` runs the drawn cells'
+configuration in the background beside the amplifier's and prints its log when both have ended. The
+run of commit 9489a00, with the two configurations one after the other, took 28 min 9 s and failed
+on the `stress` deck's operating point at fast_hot, which commit 4f5710d fixed.
 
 ## Pins
 
@@ -192,7 +213,7 @@ below (the CI run named under Results).
 
 ### Area
 
-The drawn core (four gain cells, bias_mirror and pd_switch) takes 37,488 um2, and the 20 cell
+The drawn core (four gain cells, bias_mirror and pd_switch) takes 37,487 um2, and the 20 cell
 instances take 191,547 um2. The macro with its coils fits in 1,103 x 455 um (0.50 mm2), as placed by
 `make placement-png` (doc/plot_placement.py), which reads the cells' GDS and places them and the
 coil sites without wires. The coils are octagons of two turns, 5 um track and 2 um gap, whose outer
@@ -232,7 +253,7 @@ because each ohm costs 16 mV of headroom at slow_cold.
 
 When pd falls, the clamps and the reference pass gate let go and the header's gate discharges through
 6 kohm, so vccs ramps in 9 to 11 ns (10 to 90 percent, `pd_switch` block bench in the CI run of
-commit b90348e). The dummy load holds the reference pin near its level until
+commit 4f5710d). The dummy load holds the reference pin near its level until
 vb1 is within about 0.1 V of its own, and the mirror then takes over. When pd rises, the pass gate
 cuts the follower from the pin and vb1 is clamped at once, so the cells turn off before the header,
 whose gate charges through the same resistor. vccs is pulled down once the header is off, vb2 rides
@@ -242,7 +263,7 @@ keeps the macro off.
 
 The header carries the macro's 18 mA between two TopMetal1 straps fed from their middle. The drop
 across it is 50.0 to 51.5 mV over the corners at its full current (`pd_switch` block bench, capacitance and wire resistance
-extracted, row `header_drop`, CI run of commit b90348e).
+extracted, row `header_drop`, CI run of commit 4f5710d).
 
 ## Operating point
 

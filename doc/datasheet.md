@@ -9,7 +9,7 @@ line of constant-k T-sections (50 ohm, 25 GHz cutoff). The base line ends in an 
 it wakes from its pd pin.
 
 ```
-rfin -Cdc--Lb/2-+--Lb--+--Lb--+--Lb--+-(1+m)Lb/2-+-Rb- vb1f (120 pF)
+rfin -Cdc--Lb/2-+--Lb--+--Lb--+--Lb--+-(1+m)Lb/2-+-Rb- vb1f (30 pF)
                 |      |      |      |           +- m*Cb/2 + (1-m^2)Lb/(2m) - vss
                g1     g2     g3     g4    gain_cell x4, cascode bases on vb2
                 |      |      |      |
@@ -18,8 +18,8 @@ vccs -Rc--Lc/2--+--Lc--+--Lc--+--Lc--+-Lc/2-+-Cdc- rfout
 vcc --[pd_switch: header with RC gate, clamps, iref pass and dummy]-- vccs --[bias_mirror]-- vb1, vb2
 ```
 
-The coils are not part of the drawn core. They are modelled as lumped inductors with the series loss
-of a Q of 10 at 10 GHz, and you place them in the top-level layout. The macro has no synthesisable
+The coils are not drawn. They are modelled as lumped inductors with the series loss of a Q of 10 at
+10 GHz, and you place them in the top-level layout. The macro has no synthesisable
 logic. Its power-down sequencing is transistor-level, inside pd_switch, so there is no RTL and no
 OpenROAD flow.
 
@@ -70,41 +70,43 @@ the collector line, and vb2 follows the line, so the CE and CB devices share vcc
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sage_ladder.toml` (signoff 1.6c) on 2026-12-23, commit b90348e, whose verdict was PASS. The three leaf cells are extracted
-from their drawing (capacitance, and wire resistance for pd_switch) under the lumped lines and the top level, which stays a
-schematic. Least and greatest run over the corners and the mismatch samples that each row is judged
-at. The compression point, which the specification gives on the schematic, is taken on the extracted
-cells here.
+Every figure below comes from `signoff run signoff/sage_ladder.toml` (signoff 1.6c) on 2026-12-23, commit 4f5710d, whose verdict was PASS. Every cell of the macro is
+extracted from its drawing (capacitance, and wire resistance for pd_switch) under the lumped coils.
+Least and greatest run over the corners and the mismatch samples that each row is judged at. The
+compression point, which the specification gives on the schematic, is taken on the extracted cells
+here.
 
 | Row | Limit | Unit | Least | Typical | Greatest | Where judged | Source |
 |---|---|---|---|---|---|---|---|
-| S21, least from 0.5 to 12 GHz | at least 9.0 | dB | 11.11 | 11.68 | 11.9 | fast_hot, slow_cold, typical | extraction |
-| S21 greatest less least from 0.5 to 12 GHz (plus or minus 1.5 dB) | at most 3.0 | dB | 0.5356 | 0.8859 | 2.01 | fast_hot, slow_cold, typical | extraction |
-| S11, greatest from 0.5 to 12 GHz | at most -8.0 | dB | -11.2 | -11.2 | -11.01 | fast_hot, slow_cold, typical | extraction |
-| S22, greatest from 0.5 to 12 GHz | at most -8.0 | dB | -13.91 | -13.42 | -12.26 | fast_hot, slow_cold, typical | extraction |
-| Noise figure from .noise with every termination noisy, greatest from 2 to 12 GHz | at most 5.5 | dB | 3.842 | 4.506 | 5.06 | fast_hot, slow_cold, typical | extraction |
+| S21, least from 0.5 to 12 GHz | at least 9.0 | dB | 11.08 | 11.61 | 11.89 | fast_hot, slow_cold, typical | extraction |
+| S21 greatest less least from 0.5 to 12 GHz (plus or minus 1.5 dB) | at most 3.0 | dB | 0.4151 | 0.9523 | 2.042 | fast_hot, slow_cold, typical | extraction |
+| S11, greatest from 0.5 to 12 GHz | at most -8.0 | dB | -11.22 | -11.22 | -11.05 | fast_hot, slow_cold, typical | extraction |
+| S22, greatest from 0.5 to 12 GHz | at most -8.0 | dB | -13.85 | -12.8 | -12.36 | fast_hot, slow_cold, typical | extraction |
+| Noise figure from .noise with every termination noisy, greatest from 2 to 12 GHz | at most 5.5 | dB | 3.685 | 4.371 | 4.936 | fast_hot, slow_cold, typical | extraction |
 | Stability factor mu, least from 10 MHz to 60 GHz | at least 1.0 |  | 1.008 | 1.01 | 1.013 | fast_hot, slow_cold, typical | extraction |
 | Active power, settled, from a transient | at most 60.0 | mW | 47.2 | 47.2 | 47.2 | typical | extraction |
 | Supply current in power-down, reference current excluded | at most 10.0 | uA | 0.2137 |  | 0.2137 | fast_hot | extraction |
-| Power-down release until a -20 dBm 2 GHz output tone stays within 1 dB of its final level, 200 ns transient | at most 100.0 | ns | 34.5 | 45 | 55.5 | fast_hot, slow_cold, typical | extraction |
-| Greatest collector-emitter voltage of any npn13G2 at 2.625 V, signal swing and mode changes included | at most 1.5 | V | 1.354 | 1.391 | 1.441 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
-| Settled transient gain of the 2 GHz tone after wake-up, typical corner | at least 9.0 | dB | 12.29 | 12.29 | 12.29 | typical | extraction |
-| Settled transient gain of the 2 GHz tone after wake-up, every corner | at least 9.0 | dB | 11.94 | 12.29 | 12.59 | fast_hot, slow_cold, typical | extraction |
-| Phase margin of the feedback loop of the bias mirror and its follower | at least 45.0 | deg | 91.41 | 92.36 | 93.76 | fast_hot, slow_cold, typical | extraction |
-| Absolute difference of the lossy-line model and the transistors in S21 at 6 GHz | at most 1.0 | dB | 0.02759 | 0.06378 | 0.08181 | fast_hot, slow_cold, typical | model against extraction |
-| S21 least from 0.5 to 12 GHz in every mismatch sample | at least 9.0 | dB | 11.39 |  | 11.81 | typical, 16 mismatch samples | extraction |
-| S21 flatness in every mismatch sample | at most 3.0 | dB | 0.8653 |  | 0.9184 | typical, 16 mismatch samples | extraction |
-| Active power, set by the cell currents, in every mismatch sample | at most 60.0 | mW | 44.2 |  | 50.31 | typical, 16 mismatch samples | extraction |
-| Input 1 dB compression point at 6 GHz (stretch) | at least -14.0 | dBm | -7.363 | -7.363 | -7.363 | typical | extraction |
-| Group delay greatest less least from 1 to 12 GHz (stretch) | at most 20.0 | ps | 14.7 | 14.7 | 14.7 | typical | extraction |
+| Power-down release until a -20 dBm 2 GHz output tone stays within 1 dB of its final level, 200 ns transient | at most 100.0 | ns | 35 | 45 | 55.5 | fast_hot, slow_cold, typical | extraction |
+| Greatest collector-emitter voltage of any npn13G2 at 2.625 V, signal swing and mode changes included | at most 1.5 | V | 1.354 | 1.391 | 1.44 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
+| Settled transient gain of the 2 GHz tone after wake-up, typical corner | at least 9.0 | dB | 12.25 | 12.25 | 12.25 | typical | extraction |
+| Settled transient gain of the 2 GHz tone after wake-up, every corner | at least 9.0 | dB | 11.9 | 12.25 | 12.57 | fast_hot, slow_cold, typical | extraction |
+| Phase margin of the feedback loop of the bias mirror and its follower | at least 45.0 | deg | 91.4 | 92.35 | 93.76 | fast_hot, slow_cold, typical | extraction |
+| Absolute difference of the lossy-line model and the transistors in S21 at 6 GHz | at most 1.0 | dB | 0.1311 | 0.1373 | 0.1373 | fast_hot, slow_cold, typical | model against extraction |
+| S21 least from 0.5 to 12 GHz in every mismatch sample | at least 9.0 | dB | 11.29 |  | 11.74 | typical, 16 mismatch samples | extraction |
+| S21 flatness in every mismatch sample | at most 3.0 | dB | 0.9401 |  | 0.986 | typical, 16 mismatch samples | extraction |
+| Active power, set by the cell currents, in every mismatch sample | at most 60.0 | mW | 43.96 |  | 50.23 | typical, 16 mismatch samples | extraction |
+| Input 1 dB compression point at 6 GHz (stretch) | at least -14.0 | dBm | -7.304 | -7.304 | -7.304 | typical | extraction |
+| Group delay greatest less least from 1 to 12 GHz (stretch) | at most 20.0 | ps | 15.18 | 15.18 | 15.18 | typical | extraction |
 | Greatest collector-emitter voltage of any npn13G2 at 2.625 V when the reference current is lost while active, until the state has settled (project's own row) | at most 1.5 | V | 1.353 | 1.353 | 1.404 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
 | Greatest collector-emitter voltage of any npn13G2 at 2.625 V through a power-down pulse shorter than a wake-up and through 100 ns pd edges (project's own row) | at most 1.5 | V | 1.363 | 1.391 | 1.439 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
-| Greatest forward base-collector voltage of any cell device from power-down entry to the end of the entry run, tone included (project's own row) | at most 0.45 | V | 0.1943 | 0.3077 | 0.4225 | fast_hot, slow_cold, typical | extraction |
-| Least voltage on any terminal of a cell device from power-down entry to the end of the entry run (project's own row) | at least -0.1 | V | -0.03367 | -0.03367 | -0.03345 | fast_hot, slow_cold, typical | extraction |
-| Greatest reverse base-emitter voltage of any npn13G2 at 2.625 V through power-down entry and wake-up (project's own row) | at most 1.0 | V | 0.06761 | 0.06771 | 0.06771 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
-| Supply current with pd left floating, reference current excluded (project's own row) | at most 10.0 | uA | 0.4083 |  | 0.4083 | fast_hot | extraction |
+| Greatest forward base-collector voltage of any cell device from power-down entry to the end of the entry run, tone included (project's own row) | at most 0.45 | V | 0.1935 | 0.3068 | 0.4228 | fast_hot, slow_cold, typical | extraction |
+| Least voltage on any terminal of a cell device from power-down entry to the end of the entry run (project's own row) | at least -0.1 | V | -0.03359 | -0.03359 | -0.03351 | fast_hot, slow_cold, typical | extraction |
+| Greatest absolute difference of the lossy-line model and the transistors in S21 from 0.5 to 12 GHz (project's own row) | at most 0.5 | dB | 0.1404 | 0.1508 | 0.162 | fast_hot, slow_cold, typical | extraction |
+| Absolute difference of the lossy-line model and the transistors in noise figure at 6 GHz (project's own row) | at most 0.2 | dB | 0.02574 | 0.02834 | 0.02985 | fast_hot, slow_cold, typical | extraction |
+| Greatest reverse base-emitter voltage of any npn13G2 at 2.625 V through power-down entry and wake-up (project's own row) | at most 1.0 | V | 0.06742 | 0.06771 | 0.06771 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
+| Supply current with pd left floating, reference current excluded (project's own row) | at most 10.0 | uA | 0.4088 |  | 0.4088 | fast_hot | extraction |
 | Least collector-emitter voltage of the cell devices at the operating point, before swing (project's own row) | at least 0.55 | V | 0.5939 | 0.7152 | 0.763 | fast_hot, slow_cold, typical | extraction |
-| Greatest forward base-collector voltage of any cell device from power-down release to the end of the wake-up run, tone included (project's own row) | at most 0.45 | V | 0.2012 | 0.3071 | 0.4215 | fast_hot, slow_cold, typical | extraction |
+| Greatest forward base-collector voltage of any cell device from power-down release to the end of the wake-up run, tone included (project's own row) | at most 0.45 | V | 0.2004 | 0.3064 | 0.421 | fast_hot, slow_cold, typical | extraction |
 | Greatest forward base-collector voltage of the cell devices at the operating point (project's own row) | at most 0.45 | V | 0.05398 | 0.1631 | 0.2849 | fast_hot, slow_cold, typical | extraction |
 
 A row that is missed stands in signoff/pending, as Design failures describes. The figures of the crossings (fast_hot at 2.375 V, slow_cold at 2.625 V) are in the README.
@@ -119,16 +121,17 @@ A row that is missed stands in signoff/pending, as Design failures describes. Th
 
 ## Line model
 
-A Python model of the lossy lines (model/line.py) takes each cell's gm, capacitances and losses from a
-simulation of the extracted gain cell, biased as in the macro, at the same corner. The designed MIMs
-and terminations are simulated alone at that corner too. The table compares the model with the
-transistors at 6 GHz, from the `model` bench of the same run, and gives the noise figure of both.
+A Python model of the lossy lines (model/line.py) takes each cell's Y parameters and noise
+correlation over frequency from a simulation of the extracted gain cell, biased as in the macro, at
+the same corner, and the values of every extracted passive cell simulated alone. The table compares
+the model with the transistors, from the `model` bench of the same run. The curves of S21 and of the
+noise figure above give the model dashed beside the transistors.
 
-| Corner | S21 model (dB) | S21 transistors (dB) | Difference (dB) | NF model (dB) | NF `noise` bench (dB) |
-|---|---|---|---|---|---|
-| typical | 11.86 | 11.80 | 0.06 | 3.06 | 3.45 |
-| slow_cold | 11.26 | 11.18 | 0.08 | 2.62 | 3.04 |
-| fast_hot | 12.41 | 12.44 | 0.03 | 3.46 | 3.81 |
+| Corner | S21 model (dB) | S21 transistors (dB) | S21 difference at 6 GHz (dB) | Greatest S21 difference, 0.5 to 12 GHz (dB) | NF model (dB) | NF `noise` bench (dB) | NF difference (dB) |
+|---|---|---|---|---|---|---|---|
+| typical | 11.86 | 11.72 | 0.14 | 0.15 | 3.32 | 3.29 | 0.03 |
+| slow_cold | 11.26 | 11.13 | 0.13 | 0.16 | 2.89 | 2.86 | 0.03 |
+| fast_hot | 12.44 | 12.30 | 0.14 | 0.14 | 3.69 | 3.66 | 0.03 |
 
 ![Model against transistors](datasheet_model.png)
 
@@ -140,14 +143,32 @@ doc/sweep_bias.csv. At twice the current the collector line drops so far that th
 
 ## Layout
 
-The three leaf cells are drawn by layout/core.py and are clean in DRC and LVS
-(`signoff run signoff/core.toml`, in the same `make signoff` as the results).
+Every cell of the macro is drawn by layout/core.py and is clean in DRC and LVS
+(`signoff run signoff/core.toml`, in the same `make signoff` as the results). The top level holds
+only the coils and the cell instances, which you wire in the receiver's layout.
 
-| Cell | Area (um2) | Wiring capacitance (fF) |
-|---|---|---|
-| gain_cell | 4,757 | 108 |
-| bias_mirror | 4,497 | 113 |
-| pd_switch | 13,961 | 897 |
+| Cell | Instances | Area (um2) | Wiring capacitance (fF) |
+|---|---|---|---|
+| gain_cell | 4 | 4,757 | 108 |
+| bias_mirror | 1 | 4,497 | 113 |
+| pd_switch | 1 | 13,961 | 897 |
+| base_termination | 1 | 27,278 | 88 |
+| collector_termination | 1 | 7,661 | 105 |
+| dc_block | 2 | 14,557 | 156 |
+| base_padding | 3 | 146 | 2 |
+| collector_padding | 3 | 204 | 3 |
+| end_padding | 2 | 95 | 1 |
+| output_loss | 1 | 83 | 4 |
+| supply_decoupling | 1 | 88,682 | 265 |
+
+The drawn core (four gain cells, bias_mirror and pd_switch) takes 37,487 um2 and all cell instances 191,547 um2. The macro with its coils takes 1102.7 x 455.3 um (502,068 um2), as placed by doc/plot_placement.py (`make placement-png`).
+
+The placement below puts the cells in their order along the two lines, with the coil sites as
+octagons of the outer diameter that the modified Wheeler formula gives for two turns of 5 um track
+and 2 um gap. Coils are kept half the larger diameter apart and cells a quarter of a coil's diameter
+from it.
+
+![Placement](macro_placement.png)
 
 ![gain_cell](gain_cell_layout.png)
 ![bias_mirror](bias_mirror_layout.png)

@@ -8,7 +8,7 @@ line of constant-k T-sections (50 ohm, 25 GHz cutoff). The base line ends in an 
 it wakes from its pd pin.
 
 ```
-rfin -Cdc--Lb/2-+--Lb--+--Lb--+--Lb--+-(1+m)Lb/2-+-Rb- vb1f (120 pF)
+rfin -Cdc--Lb/2-+--Lb--+--Lb--+--Lb--+-(1+m)Lb/2-+-Rb- vb1f (30 pF)
                 |      |      |      |           +- m*Cb/2 + (1-m^2)Lb/(2m) - vss
                g1     g2     g3     g4    gain_cell x4, cascode bases on vb2
                 |      |      |      |
