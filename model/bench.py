@@ -9,8 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[1] / "benches")]
 import line  # noqa: E402
+import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 FREQUENCY = 6e9
@@ -71,30 +72,27 @@ def simulate(folder, name, text, names):
 
 
 def read_table(path, names):
-    """Frequency and the named columns of a table written by wrdata with its vector names."""
+    """Frequency and the named real columns of a table written by wrdata with its vector names."""
     if not path.is_file():
         raise BenchError(f"{path.name} was not written")
-    rows = [row.split() for row in path.read_text().splitlines() if row.strip()]
-    if len(rows) < 3:
-        raise BenchError(f"{path.name} holds fewer than two frequencies")
-    header, body = rows[0], rows[1:]
-    if header[0] != "frequency":
+    try:
+        vectors = measure.read_table(path)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+    if path.read_text().split(None, 1)[0] != "frequency":
         raise BenchError(f"{path.name} does not begin with a frequency column")
     for name in names:
-        if header.count(name) != 1:
+        if name not in vectors or np.iscomplexobj(vectors[name]):
             raise BenchError(f"{path.name} has no single column {name}")
-    for number, row in enumerate(body, 2):
-        if len(row) != len(header):
-            raise BenchError(f"{path.name} line {number} has {len(row)} values for {len(header)} columns")
-    try:
-        data = np.array(body, dtype=float)
-    except ValueError:
-        raise BenchError(f"{path.name} has a value that is not a number") from None
-    if not np.all(np.isfinite(data)):
+    frequency = vectors["frequency"].real
+    if len(frequency) < 2:
+        raise BenchError(f"{path.name} holds fewer than two frequencies")
+    columns = {name: vectors[name] for name in names}
+    if not all(np.all(np.isfinite(values)) for values in (frequency, *columns.values())):
         raise BenchError(f"{path.name} has a value that is not finite")
-    if data[0, 0] <= 0 or np.any(np.diff(data[:, 0]) <= 0):
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise BenchError(f"{path.name} frequencies are not positive and rising")
-    return data[:, 0], {name: data[:, header.index(name)] for name in names}
+    return frequency, columns
 
 
 def noise_correlation(base, collector, difference, quadrature, turn):

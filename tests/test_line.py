@@ -266,8 +266,9 @@ def test_cell_tables_must_share_one_grid(tmp_path):
 @pytest.mark.parametrize("text, message", [
     ("frequency s21_re s21_im\n1e9 1 0\n2e9 1 0\n", None),
     ("frequency s21_re\n1e9 1\n2e9 1\n", "no single column s21_im"),
-    ("frequency s21_re s21_im\n1e9 1 0\n2e9 1\n", "line 3 has 2 values"),
-    ("frequency s21_re s21_im\n1e9 1 0\n2e9 1 x\n", "not a number"),
+    ("frequency s21_re s21_im\n1e9 1 0\n2e9 1\n", "unreadable number|do not match"),
+    ("frequency s21_re s21_im\n1e9 1 0\n2e9 1 x\n", "unreadable number"),
+    ("frequency s21_re s21_im\n1e9 1 0\n2e9 1 inf\n", "not finite"),
     ("frequency s21_re s21_im\n2e9 1 0\n1e9 1 0\n", "rising"),
     ("frequency s21_re s21_im\n1e9 1 0\n", "fewer than two"),
     ("s21_re s21_im frequency\n1 0 1e9\n1 0 2e9\n", "frequency column"),
