@@ -338,18 +338,20 @@ signoff/core.toml``.
      - Run that covers it
    * - R14
      - minor
-     - The macro holds 139,000 um2 of MIM (layer 36/0 of the drawn cells: 79,300 in the decoupling,
-       26,500 in the two DC blocks, 19,900 in the base termination), 80 percent of the kit's
+     - The macro holds 139,137 um2 of MIM (layer 36/0 of every cell instance, printed by
+       ``make placement-png`` on the drawing of commit 4f5710d; about 79,300 in the decoupling,
+       26,500 in the two DC blocks and 19,900 in the base termination), 80 percent of the kit's
        recommended largest MIM area for a whole chip (rule MIM.gR, 174,800 um2).
      - Not fixed. The vccs bank (100 pF) is the collector termination's AC ground and the largest
        share. A receiver chip that needs more MIM elsewhere must take part of the decoupling off the
        macro, for example onto the supply pads.
-     - None. The kit's rule is a recommendation for the chip, which no check of this project reads.
+     - ``make placement-png`` prints the MIM area. No row holds it, because the kit's rule is a
+       recommendation for a whole chip.
    * - R15
      - minor
      - Each DC block's top plate has 19.6 fF to the substrate, and each termination's wiring about
        10 fF, none of which the hand estimates held. With the end taps padded as before, S22 at
-       typical was 0.6 dB worse.
+       typical was 0.6 dB worse (``sparam``, extracted cells, circuits not committed).
      - The first base tap and the last collector tap are padded to 79 fF, the other taps were
        trimmed for the padding cells' own 2 to 3 fF in place of the 5 fF wire estimate (Design
        failures, "Top plates of the DC blocks").

@@ -346,15 +346,16 @@ Source resistor noisier than its label
 --------------------------------------
 
 The ``noise`` bench gave its 50 ohm source ``temp=16.85`` so that it would have the noise of 290 K.
-A one-resistor deck shows that ngspice 45 gives such a resistor the noise of 317 K, 27 degrees more
-than its label, while ``dtemp`` behaves as written. Every noise figure of the bench read 0.17 to
+A one-resistor deck, run by hand and not kept, shows that ngspice 45 gives such a resistor the noise
+of 317 K, 27 degrees more than its label, while ``dtemp`` behaves as written. Every noise figure of the bench read 0.17 to
 0.21 dB high, and the line model seemed 0.4 dB low against it. The source is now noiseless, and the
 measurement adds the source's own noise at 290 K.
 
 Model grounded through its bypasses alone
 -----------------------------------------
 
-Below 0.5 GHz the line model fell up to 2 dB short of the transistors, because it took vb1f and vccs
+Below 0.5 GHz the line model fell up to 2 dB short of the transistors (frequency sweep of the model
+against ``sparam`` at fast_hot, extracted cells, before this change), because it took vb1f and vccs
 to ground through their bypass MIMs only. In the circuit the vb1 follower holds vb1f through 100 ohm,
 and the header ties vccs to the pin's decoupling and the supply. The model now has both paths, and
 its cell takes its Y parameters and noise correlation over frequency from the cell's own simulation
@@ -368,4 +369,5 @@ In the CI run of the drawn passives, ``stress`` at fast_hot and 2.625 V found no
 with the reference current absent (dynamic gmin, true gmin and source stepping all failed, with the
 dummy's npn13G2 named at the first time point), though the same deck converged on another
 extraction of the same layout, whose header came out with its pieces in another order. The deck
-now raises gmin to 100 pS. With the failing netlist it then converges and runs to its end in 390 s.
+now raises gmin to 100 pS. The failing run's netlist, simulated by hand with that option, then
+converges and runs to its end in 390 s, and the CI run of commit 4f5710d passes.

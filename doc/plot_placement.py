@@ -13,9 +13,9 @@ import plot_layout  # noqa: E402
 import sizing  # noqa: E402
 
 # Spacing, edge to edge, with each coil taken as the square around its octagon.
-# Neighbouring coils are kept half the larger outer diameter apart. A filament estimate of two
-# section coils gives a coupling factor of 0.8 % at that gap (1.7 % at a quarter), and the line
-# model has no mutual inductance, so the gap keeps the model valid.
+# Neighbouring coils are kept half the larger outer diameter apart, because the line model has no
+# mutual inductance. A filament estimate of two section coils, worked by hand, gave a coupling
+# factor of 0.8 % at that gap and 1.7 % at a quarter.
 # Cells are kept a quarter of the coil's outer diameter from a coil, because metal in the coil's
 # near field lowers its Q through eddy currents and adds capacitance to the line.
 # Cells are kept 10 um from each other for the wires between them.
@@ -204,6 +204,14 @@ def bounds(blocks):
             max(box[2] for box in boxes), max(box[3] for box in boxes))
 
 
+def polygon_area(contours):
+    """Area of a polygon given as its hull and holes, each a list of points."""
+    def signed(points):
+        return 0.5 * sum(x1 * y2 - x2 * y1 for (x1, y1), (x2, y2) in zip(points, points[1:] + points[:1]))
+    hull, *holes = contours
+    return abs(signed(hull)) - sum(abs(signed(hole)) for hole in holes)
+
+
 def report(blocks, cells):
     placed = [block for block in blocks if not block.is_coil]
     coils = [block for block in blocks if block.is_coil]
@@ -225,6 +233,9 @@ def report(blocks, cells):
     print(f"all {len(placed)} cells: {total:.0f} um2")
     print(f"{len(coils)} coil sites (square around each octagon): {coil_area:.0f} um2")
     print(f"macro with its coils: {x2 - x1:.1f} x {y2 - y1:.1f} um, {(x2 - x1) * (y2 - y1):.0f} um2")
+    mim = sum(polygon_area([[tuple(point) for point in contour] for contour in polygon])
+              for block in placed for polygon in cells[block.cell]["shapes"].get("MIM", []))
+    print(f"MIM of all cells: {mim:.0f} um2")
 
 
 def draw(blocks, cells, target):

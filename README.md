@@ -221,11 +221,13 @@ instances take 191,547 um2. The macro with its coils fits in 1,103 x 455 um (0.5
 coil sites without wires. The coils are octagons of two turns, 5 um track and 2 um gap, whose outer
 diameters (96.6 um for a section coil, 63.4 um for a half coil, 83.8 um at the base line's end and
 65.8 um in the m-derived arm) come from the modified Wheeler formula in model/sizing.py. Coils are
-kept half the larger diameter apart, edge to edge, where a filament estimate gives two section coils
-a coupling factor of 0.8 percent, because the line model has no mutual inductance. Cells are kept a
+kept half the larger diameter apart, edge to edge, because the line model has no mutual inductance.
+A filament estimate of two section coils, worked by hand while the rule was chosen and not a script
+of the project, gave a coupling factor of 0.8 percent at that gap. Cells are kept a
 quarter of a coil's diameter from it, so that their metal lowers its Q little, and 10 um from each
-other for the wires. The decoupling (88,682 um2) is the largest cell. The macro holds 139,000 um2 of
-MIM, which Design review (R14) compares with the kit's recommendation for a whole chip.
+other for the wires. The decoupling (88,682 um2) is the largest cell. The macro holds 139,137 um2 of
+MIM (the same script), which Design review (R14) compares with the kit's recommendation for a whole
+chip.
 
 ![Placement of the macro](doc/macro_placement.png)
 
@@ -295,10 +297,12 @@ Two gaps of an earlier model were closed. Its S21 fell up to 2 dB short of the t
 0.5 GHz, because it took vb1f and vccs to ground through their bypasses alone, where the circuit
 also holds them through the vb1 follower and through the header and the supply. Its noise figure was
 0.4 dB low. About half of that came from the cell's base and collector noise taken as 94 percent
-correlated from a fit at one frequency, where the cell's own `.noise` gives 45 percent at 6 GHz. The
+correlated from a fit at one frequency, where the cell's own `.noise` gives 45 percent at 6 GHz (the noise tables that the `model` bench writes at typical, extracted cell). The
 other half was in the `noise` bench, whose source resistor at `temp=16.85` had the noise of 317 K in
-ngspice 45. The bench now uses a noiseless source and adds the source's noise at 290 K, which lowered
-its noise figure by about 0.2 dB.
+ngspice 45. A one-resistor deck, run by hand and not kept, shows
+it. The bench now uses a noiseless source and adds the source's noise at 290 K, which lowered its
+noise figure by about 0.2 dB. At typical it was 4.51 dB in the CI run of commit b90348e and is
+4.37 dB in that of commit 4f5710d, which also drew the passives (extracted cells).
 
 ## Open items
 
