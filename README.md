@@ -172,9 +172,10 @@ verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything tha
 signoff/pending, which CI prints at the end.
 
 The whole CI run (`.ci/run` on a clean clone with an empty HOME, 2026-12-23) took 19 min 12 s on 8
-cores for commit 4f5710d, whose run gives the results table, and 23 min 32 s for commit 5fd2e52,
-which changed only the documents, the datasheet script and a default of the line model, and also
-ended SIGNOFF PASS in both configurations. `make test` runs the drawn cells'
+cores for commit 4f5710d, whose run gives the results table, 23 min 32 s for commit 5fd2e52,
+which changed only the documents, the datasheet script and a default of the line model, and 21 min
+46 s for commit 68e6231, whose model bench reads its tables with the benches' reader and whose
+placement script also prints the MIM area. Both ended SIGNOFF PASS in both configurations. `make test` runs the drawn cells'
 configuration in the background beside the amplifier's and prints its log when both have ended. The
 run of commit 9489a00, with the two configurations one after the other, took 28 min 9 s and failed
 on the `stress` deck's operating point at fast_hot, which commit 4f5710d fixed.
