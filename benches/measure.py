@@ -339,6 +339,11 @@ def parse_subckts(text):
 
 def bipolar_terminals(text, device="npn13g2"):
     """Every instance of the device as (path, collector, base, emitter) node names as ngspice saves them."""
+    return device_terminals(text, device, 3)
+
+
+def device_terminals(text, device, count):
+    """Every instance of the device as its path and its first count nodes, named as ngspice saves them."""
     table = parse_subckts(text)
     result = []
 
@@ -349,7 +354,7 @@ def bipolar_terminals(text, device="npn13g2"):
             path = f"{prefix}{instance}"
             outer = [mapping.get(node, node if name is None or node in ("0", "gnd") else f"{prefix}{node}") for node in nodes]
             if model == device:
-                result.append((path, *outer[:3]))
+                result.append((path, *outer[:count]))
             elif model in table:
                 ports = table[model][0]
                 if len(ports) != len(outer):
@@ -358,6 +363,26 @@ def bipolar_terminals(text, device="npn13g2"):
 
     walk(None, "", {}, 0)
     return result
+
+
+def save_script(text, nets, devices=(("npn13g2", 3),), per_line=20):
+    """An ngspice script that sets the list keep to the terminals of every instance of the devices
+    and to the named nets, for a transient to save those alone."""
+    nodes = {net.lower() for net in nets}
+    for device, count in devices:
+        found = device_terminals(text, device, count)
+        if not found:
+            raise MeasureError(f"no {device} found in the netlist")
+        nodes.update(node for instance in found for node in instance[1:])
+    nodes = sorted(nodes - {"0", "gnd"})
+    if not nodes:
+        raise MeasureError("nothing to save")
+    lines = ["*ng_script", ".control"]
+    for first in range(0, len(nodes), per_line):
+        chunk = " ".join(nodes[first:first + per_line])
+        lines.append(f"set keep = ( $keep {chunk} )" if first else f"set keep = ( {chunk} )")
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
 
 
 def junction_stress(vectors, devices, start=0.0):
@@ -821,7 +846,28 @@ COMMANDS = {"bias_loop": bench_bias_loop, "bias_mirror": bench_mirror, "sparam":
 COMMANDS.update({name: lambda folder, name=name: bench_passive(name, folder) for name in PASSIVES})
 
 
+def saves(argv):
+    """Write the save script for a transient deck into the file named first, with the nets that
+    follow, and with --mos the terminals of every high-voltage MOS beside those of every npn13G2.
+    ngspice runs this in the run's folder, which holds the deck and its cells."""
+    if not argv:
+        raise MeasureError("no file named for the save script")
+    target, argv = Path(argv[0]), argv[1:]
+    devices = [("npn13g2", 3)]
+    if argv[:1] == ["--mos"]:
+        devices += [("sg13_hv_nmos", 4), ("sg13_hv_pmos", 4)]
+        argv = argv[1:]
+    target.write_text(save_script(_circuit_text(Path.cwd()), argv, devices))
+
+
 def main(argv):
+    if argv[:1] == ["saves"]:
+        try:
+            saves(argv[1:])
+        except MeasureError as error:
+            print(f"measure saves: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 1 or argv[0] not in COMMANDS:
         print(f"usage: measure.py {{{','.join(COMMANDS)}}}", file=sys.stderr)
         return 2

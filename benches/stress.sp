@@ -25,6 +25,10 @@ Rl rfout 0 50
 XDUT rfin rfout iref vcc pd 0 sage_ladder
 
 .control
+* save the npn13G2 terminals and the measured nets alone
+shell python3 $ROOT/benches/measure.py saves saves.cmd
+source saves.cmd
+save $keep
 tran 20p 620n 0 20p
 write stress.raw
 .endc

@@ -25,6 +25,10 @@ XDUT rfin rfout iref vcc pd 0 sage_ladder
 .include nodeset.inc
 
 .control
+* save the npn13G2 terminals and the measured nets alone
+shell python3 $ROOT/benches/measure.py saves saves.cmd xdut.xpd.iref_missing xdut.vccs xdut.d0 vcc
+source saves.cmd
+save $keep
 tran 1n 3u 0 1n
 write stress_iref_lost.raw
 .endc

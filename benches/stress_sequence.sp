@@ -22,6 +22,10 @@ XDUT rfin rfout iref vcc pd 0 sage_ladder
 .include nodeset.inc
 
 .control
+* save the npn13G2 terminals and the measured nets alone
+shell python3 $ROOT/benches/measure.py saves saves.cmd
+source saves.cmd
+save $keep
 tran 20p 550n 0 20p
 write stress_sequence.raw
 .endc

@@ -244,6 +244,35 @@ def test_bipolar_terminals_reject_a_wrong_port_count():
         measure.bipolar_terminals(NETLIST.replace("X2 mid out vss cell", "X2 mid out cell"))
 
 
+def keep_list(script):
+    """The nodes that a save script puts in keep, in order."""
+    nodes = []
+    for row in script.splitlines():
+        if row.startswith("set keep = ("):
+            nodes += [word for word in row.split("(", 1)[1].rstrip(" )").split() if word != "$keep"]
+    return nodes
+
+
+def test_save_script_keeps_every_device_terminal_and_the_nets():
+    script = measure.save_script(NETLIST, ["XDUT.Mid", "vcc"], per_line=2)
+    assert script.startswith("*ng_script\n.control\n") and script.endswith(".endc\n")
+    assert keep_list(script) == ["a", "vcc", "xdut.mid", "xdut.x1.e", "xdut.x2.e", "y"]
+    # every line after the first appends to the list instead of replacing it
+    assert script.count("( $keep ") == 2
+
+
+def test_save_script_adds_mos_terminals_on_request():
+    netlist = NETLIST.replace("XR1 e vss vss rppd w=1u l=1u", "XM1 e b vss vss sg13_hv_nmos w=1u l=1u")
+    assert "xdut.x1.e" in keep_list(measure.save_script(netlist, [], (("sg13_hv_nmos", 4),)))
+    with pytest.raises(MeasureError, match="no sg13_hv_pmos"):
+        measure.save_script(netlist, [], (("npn13g2", 3), ("sg13_hv_pmos", 4)))
+
+
+def test_save_script_fails_on_a_netlist_without_the_device():
+    with pytest.raises(MeasureError, match="no npn13g2"):
+        measure.save_script("XDUT a b 0 top\n", ["a"])
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_junction_stress_picks_the_worst_device_in_either_order(order):
     vectors = {"time": np.array([0.0, 1e-9, 2e-9]),
