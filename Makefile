@@ -10,12 +10,16 @@ BENCHES := sparam noise power powerdown powerdown_float wake entry stress stress
 JOBS ?= $(shell nproc)
 CROSSINGS := sparam noise wake entry stress stress_sequence stress_iref_lost
 SWEEP_CORNERS := typical slow_cold fast_hot
+RATING_BENCHES := sparam power wake stress
+RATING_CURRENTS := 160u 180u 220u 240u
 CORNER ?= typical
+comma := ,
+space := $(empty) $(empty)
 
 # benches that run Python find the project's environment first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv benches sizing layout layout-png placement-png crossings sweep-frequency sweep-bias datasheet test pytest signoff clean
+.PHONY: all venv benches sizing layout layout-png placement-png crossings ratings sweep-frequency sweep-bias datasheet test pytest signoff clean
 
 all: venv sizing layout benches
 
@@ -59,6 +63,18 @@ crossings: venv layout
 	  --out build/signoff/crossing_fast_low || status=1; \
 	$(SIGNOFF) sim $(CONFIG) $(CROSSINGS) --corner slow_cold --at vdd=2.625 --samples 0 -j $(JOBS) \
 	  --out build/signoff/crossing_slow_high || status=1; \
+	exit $$status
+
+# every row of the rating benches at 20 and 10 percent off the rated 200 uA, recorded in doc/; outside CI
+ratings: venv layout
+	@status=0; folders=""; \
+	for current in $(RATING_CURRENTS); do \
+	  echo "== reference current $$current"; \
+	  $(SIGNOFF) sim $(CONFIG) $(RATING_BENCHES) --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) --at iref=$$current \
+	    --samples 0 -j $(JOBS) --out build/signoff/ratings_$$current || status=1; \
+	  folders="$$folders build/signoff/ratings_$$current"; \
+	done; \
+	$(PYTHON) doc/ratings.py doc/ratings.md $$folders || status=1; \
 	exit $$status
 
 # model sweeps at three corners, recorded in doc/; outside CI

@@ -8,7 +8,7 @@ Rpd pdrive pd 100
 
 * reference current on its own supply, with the compliance of a real source
 Vref refsup 0 {vdd}
-Iref refsup iref 200u
+Iref refsup iref {iref}
 Dref iref refsup compliance
 Cpin iref 0 20p
 

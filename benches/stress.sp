@@ -13,7 +13,7 @@ Rpd pdrive pd 100
 
 * reference current absent until 50 ns, from a source with compliance
 Vref refsup 0 {vdd}
-Iref refsup iref pwl(0 0 50n 0 52n 200u)
+Iref refsup iref pwl(0 0 50n 0 52n {iref})
 Dref iref refsup compliance
 Cpin iref 0 20p
 

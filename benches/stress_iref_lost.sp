@@ -9,7 +9,7 @@ Rpd pdrive pd 100
 
 * reference current lost at 50 ns, from a source with compliance
 Vref refsup 0 {vdd}
-Iref refsup iref pwl(0 200u 50n 200u 52n 0)
+Iref refsup iref pwl(0 {iref} 50n {iref} 52n 0)
 Dref iref refsup compliance
 Cpin iref 0 20p
 
