@@ -1,6 +1,7 @@
 sage-ladder power-down entry
 .include ../circuits/sage_ladder.spice
 .include supply.inc
+.include transient.inc
 .options klu
 
 * power-down asserted at 20 ns, 200 ps edge

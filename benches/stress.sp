@@ -1,6 +1,7 @@
 sage-ladder junction stress
 .include ../circuits/sage_ladder.spice
 .include supply.inc
+.include transient.inc
 * The operating point with the reference current absent failed at slow_cold without
 * the shunt, as the wake-up deck's did, and at fast_hot with some orderings of the
 * extracted header unless gmin is raised to 100 pS, which moves no junction current that

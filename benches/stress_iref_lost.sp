@@ -1,6 +1,7 @@
 sage-ladder junction stress with the reference current lost
 .include ../circuits/sage_ladder.spice
 .include supply.inc
+.include transient.inc
 .options klu
 
 * power-down held low

@@ -1,6 +1,7 @@
 sage-ladder junction stress through short power-down pulses and slow pd edges
 .include ../circuits/sage_ladder.spice
 .include supply.inc
+.include transient.inc
 .options klu
 
 * pd: a 20 ns pulse, shorter than a wake-up, then 100 ns edges into and out of power-down

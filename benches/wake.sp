@@ -1,6 +1,7 @@
 sage-ladder wake-up
 .include ../circuits/sage_ladder.spice
 .include supply.inc
+.include transient.inc
 .options rshunt=1e10
 
 * power-down released at 20 ns, 200 ps edge
