@@ -23,7 +23,7 @@ XDUT rfin rfout iref vcc pd 0 sage_ladder
 set wr_singlescale
 set wr_vecnames
 save i(Vsup) i(Vref) sup refsup
-tran 20p 30n
+tran 0.2n 30n
 wrdata power.txt i(Vsup) i(Vref) v(sup) v(refsup)
 .endc
 .end

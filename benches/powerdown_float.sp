@@ -26,7 +26,7 @@ XDUT rfin rfout iref vcc pd 0 sage_ladder
 set wr_singlescale
 set wr_vecnames
 save i(Vsup) pd xdut.vccs
-tran 100p 1u
+tran 1n 1u
 wrdata powerdown_float.txt i(Vsup) v(pd) v(xdut.vccs)
 .endc
 .end
