@@ -8,18 +8,18 @@ XBIAS irefm vb1 vb2 vccs vss bias_mirror
 
 * base line at DC
 XBT gm gmx vb1 vss base_termination
-XLGM gmx vss coil l=0.3395n
-XLB4 g4 gm coil l=0.5093n
-XLB3 g3 g4 coil l=0.6366n
-XLB2 g2 g3 coil l=0.6366n
-XLB1 g1 g2 coil l=0.6366n
+XLGM gmx vss vss coil l=0.3395n c=16.88f
+XLB4 g4 gm vss coil l=0.5093n c=22.52f
+XLB3 g3 g4 vss coil l=0.6366n c=26.55f
+XLB2 g2 g3 vss coil l=0.6366n c=26.55f
+XLB1 g1 g2 vss coil l=0.6366n c=26.55f
 
 * collector line at DC
 XCT vccs d0 vb2 vss collector_termination
-XLD0 d0 c1 coil l=0.3183n
-XLD1 c1 c2 coil l=0.6366n
-XLD2 c2 c3 coil l=0.6366n
-XLD3 c3 c4 coil l=0.6366n
+XLD0 d0 c1 vss coil l=0.3183n c=16.14f
+XLD1 c1 c2 vss coil l=0.6366n c=26.55f
+XLD2 c2 c3 vss coil l=0.6366n c=26.55f
+XLD3 c3 c4 vss coil l=0.6366n c=26.55f
 
 * neighbouring cells
 XG1 g1 c1 vb2 vss gain_cell

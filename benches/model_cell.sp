@@ -47,6 +47,10 @@ XPC pc 0 collector_padding
 Vend_padding pe 0 dc 0 ac 1
 XPE pe 0 end_padding
 
+* wire load of 100 fF, for the cap corner's factor on wire loads and coils
+Vparasitic pw 0 dc 0 ac 1
+XPW pw 0 cparasitic c=100f
+
 * DC block driven from either side with the other held
 Vblock_top ta 0 dc 0 ac 1
 Vblock_held tb 0 0
@@ -116,6 +120,8 @@ echo "arm_f = $&arm_f"
 echo "dc_block_f = $&dc_block_f"
 echo "top_plate_f = $&top_plate_f"
 echo "bottom_plate_f = $&bottom_plate_f"
+let parasitic_scale = -imag(i(Vparasitic))/omega/100f
+echo "parasitic_scale = $&parasitic_scale"
 
 * bypasses at 1 MHz, where their capacitance outweighs the resistors beside them
 ac lin 1 1meg 1meg

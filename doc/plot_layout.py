@@ -86,8 +86,32 @@ def read_cells(paths, layers):
                 polygons.append([[(point.x * scale, point.y * scale) for point in contour] for contour in contours])
             if polygons:
                 shapes[name] = polygons
-        cells[str(path)] = {"name": top.name, "box": [box.left, box.bottom, box.right, box.top], "shapes": shapes}
+        cells[str(path)] = {"name": top.name, "box": [box.left, box.bottom, box.right, box.top], "shapes": shapes,
+                            "pins": pin_boxes(layout, top)}
     return cells
+
+
+def pin_boxes(layout, top):
+    """Box of the drawn shape under each port label of the top cell, in um."""
+    import pya
+
+    pins = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        drawn = layout.find_layer(info.layer, 0)
+        if drawn is None:
+            continue
+        region = pya.Region(top.begin_shapes_rec(drawn)).merged()
+        for shape in top.shapes(index).each():
+            if not shape.is_text():
+                continue
+            point = shape.text.trans.disp
+            for polygon in region.each():
+                if polygon.inside(point):
+                    box = polygon.bbox().to_dtype(layout.dbu)
+                    pins[shape.text.string] = [box.left, box.bottom, box.right, box.top]
+                    break
+    return pins
 
 
 def kit_python():

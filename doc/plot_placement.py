@@ -29,6 +29,45 @@ CELLS = [
 ]
 CORE = {"gain_cell", "bias_mirror", "pd_switch"}
 
+# Top-level wires are TopMetal2 of the coils' track width, in F per um of length.
+# Over a cell a wire is taken as lying on TopMetal1 (the kit's Magic extraction rules, nominal,
+# TopMetal2 to TopMetal1), the highest metal a cell may hold, so a run across a cell is not
+# underestimated.
+WIRE_WIDTH = 5.0
+WIRE_F_PER_UM = sizing.TOPMETAL2_AREA_F * WIRE_WIDTH * 1e-12 + 2 * sizing.TOPMETAL2_FRINGE_F * 1e-6
+WIRE_OVER_CELL_F_PER_UM = 12.965e-18 * WIRE_WIDTH + 2 * 44.735e-18
+
+
+def line_nets(cells=4):
+    """Wires of each top-level net, as pairs of ends: a coil by its name, a cell's port as block:port.
+
+    Each tap joins its two coils and its gain cell's port. The macro's pins are not placed, so the
+    nets from rfin, rfout, iref, pd and vcc are left out, and vss is the ground plane.
+    """
+    base = ["LB0"] + [f"LB{index}" for index in range(1, cells)] + [f"LB{cells}"]
+    collector = ["LD0"] + [f"LD{index}" for index in range(1, cells)] + [f"LD{cells}"]
+    nets = {"b0": [("dc_block rfin:b", "LB0")]}
+    for index in range(1, cells + 1):
+        nets[f"g{index}"] = [(base[index - 1], f"g{index}:tap"), (f"g{index}:tap", base[index]),
+                             (f"g{index}:tap", f"G{index}:b")]
+    nets["gm"] = [(f"LB{cells}", "base_termination:gm")]
+    nets["gmx"] = [("base_termination:gmx", "LGM")]
+    nets["d0"] = [("collector_termination:d0", "LD0")]
+    for index in range(1, cells + 1):
+        nets[f"c{index}"] = [(collector[index - 1], f"c{index}:tap"), (f"c{index}:tap", collector[index]),
+                             (f"c{index}:tap", f"G{index}:c")]
+    nets["d5"] = [(f"LD{cells}", "output_loss:d5"), ("output_loss:d5", "dc_block rfout:a")]
+
+    # bias and supply
+    cascodes = [f"G{index}:cas" for index in range(1, cells + 1)]
+    nets["vb2"] = list(zip(["collector_termination:vb2"] + cascodes, cascodes + ["bias_mirror:vb2"]))
+    nets["vb2"].append(("bias_mirror:vb2", "pd_switch:vb2"))
+    nets["vb1"] = [("bias_mirror:vb1", "base_termination:vb1"), ("bias_mirror:vb1", "pd_switch:vb1")]
+    nets["irefm"] = [("pd_switch:irefm", "bias_mirror:iref")]
+    nets["vccs"] = [("pd_switch:vccs", "supply_decoupling:vccs"), ("supply_decoupling:vccs", "bias_mirror:vccs"),
+                    ("pd_switch:vccs", "collector_termination:vccs")]
+    return nets
+
 # layers drawn inside the cells, vias and contacts are too small at this scale
 SHOWN = ["NWell", "Activ", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "MIM", "TopMetal1", "TopMetal2"]
 
@@ -62,7 +101,7 @@ class Block:
 def coil_diameters():
     """Outer diameter of every kind of coil, in um."""
     result = sizing.plan(**sizing.DESIGN)
-    return {name: outer * 1e6 for name, _, _, outer, _ in result["coils"]}
+    return {name: outer * 1e6 for name, _, _, outer, _, _ in result["coils"]}
 
 
 def gap(first, second):
@@ -178,6 +217,47 @@ def place(sizes):
     return lines + below
 
 
+def end_boxes(end, blocks, cells):
+    """Boxes of one end of a wire in the placement: the port's shape and its block's outline.
+
+    A coil is its own port, the square around its octagon.
+    """
+    name, _, port = end.partition(":")
+    block = next((block for block in blocks if block.name == name), None)
+    if block is None:
+        raise ValueError(f"no block {name} in the placement")
+    if not port:
+        return block.box, block.box
+    pins = cells[block.cell]["pins"]
+    if port not in pins:
+        raise ValueError(f"{block.cell} has no port {port}")
+    left, bottom = cells[block.cell]["box"][:2]
+    x1, y1, x2, y2 = pins[port]
+    return (x1 - left + block.x, y1 - bottom + block.y, x2 - left + block.x, y2 - bottom + block.y), block.box
+
+
+def wire_length(first, second):
+    """Manhattan length of a wire between the nearest points of two boxes."""
+    (ax1, ay1, ax2, ay2), (bx1, by1, bx2, by2) = first, second
+    return max(bx1 - ax2, ax1 - bx2, 0.0) + max(by1 - ay2, ay1 - by2, 0.0)
+
+
+def wire_loads(blocks, cells, nets):
+    """Length in um, of it the length over cells, and capacitance in F of every net's wires."""
+    loads = {}
+    for net, wires in nets.items():
+        length = over = 0.0
+        for first, second in wires:
+            (first_port, first_block), (second_port, second_block) = (end_boxes(first, blocks, cells),
+                                                                      end_boxes(second, blocks, cells))
+            between = wire_length(first_block, second_block)
+            total = wire_length(first_port, second_port)
+            length += total
+            over += total - between
+        loads[net] = (length, over, (length - over) * WIRE_F_PER_UM + over * WIRE_OVER_CELL_F_PER_UM)
+    return loads
+
+
 def check(blocks):
     """Every pair of blocks keeps its gap in x or in y."""
     problems = []
@@ -236,6 +316,13 @@ def report(blocks, cells):
     mim = sum(polygon_area([[tuple(point) for point in contour] for contour in polygon])
               for block in placed for polygon in cells[block.cell]["shapes"].get("MIM", []))
     print(f"MIM of all cells: {mim:.0f} um2")
+
+    # wire loads
+    print(f"wire loads, TopMetal2 {WIRE_WIDTH:g} um wide, {WIRE_F_PER_UM * 1e18:.1f} aF/um to substrate, "
+          f"{WIRE_OVER_CELL_F_PER_UM * 1e18:.1f} aF/um over a cell")
+    print(f"{'net':8s} {'length (um)':>12s} {'over cells':>11s} {'C (fF)':>8s}")
+    for net, (length, over, capacitance) in wire_loads(blocks, cells, line_nets()).items():
+        print(f"{net:8s} {length:12.1f} {over:11.1f} {capacitance * 1e15:8.2f}")
 
 
 def draw(blocks, cells, target):

@@ -20,7 +20,8 @@ PORT_OHM = 50.0
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 CELL_FIGURES = ("icell_a", "termination_ohm", "bias_feed_ohm", "collector_termination_ohm", "line_feed_ohm",
                 "y11_re", "y11_im", "y21_re", "y21_im", "base_padding_f", "collector_padding_f", "end_padding_f",
-                "arm_f", "dc_block_f", "top_plate_f", "bottom_plate_f", "base_bypass_f", "supply_bypass_f")
+                "arm_f", "dc_block_f", "top_plate_f", "bottom_plate_f", "base_bypass_f", "supply_bypass_f",
+                "parasitic_scale")
 
 
 class BenchError(Exception):
@@ -164,7 +165,8 @@ def ladder_from(values, temperature_c):
                        supply_bypass_f=values["supply_bypass_f"], termination_ohm=values["termination_ohm"],
                        bias_feed_ohm=values["bias_feed_ohm"],
                        collector_termination_ohm=values["collector_termination_ohm"],
-                       line_feed_ohm=values["line_feed_ohm"], temperature_k=temperature_c + 273.15)
+                       line_feed_ohm=values["line_feed_ohm"], parasitic_scale=values["parasitic_scale"],
+                       temperature_k=temperature_c + 273.15)
 
 
 def cell_model(folder, text, temperature_c):

@@ -1,5 +1,6 @@
 """Lossy-line model of the amplifier"""
 
+import functools
 import math
 from dataclasses import dataclass, field, fields
 
@@ -113,6 +114,13 @@ def _design_section():
     return inductance, capacitance
 
 
+def _placement_wires():
+    """Wire load of each net at the typical corner, from the placement (make placement-png)."""
+    return {"b0": 1.25e-15, "g1": 12.26e-15, "g2": 12.77e-15, "g3": 12.77e-15, "g4": 12.43e-15,
+            "gm": 25.16e-15, "gmx": 7.21e-15, "d0": 13.10e-15, "c1": 10.16e-15, "c2": 10.81e-15,
+            "c3": 10.81e-15, "c4": 10.63e-15, "d5": 3.12e-15, "vb1": 96.35e-15, "vccs": 37.29e-15}
+
+
 @dataclass
 class Ladder:
     """Passive part of the amplifier as designed: lines, terminations, padding, DC blocks, the bias
@@ -128,6 +136,12 @@ class Ladder:
     arm_f: float = 76e-15
     coil_q: float = 10.0
     coil_q_hz: float = 10e9
+    coil_turns: float = sizing.DESIGN["turns"]
+    coil_width_m: float = sizing.DESIGN["width"]
+    coil_spacing_m: float = sizing.DESIGN["spacing"]
+    wire_f: dict = field(default_factory=_placement_wires)
+    # the cap corner's factor on wire loads and the coils' oxide
+    parasitic_scale: float = 1.0
     base_padding_f: tuple = (80e-15, 140e-15, 140e-15, 140e-15)
     collector_padding_f: tuple = (210e-15, 210e-15, 210e-15, 80e-15)
     termination_ohm: float = 50.0
@@ -154,6 +168,21 @@ class Ladder:
     def __post_init__(self):
         if len(self.base_padding_f) != self.cells or len(self.collector_padding_f) != self.cells:
             raise ValueError(f"padding must list one value for each of the {self.cells} cells")
+
+        unknown = sorted(set(self.wire_f) - set(_nodes(self)))
+        if unknown:
+            raise ValueError(f"wire load on {unknown[0]}, which is no node of the model")
+
+    def coil_f(self, inductance):
+        """Oxide capacitance of the octagonal coil of this inductance."""
+        return self.parasitic_scale * _coil_oxide(inductance, self.coil_turns, self.coil_width_m,
+                                                  self.coil_spacing_m)
+
+
+@functools.lru_cache(maxsize=None)
+def _coil_oxide(inductance, turns, width, spacing):
+    outer, _ = sizing.coil_outer(inductance, turns, width, spacing)
+    return sizing.coil_capacitance(turns, outer, width, spacing)
 
 
 class Network:
@@ -199,14 +228,16 @@ def _build(ladder, cell, frequency):
     n = ladder.cells
     half, _, arm_l = sizing.m_derived_half(ladder.section_h, ladder.section_f, ladder.m)
 
+    def capacitor(first, second, capacitance):
+        net.admittance(first, second, 1j * omega * capacitance)
+
     def coil(first, second, inductance):
         value = _coil(ladder, inductance, omega)
         net.admittance(first, second, value)
         # a coil's noise current, referred across its terminals, is 4kT Re(y)
         thermal.append((first, second, value.real))
-
-    def capacitor(first, second, capacitance):
-        net.admittance(first, second, 1j * omega * capacitance)
+        capacitor(first, None, ladder.coil_f(inductance) / 2)
+        capacitor(second, None, ladder.coil_f(inductance) / 2)
 
     def resistor(first, second, ohms):
         net.admittance(first, second, 1.0 / ohms)
@@ -259,6 +290,10 @@ def _build(ladder, cell, frequency):
     capacitor("d5", "rfout", ladder.dc_block_f)
     capacitor("d5", None, ladder.top_plate_f)
     capacitor("rfout", None, ladder.bottom_plate_f)
+
+    # wire loads
+    for node, capacitance in ladder.wire_f.items():
+        capacitor(node, None, ladder.parasitic_scale * capacitance)
 
     # taps: padding and the cells
     y11, y12, y21, y22 = cell.y(frequency)

@@ -10,6 +10,12 @@ MU0 = 4e-7 * math.pi
 K1_OCTAGONAL = 2.25
 K2_OCTAGONAL = 3.55
 
+# TopMetal2 to substrate, F/m2 and F/m of edge
+# These are the nominal figures of the kit's Magic extraction rules. The coils and the line's wires
+# are drawn on TopMetal2, and their loads are netlisted as cparasitic, which follows the cap corner.
+TOPMETAL2_AREA_F = 3.233e-18 / 1e-12
+TOPMETAL2_FRINGE_F = 31.175e-18 / 1e-6
+
 
 def _require(**values):
     for name, value in values.items():
@@ -94,6 +100,29 @@ def coil_outer(inductance=None, turns=None, width=None, spacing=None, k1=K1_OCTA
     return high, high - track
 
 
+def octagon_perimeter(diameter=None):
+    """Perimeter of a regular octagon of the given width across its flats."""
+    _require(diameter=diameter)
+    return 8.0 * diameter * math.tan(math.pi / 8.0)
+
+
+def coil_capacitance(turns=None, outer=None, width=None, spacing=None,
+                     area_f=TOPMETAL2_AREA_F, fringe_f=TOPMETAL2_FRINGE_F):
+    """Capacitance to substrate of an octagonal spiral, from its track's area and its outline's fringe.
+
+    The neighbouring turns face each other across a gap far narrower than their height over the
+    substrate, so only the spiral's outer and inner edges are given fringe.
+    """
+    _require(turns=turns, outer=outer, width=width, spacing=spacing, area_f=area_f, fringe_f=fringe_f)
+    inner = outer - 2.0 * turns * width - 2.0 * (turns - 1.0) * spacing
+    if inner <= 0:
+        raise ValueError(f"a spiral of {turns} turns does not fit in {outer!r} m")
+    pitch = width + spacing
+    track = sum(octagon_perimeter(outer - width - 2.0 * turn * pitch) for turn in range(math.ceil(turns)))
+    outline = octagon_perimeter(outer) + octagon_perimeter(inner)
+    return area_f * width * track + fringe_f * outline
+
+
 # the macro's lines and coils
 DESIGN = {"z0": 50.0, "fc": 25e9, "cells": 4, "a0": 3.8, "m": 0.6, "q": 10.0, "q_frequency": 10e9,
           "turns": 2.0, "width": 5e-6, "spacing": 2e-6}
@@ -111,7 +140,8 @@ def plan(z0, fc, cells, a0, m, q, q_frequency, turns, width, spacing):
     rows = []
     for name, value in coils.items():
         outer, inner = coil_outer(value, turns, width, spacing)
-        rows.append((name, value, coil_resistance(value, q, q_frequency), outer, inner))
+        rows.append((name, value, coil_resistance(value, q, q_frequency), outer, inner,
+                     coil_capacitance(turns, outer, width, spacing)))
     return {
         "inductance": inductance,
         "capacitance": capacitance,
@@ -154,9 +184,11 @@ def main(argv=None):
 
     # print the coil table
     print(f"coils, octagonal, {args.turns:g} turns, {args.width * 1e6:g} um track, {args.spacing * 1e6:g} um gap")
-    print("  coil       L (nH)   R (ohm)   dout (um)   din (um)")
-    for name, value, resistance, outer, inner in result["coils"]:
-        print(f"  {name:9s} {value * 1e9:7.4f}  {resistance:8.3f}   {outer * 1e6:9.1f}  {inner * 1e6:9.1f}")
+    print("  coil       L (nH)   R (ohm)   dout (um)   din (um)   C (fF)")
+    for name, value, resistance, outer, inner, capacitance in result["coils"]:
+        print(f"  {name:9s} {value * 1e9:7.4f}  {resistance:8.3f}   {outer * 1e6:9.1f}  {inner * 1e6:9.1f}"
+              f"  {capacitance * 1e15:7.2f}")
+    print("  C is to substrate on TopMetal2, half at each end")
     return 0
 
 

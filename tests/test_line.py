@@ -25,7 +25,7 @@ def bare_cell(gm=0.03):
 def open_blocks(**values):
     """DC blocks and bypasses made ideal, and nothing on the ports or the terminations but the lines."""
     settings = dict(dc_block_f=1.0, base_bypass_f=1.0, supply_bypass_f=1.0, bottom_plate_f=0.0, top_plate_f=0.0,
-                    line_feed_ohm=math.inf, output_loss_f=0.0)
+                    line_feed_ohm=math.inf, output_loss_f=0.0, parasitic_scale=0.0)
     settings.update(values)
     return line.Ladder(**settings)
 
@@ -116,6 +116,30 @@ def test_padding_must_match_the_cell_count():
         line.Ladder(base_padding_f=(135e-15,) * 3)
 
 
+def test_wire_load_counts_as_padding_on_its_tap():
+    print("20 fF moved from the padding of g2 to its wire, 6 and 12 GHz")
+    padded = line.Ladder(wire_f={}, base_padding_f=(80e-15, 140e-15, 140e-15, 140e-15))
+    wired = line.Ladder(wire_f={"g2": 20e-15}, base_padding_f=(80e-15, 120e-15, 140e-15, 140e-15))
+    cell = line.Cell(**CELL)
+    assert np.allclose(line.analyse(wired, cell, [6e9, 12e9])[0], line.analyse(padded, cell, [6e9, 12e9])[0])
+    with pytest.raises(ValueError, match="no node of the model"):
+        line.Ladder(wire_f={"g5": 20e-15})
+
+
+def test_coil_oxide_is_split_half_to_each_end():
+    print("node admittances with and without the coils' oxide, 10 GHz")
+    frequency = 10e9
+    omega = 2 * math.pi * frequency
+    bare, _ = line._build(line.Ladder(wire_f={}, parasitic_scale=0.0), line.Cell(**CELL), frequency)
+    oxide, _ = line._build(line.Ladder(wire_f={}, parasitic_scale=1.1), line.Cell(**CELL), frequency)
+    added = np.diag(oxide.matrix - bare.matrix).imag / omega
+    section, half = line.Ladder().section_h, line.Ladder().section_h / 2
+    assert added[oxide.index["g2"]] == pytest.approx(1.1 * 26.55e-15, rel=0.002)
+    assert added[oxide.index["b0"]] == pytest.approx(1.1 * 16.14e-15 / 2, rel=0.002)
+    assert line.Ladder().coil_f(section) == pytest.approx(26.55e-15, rel=0.002)
+    assert line.Ladder().coil_f(half) == pytest.approx(16.14e-15, rel=0.002)
+
+
 def tabulate(cell, frequency):
     admittance = np.array([np.reshape(cell.y(f), (2, 2)) for f in frequency])
     return line.TabulatedCell(frequency, admittance, np.array([cell.noise(f) for f in frequency]))
@@ -155,7 +179,7 @@ def test_tabulated_cell_refuses_a_garbled_table_or_a_point_outside_it():
 def test_correlated_cell_noise_that_cancels_at_the_output_adds_nothing():
     print("one cell whose base and collector noise cancel at the output, at 6 GHz")
     frequency = 6e9
-    ladder = line.Ladder(cells=1, base_padding_f=(135e-15,), collector_padding_f=(205e-15,))
+    ladder = line.Ladder(cells=1, base_padding_f=(135e-15,), collector_padding_f=(205e-15,), wire_f={})
     known = line.Cell(**CELL)
     y = np.reshape(known.y(frequency), (2, 2))
     net, _ = line._build(ladder, known, frequency)

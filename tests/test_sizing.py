@@ -66,6 +66,21 @@ def test_coil_outer_meets_its_inductance():
     assert outer - inner == pytest.approx(2 * 2 * 5e-6 + 2 * 2e-6)
 
 
+def test_coil_capacitance_of_one_turn_by_hand():
+    # one turn, 100 um outer, 10 um track: 80 um inner, track centre line 90 um across the flats
+    side = 2 * math.tan(math.pi / 8)
+    area = 10 * 4 * side * 90
+    outline = 4 * side * (100 + 80)
+    expected = 3.233e-18 * area + 31.175e-18 * outline
+    assert expected == pytest.approx(28.24e-15, rel=0.001)
+    assert sizing.coil_capacitance(1, 100e-6, 10e-6, 2e-6) == pytest.approx(expected, rel=1e-9)
+
+
+def test_coil_capacitance_of_the_section_coil():
+    outer, _ = sizing.coil_outer(0.6366e-9, 2, 5e-6, 2e-6)
+    assert sizing.coil_capacitance(2, outer, 5e-6, 2e-6) == pytest.approx(26.55e-15, rel=0.002)
+
+
 @pytest.mark.parametrize("call", [
     lambda: sizing.section_lc(50.0, None),
     lambda: sizing.section_lc(None, 25e9),
@@ -73,6 +88,7 @@ def test_coil_outer_meets_its_inductance():
     lambda: sizing.wheeler(2, None, 60e-6),
     lambda: sizing.section_lc(50.0, "fast"),
     lambda: sizing.section_lc(50.0, -25e9),
+    lambda: sizing.coil_capacitance(2, None, 5e-6, 2e-6),
 ])
 def test_missing_or_garbled_input_is_rejected(call):
     with pytest.raises(ValueError, match="missing input|not a number|must be positive"):
