@@ -1,4 +1,4 @@
 * Base tap padding
 .subckt base_padding tap vss
-XC tap vss cap_cmim w=9.52u l=9.52u m=1         ; 138 fF, tap to 255 fF with the gain cell's base
+XC tap vss cap_cmim w=6.83u l=6.83u m=1         ; 71 fF, base tap to 232 fF with the cell, wire and coils
 .ends base_padding

@@ -1,4 +1,4 @@
 * Collector tap padding
 .subckt collector_padding tap vss
-XC tap vss cap_cmim w=11.69u l=11.69u m=1       ; 207 fF, tap to 255 fF with the gain cell's collector
+XC tap vss cap_cmim w=10.79u l=10.79u m=1       ; 176 fF, collector tap to 262 fF with the cell, wire and coils
 .ends collector_padding

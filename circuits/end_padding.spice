@@ -1,4 +1,4 @@
 * End tap padding
 .subckt end_padding tap vss
-XC tap vss cap_cmim w=7.17u l=7.17u m=1         ; 79 fF, lighter to offset a DC block's bottom plate
+XC tap vss cap_cmim w=2.96u l=2.96u m=1         ; 14 fF, lighter to offset a line end's DC block plate, wire and coils
 .ends end_padding

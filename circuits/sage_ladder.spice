@@ -52,20 +52,20 @@ XOUT d5 rfout vss dc_block
 * TopMetal2 5 um wide over substrate (78.5 aF/um) and over the cells (154.3 aF/um), nominal figures
 * of the kit's Magic extraction rules, with the lengths of the placement (make placement-png).
 XWB0 b0 vss cparasitic c=1.25f
-XWG1 g1 vss cparasitic c=12.26f
-XWG2 g2 vss cparasitic c=12.77f
-XWG3 g3 vss cparasitic c=12.77f
-XWG4 g4 vss cparasitic c=12.43f
+XWG1 g1 vss cparasitic c=12.51f
+XWG2 g2 vss cparasitic c=12.98f
+XWG3 g3 vss cparasitic c=12.98f
+XWG4 g4 vss cparasitic c=12.57f
 XWGM gm vss cparasitic c=25.16f
 XWGMX gmx vss cparasitic c=7.21f
 XWD0 d0 vss cparasitic c=13.10f
-XWC1 c1 vss cparasitic c=10.16f
-XWC2 c2 vss cparasitic c=10.81f
-XWC3 c3 vss cparasitic c=10.81f
-XWC4 c4 vss cparasitic c=10.63f
+XWC1 c1 vss cparasitic c=10.28f
+XWC2 c2 vss cparasitic c=10.93f
+XWC3 c3 vss cparasitic c=10.93f
+XWC4 c4 vss cparasitic c=10.88f
 XWD5 d5 vss cparasitic c=3.12f
-XWVB2 vb2 vss cparasitic c=176.31f
-XWVB1 vb1 vss cparasitic c=96.35f
-XWIREFM irefm vss cparasitic c=66.54f
-XWVCCS vccs vss cparasitic c=37.29f
+XWVB2 vb2 vss cparasitic c=175.49f
+XWVB1 vb1 vss cparasitic c=95.88f
+XWIREFM irefm vss cparasitic c=66.08f
+XWVCCS vccs vss cparasitic c=36.83f
 .ends sage_ladder

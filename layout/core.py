@@ -1059,9 +1059,9 @@ CELLS = {
     "gain_cell": draw_gain_cell, "bias_mirror": draw_bias_mirror, "pd_switch": draw_pd_switch,
     "dc_block": draw_dc_block, "supply_decoupling": draw_supply_decoupling,
     "base_termination": draw_base_termination, "collector_termination": draw_collector_termination,
-    "base_padding": lambda layout: draw_padding(layout, "base_padding", 9.52),
-    "collector_padding": lambda layout: draw_padding(layout, "collector_padding", 11.69),
-    "end_padding": lambda layout: draw_padding(layout, "end_padding", 7.17),
+    "base_padding": lambda layout: draw_padding(layout, "base_padding", 6.83),
+    "collector_padding": lambda layout: draw_padding(layout, "collector_padding", 10.79),
+    "end_padding": lambda layout: draw_padding(layout, "end_padding", 2.96),
     "output_loss": draw_output_loss,
 }
 

@@ -116,9 +116,9 @@ def _design_section():
 
 def _placement_wires():
     """Wire load of each net at the typical corner, from the placement (make placement-png)."""
-    return {"b0": 1.25e-15, "g1": 12.26e-15, "g2": 12.77e-15, "g3": 12.77e-15, "g4": 12.43e-15,
-            "gm": 25.16e-15, "gmx": 7.21e-15, "d0": 13.10e-15, "c1": 10.16e-15, "c2": 10.81e-15,
-            "c3": 10.81e-15, "c4": 10.63e-15, "d5": 3.12e-15, "vb1": 96.35e-15, "vccs": 37.29e-15}
+    return {"b0": 1.25e-15, "g1": 12.51e-15, "g2": 12.98e-15, "g3": 12.98e-15, "g4": 12.57e-15,
+            "gm": 25.16e-15, "gmx": 7.21e-15, "d0": 13.10e-15, "c1": 10.28e-15, "c2": 10.93e-15,
+            "c3": 10.93e-15, "c4": 10.88e-15, "d5": 3.12e-15, "vb1": 95.88e-15, "vccs": 36.83e-15}
 
 
 @dataclass

@@ -1,6 +1,7 @@
 """Lossy-line model and its bench"""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -363,3 +364,13 @@ def test_environment_names_the_missing_variable(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(bench.BenchError, match="SIGNOFF_NETLIST is not set"):
         bench.environment()
+
+
+def test_model_wires_are_those_of_the_top_level():
+    print("wire loads of the line model against the cparasitic lines of circuits/sage_ladder.spice")
+    netlist = (ROOT / "circuits/sage_ladder.spice").read_text()
+    loads = {node: float(value) * 1e-15
+             for node, value in re.findall(r"^XW\w+ (\w+) vss cparasitic c=([0-9.]+)f", netlist, flags=re.M)}
+    model = line.Ladder().wire_f
+    assert model == pytest.approx({node: loads[node] for node in model})
+    assert set(loads) - set(model) == {"vb2", "irefm"}
