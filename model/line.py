@@ -142,8 +142,8 @@ class Ladder:
     wire_f: dict = field(default_factory=_placement_wires)
     # the cap corner's factor on wire loads and the coils' oxide
     parasitic_scale: float = 1.0
-    base_padding_f: tuple = (80e-15, 140e-15, 140e-15, 140e-15)
-    collector_padding_f: tuple = (210e-15, 210e-15, 210e-15, 80e-15)
+    base_padding_f: tuple = (14e-15, 73e-15, 73e-15, 73e-15)
+    collector_padding_f: tuple = (179e-15, 179e-15, 179e-15, 14e-15)
     termination_ohm: float = 50.0
     collector_termination_ohm: float = 50.0
     line_feed_ohm: float = 800.0

@@ -206,13 +206,13 @@ below (the CI run named under Results).
 | base_termination | circuits/base_termination.spice | 50 ohm rppd to vb1f, 30 pF from vb1f to vss, 100 ohm feed from vb1, the m-derived shunt's 76 fF MIM | 27,278 |
 | collector_termination | circuits/collector_termination.spice | 50 ohm rppd from vccs to d0, drawn as the base termination's, 800 ohm vb2 feed from d0, 8 pF from vb2 to vccs | 7,661 |
 | dc_block | circuits/dc_block.spice | 20 pF in three MIMs, used at rfin and rfout | 14,557 |
-| base_padding | circuits/base_padding.spice | 138 fF MIM on taps g2 to g4 | 146 |
-| collector_padding | circuits/collector_padding.spice | 207 fF MIM on taps c1 to c3 | 204 |
-| end_padding | circuits/end_padding.spice | 79 fF MIM on taps g1 and c4 | 95 |
+| base_padding | circuits/base_padding.spice | 71 fF MIM on taps g2 to g4 | 146 |
+| collector_padding | circuits/collector_padding.spice | 176 fF MIM on taps c1 to c3 | 204 |
+| end_padding | circuits/end_padding.spice | 14 fF MIM on taps g1 and c4 | 95 |
 | output_loss | circuits/output_loss.spice | 150 ohm and 25 fF from d5 to vss, the loss above the band | 83 |
 | supply_decoupling | circuits/supply_decoupling.spice | 100 pF on vccs and 20 pF on vcc | 88,682 |
-| coil | circuits/coil.spice | L with series R for Q 10 at 10 GHz | model, not drawn |
-| sage_ladder | circuits/sage_ladder.spice | the 11 coils, the 20 cell instances and the pins, with no device of the kit | top, not drawn |
+| coil | circuits/coil.spice | L with series R for Q 10 at 10 GHz, its oxide capacitance half at each end | model, not drawn |
+| sage_ladder | circuits/sage_ladder.spice | the 11 coils, the 20 cell instances, the pins and the wire loads (the kit's `cparasitic`) | top, not drawn |
 
 ### Area
 
@@ -238,10 +238,53 @@ chip.
 ![bias_mirror](doc/bias_mirror_layout.png)
 ![pd_switch](doc/pd_switch_layout.png)
 
-The line values come from `python3 model/sizing.py` (0.637 nH and 255 fF a section). Each tap is
-padded to 255 fF with the drawn cell's 116 fF input or 45 fF output capacitance, and the padding
-cells' own 2 to 3 fF of wiring. The first base tap and the last collector tap are padded lighter, to
-take up the DC blocks' plates (116 fF on the bottom plate, 20 fF on the top plate).
+The line values come from `python3 model/sizing.py` (0.637 nH and 255 fF a section). Each tap
+holds the drawn cell's 121 fF input or 47 fF output capacitance (at 6 GHz), its padding with the
+padding cell's own 1 to 3 fF of wiring, its wire load and half of each neighbouring coil's
+capacitance. The first base tap and the last collector tap are padded lighter, to take up the DC
+blocks' plates (116 fF on the bottom plate, 20 fF on the top plate) and the load of the line ends.
+
+The padding was set on the `sparam` bench at typical rather than to 255 fF a tap, because the line
+ends carry load that no tap padding removes: 36 fF on gm, where the wire to the base termination
+crosses that cell to its port, and 21 fF on d0. At 255 fF on every tap, S21 flatness and S22 were
+as before but the group delay variation rose by 1 ps. The base taps were therefore lightened to
+232 fF and the collector taps set at 262 fF, which holds every small-signal figure at typical at
+least as well as before the loads were added.
+
+### Wire loads and coil capacitance
+
+The top level carries a `cparasitic` on each net that crosses the placement, so the loads follow the
+cap corner. `make placement-png` prints each net's wire length and load. A wire is taken as TopMetal2,
+5 um wide, from the nearest edge of a coil or of the shape under a cell's port label to the other
+end, at 78.5 aF/um over the substrate and 154.3 aF/um over a cell. These are the nominal figures of
+the kit's Magic extraction rules (TopMetal2 to substrate and to TopMetal1).
+
+| Net | Wire (um) | Load (fF) |
+|---|---|---|
+| b0 | 16 | 1.3 |
+| g1 to g4 | 136 to 143 | 12.5 to 13.0 |
+| gm | 173 | 25.2 |
+| gmx | 55 | 7.2 |
+| d0 | 93 | 13.1 |
+| c1 to c4 | 118 to 127 | 10.3 to 10.9 |
+| d5 | 33 | 3.1 |
+| vb2 | 1,708 | 175 |
+| vb1 | 991 | 96 |
+| irefm | 793 | 66 |
+| vccs | 408 | 37 |
+
+The nets from the macro's pins are not placed and carry no load. Each coil's capacitance to the
+substrate is the TopMetal2 area of its track (3.233 aF/um2) and the fringe of its outer and inner
+outline (31.175 aF/um), because its turns are 2 um apart, far closer than their height over the
+substrate. `python3 model/sizing.py` prints it, and half of it is put at each end. The underpass is
+left out.
+
+| Coil | L (nH) | C (fF) |
+|---|---|---|
+| section | 0.637 | 26.6 |
+| half | 0.318 | 16.1 |
+| base line's end | 0.509 | 22.5 |
+| m-derived arm | 0.340 | 16.9 |
 
 ### The cascode in every mode
 
