@@ -371,3 +371,29 @@ dummy's npn13G2 named at the first time point), though the same deck converged o
 extraction of the same layout, whose header came out with its pieces in another order. The deck
 now raises gmin to 100 pS. The failing run's netlist, simulated by hand with that option, then
 converges and runs to its end in 390 s, and the CI run of commit 4f5710d passes.
+
+Saving fewer nodes did not shorten the transients
+-------------------------------------------------
+
+The stress, entry, sequence and lost-reference decks wrote every node of the extracted macro, about
+1 GB a run. They now save the npn13G2 terminals and the nets their figures read, from a list that
+``benches/measure.py saves`` writes from the run's own netlist. ``entry`` at typical gave the same
+figures, but took no less time, because the solver and not the output sets its cost. A profile of
+the first 60 ns of ``entry`` at typical (one thread, by hand, not kept) took 50 s on the extracted
+cells, 35 s with pd_switch extracted with capacitance only and 17 s with pd_switch as its schematic:
+the header's 180 fingers and the 1,500 resistors of its vcc and vccs nets set most of the cost. At
+the configuration's reltol of 1e-4 one time step in seven was rejected. The long transients now run
+at SPICE's default reltol of 1e-3, which gave the same ``entry`` and ``stress`` figures within 1 mV
+at typical. ``power`` and ``powerdown_float``, whose circuits are quiet, now take 0.2 ns and 1 ns
+steps in place of 20 ps and 100 ps, with the same figures within 0.2 nA and 0.01 mW.
+
+Model fault candidates too small to see
+---------------------------------------
+
+A planted slip in the top level must move the line model's figure past a model row. The arm coil of
+the m-derived section at the half-section value, the same coil ten times too large, the last
+collector half coil at a full section's value and a collector tap given the end padding all moved
+``model_band_agreement`` to 0.32 to 0.47 dB at typical, under its 0.5 dB limit, because the line
+spreads a local error over its four cells. The third cell's collector netlisted on the second tap
+moves it to 1.05 dB at typical and 0.82 to 1.05 dB at every corner, and it is the planted fault
+``cell_tap_swap``.
