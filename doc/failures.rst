@@ -393,7 +393,8 @@ Model fault candidates too small to see
 A planted slip in the top level must move the line model's figure past a model row. The arm coil of
 the m-derived section at the half-section value, the same coil ten times too large, the last
 collector half coil at a full section's value and a collector tap given the end padding all moved
-``model_band_agreement`` to 0.32 to 0.47 dB at typical, under its 0.5 dB limit, because the line
+``model_band_agreement`` to 0.32 to 0.47 dB at typical (``model`` bench before the wire loads were
+added, extracted cells), under its 0.5 dB limit, because the line
 spreads a local error over its four cells. The third cell's collector netlisted on the second tap
-moves it to 1.05 dB at typical and 0.82 to 1.05 dB at every corner, and it is the planted fault
+moves it to 1.05 dB at typical, and to 0.82 to 1.05 dB over the three corners with the wire loads, and it is the planted fault
 ``cell_tap_swap``.
