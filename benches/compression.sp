@@ -12,8 +12,20 @@ Iref refsup iref 200u
 Dref iref refsup compliance
 Cpin iref 0 20p
 
-* 6 GHz tone from 50 ohm, amplitude set in the sweep
-Vs src 0 dc 0 sin(0 10m 6g)
+* 6 GHz tone from 50 ohm, stepped through the available input powers
+* Each step lasts 1.5 ns, nine whole periods, and changes within 1 ps of a zero crossing of the
+* tone. The measurement finds the steps in the source's own amplitude and reads the gain over
+* the second half of each.
+.func available(dbm) {sqrt(8 * 50 * 1e-3 * pow(10, dbm / 10))}
+Venvelope envelope 0 pwl(
++ 0       {available(-30)} 1.4995n {available(-30)}
++ 1.5005n {available(-20)} 2.9995n {available(-20)}
++ 3.0005n {available(-14)} 4.4995n {available(-14)}
++ 4.5005n {available(-10)} 5.9995n {available(-10)}
++ 6.0005n {available(-8)}  7.4995n {available(-8)}
++ 7.5005n {available(-6)}  8.9995n {available(-6)}
++ 9.0005n {available(-4)})
+Bsource src 0 v = v(envelope) * sin(2 * pi * 6e9 * time)
 Rs src rfin 50
 Rl rfout 0 50
 
@@ -23,16 +35,8 @@ XDUT rfin rfout iref vcc pd 0 sage_ladder
 .control
 set wr_singlescale
 set wr_vecnames
-save rfout
-
-* sweep the available input power
-foreach pin -30 -26 -22 -18 -16 -14 -12 -10 -8 -6 -4 -2
-  let amplitude = sqrt(8 * 50 * 1e-3 * 10^($pin / 10))
-  alter @Vs[sin] = [ 0 $&amplitude 6g ]
-  tran 2p 5n 0 2p
-  set file = compression{$pin}.txt
-  wrdata $file v(rfout)
-  destroy all
-end
+save rfout src
+tran 2p 10.5n 0 2p
+wrdata compression.txt v(rfout) v(src)
 .endc
 .end

@@ -88,10 +88,35 @@ def vector(vectors, name):
 # band helpers
 
 def band(frequency, low, high):
-    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    """The points from low to high, which must both lie on the grid."""
+    for edge in (low, high):
+        if not np.any(np.isclose(frequency, edge, rtol=1e-6, atol=0)):
+            raise MeasureError(f"no point at the band edge {edge:g} Hz")
+    inside = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
     if inside.sum() < 2:
         raise MeasureError(f"fewer than two points from {low:g} to {high:g} Hz")
     return inside
+
+
+def join_sweeps(*tables):
+    """One table of rising frequency from several sweeps of the same vectors. Where two sweeps hold
+    the same frequency, the earlier table's point is kept, because near-equal points would spoil
+    a derivative such as the group delay."""
+    if not tables:
+        raise MeasureError("no sweep to join")
+    names = set(tables[0])
+    if "frequency" not in names or any(set(table) != names for table in tables[1:]):
+        raise MeasureError("the sweeps hold different vectors")
+    joined = {name: np.concatenate([table[name] for table in tables]) for name in names}
+    source = np.concatenate([np.full(len(table["frequency"]), index) for index, table in enumerate(tables)])
+    frequency = joined["frequency"].real
+    keep = []
+    for index in np.argsort(frequency, kind="stable"):
+        if not keep or not math.isclose(frequency[index], frequency[keep[-1]], rel_tol=1e-6):
+            keep.append(index)
+        elif source[index] < source[keep[-1]]:
+            keep[-1] = index
+    return {name: values[keep] for name, values in joined.items()}
 
 
 def db(value):
@@ -249,6 +274,31 @@ def compression_point(input_dbm, gain_db, drop_db=1.0):
         raise MeasureError("the first point is already compressed")
     fraction = (gain_db[index - 1] - target) / (gain_db[index - 1] - gain_db[index])
     return input_dbm[index - 1] + fraction * (input_dbm[index] - input_dbm[index - 1])
+
+
+def stepped_gain(time, source, output, frequency, least_periods=6, tolerance=0.01):
+    """Available input power (dBm) and gain (dB) of each step of a tone from a 50 ohm source whose
+    amplitude is held in steps of whole periods, rising from the first. Each step's amplitudes are
+    taken over its second half, after the amplifier has settled to it."""
+    _, driven = tone_envelope(time, source, frequency, time[0], time[-1])
+    _, received = tone_envelope(time, output, frequency, time[0], time[-1])
+    steps, first = [], 0
+    for index in range(1, driven.size + 1):
+        if index == driven.size or abs(driven[index] - driven[first]) > tolerance * driven[first]:
+            steps.append((first, index))
+            first = index
+    powers, gains = [], []
+    for first, end in steps:
+        if end - first < least_periods:
+            raise MeasureError(f"a step of {end - first} periods at {time[0] + first / frequency:g} s "
+                               f"is shorter than {least_periods}")
+        settled = slice(end - (end - first) // 2, end)
+        amplitude = driven[settled].mean()
+        if amplitude <= 0:
+            raise MeasureError("a step of the source has no amplitude")
+        powers.append(10 * math.log10(amplitude ** 2 / (8 * 50) / 1e-3))
+        gains.append(20 * math.log10(received[settled].mean() / (amplitude / 2)))
+    return np.array(powers), np.array(gains)
 
 
 def loop_gain(voltage_forward, voltage_return, current_forward, current_return):
@@ -490,7 +540,7 @@ def _print(figures):
 
 
 def bench_sparam(folder):
-    table = read_table(folder / "sparam.txt")
+    table = join_sweeps(read_table(folder / "sparam_band.txt"), read_table(folder / "sparam.txt"))
     frequency = vector(table, "frequency").real
     figures = sparam_figures(frequency, *(vector(table, name) for name in ("s_1_1", "s_2_1", "s_1_2", "s_2_2")))
     devices = [device for device in bipolar_terminals(_circuit_text(folder)) if ".xg" in device[0]]
@@ -558,18 +608,9 @@ def bench_powerdown_float(folder):
 
 
 def bench_compression(folder):
-    runs = []
-    for path in folder.glob("compression*.txt"):
-        table = read_table(path)
-        time, output = vector(table, "time").real, vector(table, "v(rfout)").real
-        power = float(path.stem[len("compression"):])
-        source = math.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))
-        _, amplitude = tone_envelope(time, output, 6e9, time[-1] - 2e-9, time[-1])
-        runs.append((power, 20 * math.log10(amplitude.mean() / (source / 2.0))))
-    if len(runs) < 3:
-        raise MeasureError("fewer than three compression runs")
-    runs.sort()
-    powers, gains = zip(*runs)
+    table = read_table(folder / "compression.txt")
+    powers, gains = stepped_gain(vector(table, "time").real, vector(table, "v(src)").real,
+                                 vector(table, "v(rfout)").real, 6e9)
     _print({"p1db_in_dbm": compression_point(powers, gains), "small_signal_gain_db": gains[0]})
 
 

@@ -28,7 +28,9 @@ XDUT rfin rfout iref vcc pd 0 sage_ladder
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(rfout) Vs dec 50 1g 13g 1
+
+* 1 to 13 GHz in 250 MHz steps, so that 2 and 12 GHz lie on the grid
+noise v(rfout) Vs lin 49 1g 13g 1
 setplot noise1
 wrdata noise.txt inoise_spectrum onoise_spectrum
 .endc

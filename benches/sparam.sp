@@ -30,5 +30,11 @@ write op.raw
 * S-parameters, 10 MHz to just past 60 GHz
 sp dec 100 10meg 61g
 wrdata sparam.txt s_1_1 s_2_1 s_1_2 s_2_2
+
+* band in 62.5 MHz steps
+* The logarithmic grid misses the band's edges (its last point below 12 GHz is 11.749 GHz),
+* so the band figures are taken on this grid joined with it.
+sp lin 185 0.5g 12g
+wrdata sparam_band.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end

@@ -1,6 +1,7 @@
 """Bench measurements"""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -13,7 +14,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-FREQUENCY = np.logspace(7, np.log10(60e9), 400)
+LOGARITHMIC = np.logspace(7, np.log10(60e9), 400)
+LINEAR = np.linspace(0.5e9, 12e9, 185)
+FREQUENCY = np.union1d(LOGARITHMIC, LINEAR)
 
 
 def flat_sparams(gain_db=10.0, s11=0.1, s22=0.2, delay=100e-12):
@@ -47,10 +50,11 @@ def test_sparam_figures_of_a_flat_amplifier():
     assert figures["gd_var_ps"] == pytest.approx(0.0, abs=0.01)
 
 
-@pytest.mark.parametrize("worst_at", [0.6e9, 11e9])
+@pytest.mark.parametrize("worst_at", [0.5e9, 0.625e9, 11e9, 12e9])
 def test_sparam_picks_the_worst_at_either_end(worst_at):
     s11, s21, s12, s22 = flat_sparams()
     dip = np.argmin(np.abs(FREQUENCY - worst_at))
+    assert FREQUENCY[dip] == pytest.approx(worst_at, rel=1e-3)
     s21[dip] *= 10 ** (-2 / 20)
     s11[dip] = 0.5
     figures = measure.sparam_figures(FREQUENCY, s11, s21, s12, s22)
@@ -74,6 +78,53 @@ def test_group_delay_variation_has_its_sign_and_size():
     assert delay[np.argmin(np.abs(FREQUENCY - 6e9))] == pytest.approx(100e-12 + slope * 6e9, rel=0.01)
     s11, _, s12, s22 = flat_sparams()
     assert measure.sparam_figures(FREQUENCY, s11, np.exp(1j * phase), s12, s22)["gd_var_ps"] == pytest.approx(20.0, rel=0.03)
+
+
+@pytest.mark.parametrize("edge", [0.5e9, 1e9, 12e9])
+def test_sparam_fails_without_a_band_edge_on_the_grid(edge):
+    keep = ~np.isclose(FREQUENCY, edge, rtol=1e-6, atol=0)
+    assert keep.sum() == FREQUENCY.size - 1
+    with pytest.raises(MeasureError, match=re.escape(f"band edge {edge:g} Hz")):
+        measure.sparam_figures(FREQUENCY[keep], *(values[keep] for values in flat_sparams()))
+
+
+def test_sparam_on_the_logarithmic_grid_alone_fails():
+    s11, s21, s12, s22 = flat_sparams()
+    on_log = np.isin(FREQUENCY, LOGARITHMIC)
+    with pytest.raises(MeasureError, match="band edge"):
+        measure.sparam_figures(FREQUENCY[on_log], s11[on_log], s21[on_log], s12[on_log], s22[on_log])
+
+
+def test_sparam_sees_s22_at_the_top_edge_that_the_logarithmic_grid_misses():
+    # S22 rises to -8 dB at 12 GHz alone, between the logarithmic points 11.75 and 12.03 GHz
+    s11, s21, s12, s22 = flat_sparams()
+    s22[np.isclose(FREQUENCY, 12e9, rtol=1e-9)] = 10 ** (-8 / 20)
+    assert measure.sparam_figures(FREQUENCY, s11, s21, s12, s22)["s22_max_db"] == pytest.approx(-8.0)
+
+
+def sweep_table(frequency, gain_db=10.0):
+    s21 = 10 ** (gain_db / 20) * np.exp(-2j * np.pi * frequency * 100e-12)
+    return {"frequency": frequency.astype(complex), "s_2_1": s21, "s_1_1": np.full(frequency.size, 0.1 + 0j)}
+
+
+def test_join_sweeps_keeps_one_point_a_frequency_from_the_first_sweep():
+    band = sweep_table(np.array([1e9, 2e9, 3e9]), 12.0)
+    wide = sweep_table(np.array([0.5e9, 1e9 * (1 + 1e-12), 2.5e9, 4e9]), 10.0)
+    joined = measure.join_sweeps(band, wide)
+    assert joined["frequency"].real == pytest.approx([0.5e9, 1e9, 2e9, 2.5e9, 3e9, 4e9])
+    assert measure.db(joined["s_2_1"]) == pytest.approx([10, 12, 12, 10, 12, 10])
+    # in the other order the shared point comes from the other sweep
+    assert measure.db(measure.join_sweeps(wide, band)["s_2_1"])[1] == pytest.approx(10.0)
+
+
+def test_join_sweeps_fails_on_sweeps_of_other_vectors():
+    band = sweep_table(np.array([1e9, 2e9]))
+    wide = sweep_table(np.array([0.5e9, 4e9]))
+    del wide["s_1_1"]
+    with pytest.raises(MeasureError, match="different vectors"):
+        measure.join_sweeps(band, wide)
+    with pytest.raises(MeasureError, match="different vectors"):
+        measure.join_sweeps({"s_2_1": np.ones(2)})
 
 
 def test_sparam_rejects_a_short_sweep():
@@ -100,6 +151,36 @@ def test_noise_figure_counts_the_source_once():
     # three times the source's noise power added gives 6.02 dB, not the 4.77 dB of counting it in the input
     density = np.sqrt(3 * 4 * measure.BOLTZMANN * 290 * 50) * np.ones(2)
     assert measure.noise_figure(np.array([2e9, 6e9]), density) == pytest.approx([6.0206] * 2, abs=1e-3)
+
+
+def write_noise_table(folder, frequency, figure_db):
+    density = np.sqrt((10 ** (np.asarray(figure_db) / 10) - 1) * 4 * measure.BOLTZMANN * 290 * 50)
+    lines = [" frequency inoise_spectrum onoise_spectrum"]
+    lines += [f" {f:.10e} {d:.10e} {2 * d:.10e}" for f, d in zip(frequency, density)]
+    (folder / "noise.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("worst_at", [2e9, 12e9])
+def test_noise_bench_takes_the_worst_at_a_band_edge(monkeypatch, tmp_path, capsys, worst_at):
+    frequency = np.linspace(1e9, 13e9, 49)
+    figure = np.where(np.isclose(frequency, worst_at), 5.2, 4.0)
+    # a worse point outside the band is left out
+    figure[0] = 7.0
+    write_noise_table(tmp_path, frequency, figure)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["noise"]) == 0
+    printed = capsys.readouterr().out
+    assert "nf_max_db = 5.2\n" in printed
+    assert "nf_min_db = 4\n" in printed
+
+
+@pytest.mark.parametrize("edge", [2e9, 12e9])
+def test_noise_bench_fails_without_a_band_edge_on_the_grid(monkeypatch, tmp_path, edge):
+    frequency = np.linspace(1e9, 13e9, 49)
+    frequency = frequency[~np.isclose(frequency, edge)]
+    write_noise_table(tmp_path, frequency, np.full(frequency.size, 4.0))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["noise"]) == 1
 
 
 def test_noise_figure_rejects_a_zero_density():
@@ -175,6 +256,78 @@ def test_compression_point_known_answer():
 def test_compression_point_takes_the_first_crossing():
     powers = [-30, -20, -10, -5, 0]
     assert measure.compression_point(powers, [10.0, 9.0, 9.6, 8.0, 7.0]) == pytest.approx(-20.0)
+
+
+STEP_POWERS = [-30, -20, -14, -10, -8, -6, -4]
+
+
+def compressing_amplifier(power_dbm, gain_db=11.7, p1db_dbm=-7.3):
+    """Gain of an amplifier whose gain falls as the square of the input amplitude."""
+    amplitude = 10 ** (np.asarray(power_dbm, float) / 20)
+    knee = 10 ** (p1db_dbm / 20)
+    return gain_db + 20 * np.log10(1 - (1 - 10 ** (-1 / 20)) * (amplitude / knee) ** 2)
+
+
+def stepped_tone(powers=STEP_POWERS, periods=9, offset=0.0):
+    """Source and output of a stepped 6 GHz tone; the output takes two periods to settle to each step."""
+    frequency, period = 6e9, 1 / 6e9
+    time = np.arange(0, len(powers) * periods * period + 1e-15, 2e-12)
+    step = np.minimum((time / period + offset) // periods, len(powers) - 1).astype(int)
+    source_amplitude = np.sqrt(8 * 50 * 1e-3 * 10 ** (np.asarray(powers, float) / 10))
+    gain = 10 ** (compressing_amplifier(powers) / 20)
+    since = time - (step - offset) * periods * period
+    settle = np.where(since < 2 * period, 0.7, 1.0)
+    source = source_amplitude[step] * np.sin(2 * np.pi * frequency * time)
+    output = -settle * gain[step] * source_amplitude[step] / 2 * np.sin(2 * np.pi * frequency * (time - 150e-12))
+    return time, source, output
+
+
+def test_stepped_gain_known_answer():
+    time, source, output = stepped_tone()
+    powers, gains = measure.stepped_gain(time, source, output, 6e9)
+    assert powers == pytest.approx(STEP_POWERS, abs=0.01)
+    assert gains == pytest.approx(compressing_amplifier(STEP_POWERS), abs=2e-3)
+    # the straight line between -8 and -6 dBm crosses 1 dB down 0.1 dB below the curve's -7.3 dBm
+    assert measure.compression_point(powers, gains) == pytest.approx(-7.40, abs=0.02)
+
+
+def test_stepped_gain_fails_on_a_step_off_the_periods():
+    time, source, output = stepped_tone(offset=0.5)
+    with pytest.raises(MeasureError, match="shorter than"):
+        measure.stepped_gain(time, source, output, 6e9)
+
+
+def write_compression_table(folder, time, source, output):
+    lines = [" time v(rfout) v(src)"] + [f" {t:.10e} {o:.10e} {v:.10e}" for t, v, o in zip(time, source, output)]
+    (folder / "compression.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_compression_bench_prints_its_figures(monkeypatch, tmp_path, capsys):
+    write_compression_table(tmp_path, *stepped_tone())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["compression"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["p1db_in_dbm"]) == pytest.approx(-7.40, abs=0.02)
+    assert float(printed["small_signal_gain_db"]) == pytest.approx(compressing_amplifier(-30), abs=2e-3)
+
+
+def test_compression_bench_fails_on_a_garbled_or_incomplete_table(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time, source, output = stepped_tone()
+    write_compression_table(tmp_path, time, source, output)
+    text = (tmp_path / "compression.txt").read_text().splitlines()
+    text[100] = text[100].replace("e", "x", 1)
+    (tmp_path / "compression.txt").write_text("\n".join(text) + "\n")
+    assert measure.main(["compression"]) == 1
+
+    # a run cut short in its last step
+    keep = time < time[-1] - 1e-9
+    write_compression_table(tmp_path, time[keep], source[keep], output[keep])
+    assert measure.main(["compression"]) == 1
+
+    # the source's column missing
+    (tmp_path / "compression.txt").write_text("\n".join(f" {t:.10e} {o:.10e}" for t, o in zip(time, output)))
+    assert measure.main(["compression"]) == 1
 
 
 def test_compression_point_rejects_a_sweep_that_never_compresses():
