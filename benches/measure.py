@@ -205,6 +205,25 @@ def settling(time, signal, frequency, release, stop, tolerance_db=1.0, final_win
     return centres[last + 1] - 0.5 / frequency - release, final
 
 
+def baseline_settling(time, signal, frequency, release, stop, share=0.1, final_window=20e-9):
+    """Time from release until the mean of the signal over each whole period of the tone stays within
+    a share of the tone's final amplitude from the signal's final mean, both taken over the final window."""
+    centres, amplitudes = tone_envelope(time, signal, frequency, release, stop)
+    period = 1.0 / frequency
+    means = np.array([np.interp(np.linspace(centre - period / 2, centre + period / 2, 65)[:-1], time, signal).mean()
+                      for centre in centres])
+    last = centres >= stop - final_window
+    amplitude, level = amplitudes[last].mean(), means[last].mean()
+    if amplitude <= 0:
+        raise MeasureError("the tone has no final amplitude")
+    outside = np.nonzero(np.abs(means - level) > share * amplitude)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == means.size - 1:
+        raise MeasureError("the output's mean never settles within the run")
+    return centres[outside[-1] + 1] - period / 2 - release
+
+
 def settle_time(time, signal, start, tolerance=0.01, final_window=10e-9, stop=None):
     """Time from start until a level stays within a share of its final value, which is its average
     over the final window before stop (the end of the run unless given)."""
@@ -567,12 +586,14 @@ def bench_wake(folder):
     table = read_table(folder / "wake.txt")
     time = vector(table, "time").real
     release, stop, frequency, source = 20e-9, 200e-9, 2e9, float(os.environ.get("WAKE_SOURCE_V", "0.0632456"))
-    wake, final = settling(time, vector(table, "v(rfout)").real, frequency, release, stop)
+    output = vector(table, "v(rfout)").real
+    wake, final = settling(time, output, frequency, release, stop)
+    baseline = baseline_settling(time, output, frequency, release, stop)
     vb1 = settle_time(time, vector(table, "v(xdut.xbt.vb1f)").real, release)
     cells = [device for device in bipolar_terminals(_circuit_text(folder)) if ".xg" in device[0]]
     forward, where = forward_base_collector(table, cells, release)
-    _print({"wake_ns": wake * 1e9, "tone_gain_db": 20 * math.log10(final / (source / 2.0)), "vb1_settle_ns": vb1 * 1e9,
-            "cell_vbc_fwd_max_v": forward})
+    _print({"wake_ns": wake * 1e9, "baseline_ns": baseline * 1e9, "tone_gain_db": 20 * math.log10(final / (source / 2.0)),
+            "vb1_settle_ns": vb1 * 1e9, "cell_vbc_fwd_max_v": forward})
     print(f"greatest forward vbc at {where}")
 
 

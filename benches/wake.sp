@@ -23,10 +23,12 @@ XDUT rfin rfout iref vcc pd 0 sage_ladder
 .control
 set wr_singlescale
 set wr_vecnames
-save rfout xdut.xbt.vb1f xdut.vccs xdut.vb2 xdut.xpd.header_gate
+
+* save the output, vb1f, the cell devices' bases and collectors, and vccs for the datasheet's plot
+save rfout xdut.xbt.vb1f xdut.vccs xdut.vb2
 save xdut.g1 xdut.g2 xdut.g3 xdut.g4 xdut.c1 xdut.c2 xdut.c3 xdut.c4
 save xdut.xg1.casc xdut.xg2.casc xdut.xg3.casc xdut.xg4.casc
 tran 20p 200n 0 20p
-wrdata wake.txt v(rfout) v(xdut.xbt.vb1f) v(xdut.vccs) v(xdut.vb2) v(xdut.xpd.header_gate) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.xg1.casc) v(xdut.xg2.casc) v(xdut.xg3.casc) v(xdut.xg4.casc)
+wrdata wake.txt v(rfout) v(xdut.xbt.vb1f) v(xdut.vccs) v(xdut.vb2) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.xg1.casc) v(xdut.xg2.casc) v(xdut.xg3.casc) v(xdut.xg4.casc)
 .endc
 .end

@@ -231,6 +231,53 @@ def test_settling_fails_on_a_short_waveform():
         measure.settling(time[:5000], signal[:5000], 2e9, 20e-9, 200e-9)
 
 
+def wake_with_baseline(tau=10e-9, start=30e-9, step=0.3, amplitude=0.13):
+    """A tone that settles at once after start, on a mean that steps to step times the tone's
+    amplitude and decays with tau."""
+    time, signal = wake_waveform(tau=0.1e-9, start=start, amplitude=amplitude)
+    mean = np.where(time < start, 0.0, step * amplitude * np.exp(-(time - start) / tau))
+    return time, signal + mean
+
+
+def test_baseline_settling_known_answer():
+    time, signal = wake_with_baseline()
+    # within a tenth once 0.3 exp(-t / tau) reaches 0.1, tau ln 3 after the start, to the next period
+    expected = 10e-9 + 10e-9 * math.log(3)
+    settled = measure.baseline_settling(time, signal, 2e9, 20e-9, 200e-9)
+    assert expected <= settled <= expected + 0.75e-9
+
+
+@pytest.mark.parametrize("step", [0.3, -0.3])
+def test_baseline_settling_takes_either_sign(step):
+    time, signal = wake_with_baseline(tau=20e-9, step=step)
+    settled = measure.baseline_settling(time, signal, 2e9, 20e-9, 200e-9)
+    assert settled == pytest.approx(10e-9 + 20e-9 * math.log(3), abs=0.75e-9)
+
+
+def test_baseline_settling_fails_when_the_mean_never_settles():
+    time, signal = wake_with_baseline()
+    # the mean drifts by half the tone's amplitude every 10 ns from 170 ns to the end
+    signal = signal + np.where(time > 170e-9, 0.5 * 0.13 * (time - 170e-9) / 10e-9, 0.0)
+    with pytest.raises(MeasureError, match="never settles"):
+        measure.baseline_settling(time, signal, 2e9, 20e-9, 200e-9)
+
+
+def test_baseline_settling_fails_on_a_short_or_silent_waveform():
+    time, signal = wake_with_baseline()
+    with pytest.raises(MeasureError, match="cover"):
+        measure.baseline_settling(time[:5000], signal[:5000], 2e9, 20e-9, 200e-9)
+    with pytest.raises(MeasureError, match="no final amplitude"):
+        measure.baseline_settling(time, np.zeros(time.size), 2e9, 20e-9, 200e-9)
+
+
+def test_wake_bench_fails_without_the_output(monkeypatch, tmp_path):
+    time, signal = wake_with_baseline()
+    lines = [" time v(xdut.xbt.vb1f)"] + [f" {t:.10e} {v:.10e}" for t, v in zip(time[::10], signal[::10])]
+    (tmp_path / "wake.txt").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["wake"]) == 1
+
+
 def test_settle_time_of_a_level():
     time = np.linspace(0, 100e-9, 10001)
     level = np.where(time < 20e-9, 0.0, 0.9 * (1 - np.exp(-(time - 20e-9) / 4e-9)))
