@@ -447,6 +447,40 @@ def lost_reference_settled(time, sense, supply, line, level, tolerance=0.01):
     return time[np.argmax(tripped)]
 
 
+def mos_junction_forward(vectors, nmos, pmos, start=0.0):
+    """Greatest forward bias of a MOS source or drain junction to its body from start on, and which
+    device: the body above the source or drain of an nMOS, the source or drain above the well of a
+    pMOS. Devices are (path, drain, gate, source, body)."""
+    keep = _window(vectors, start, None)
+    if not nmos and not pmos:
+        raise MeasureError("no MOS devices found")
+
+    def node(name):
+        return np.zeros(1) if name in ("0", "gnd") else vector(vectors, name).real[keep]
+
+    worst = (-np.inf, "")
+    for sign, devices in ((1.0, nmos), (-1.0, pmos)):
+        for path, drain, _, source, body in devices:
+            forward = max((sign * (node(body) - node(terminal))).max() for terminal in (drain, source))
+            worst = max(worst, (forward, path))
+    return worst
+
+
+def power_up_settled(time, waves, start, tolerance=0.01, window=200e-9):
+    """First time after start from which every waveform stays within tolerance of its last value.
+    The run must hold that state for at least the window before its end."""
+    if not waves:
+        raise MeasureError("no waveform to settle")
+    moving = np.zeros(len(time), dtype=bool)
+    for wave in waves:
+        moving |= np.abs(wave - wave[-1]) > tolerance
+    moving &= time >= start
+    settled = max(start, time[np.nonzero(moving)[0][-1] + 1]) if moving.any() else start
+    if settled > time[-1] - window:
+        raise MeasureError(f"the run ends at {time[-1]:g} s before it has settled ({settled:g} s)")
+    return settled
+
+
 def operating_headroom(point, devices):
     """Least collector-emitter and greatest forward base-collector voltage at an operating point,
     and where, over the devices that can conduct: a dummy with all three terminals on one node
@@ -623,6 +657,31 @@ def bench_stress_iref_lost(folder):
                                      vector(vectors, "vcc").real / 2.0)
     figures["settled_ns"] = settled * 1e9
     _print(figures)
+
+
+def bench_power_up(folder):
+    """vcc ramps up from 0 with the reference current already on the pin, and the run must settle
+    after the ramp ends, when vcc first reaches 99 percent of its final level."""
+    vectors = read_raw(folder / "power_up.raw")
+    text = _circuit_text(folder)
+    devices = bipolar_terminals(text)
+    figures = _stress_figures(vectors, devices)
+
+    # junctions and the cells' forward bias over the whole run
+    forward, where = forward_base_collector(vectors, _cells(devices))
+    nmos, pmos = device_terminals(text, "sg13_hv_nmos", 4), device_terminals(text, "sg13_hv_pmos", 4)
+    junction, device = mos_junction_forward(vectors, nmos, pmos)
+    device = " ".join(next(found for found in nmos + pmos if found[0] == device))
+    figures.update({"cell_vbc_fwd_max_v": forward, "mos_junction_fwd_max_v": junction})
+
+    # settling after the ramp
+    time, supply = vector(vectors, "time").real, vector(vectors, "vcc").real
+    ramp_end = crossing(time, supply, 0.99 * supply[-1], "rise")
+    waves = [vector(vectors, name).real for name in ("vcc", "iref", "xdut.vccs", "xdut.vb1", "xdut.vb2")]
+    figures["settled_us"] = power_up_settled(time, waves, ramp_end) * 1e6
+    figures["pin_over_vcc_max_v"] = (vector(vectors, "iref").real - supply).max()
+    _print(figures)
+    print(f"greatest forward vbc at {where}, greatest MOS junction forward bias at {device}")
 
 
 def _stopper_loop(folder):
@@ -840,7 +899,7 @@ def bench_passive(name, folder):
 
 
 COMMANDS = {"bias_loop": bench_bias_loop, "bias_mirror": bench_mirror, "sparam": bench_sparam, "noise": bench_noise, "wake": bench_wake, "stress": bench_stress, "entry": bench_entry,
-            "stress_iref_lost": bench_stress_iref_lost, "stress_sequence": bench_stress_sequence, "power": bench_power, "powerdown": bench_powerdown,
+            "stress_iref_lost": bench_stress_iref_lost, "stress_sequence": bench_stress_sequence, "power_up": bench_power_up, "power": bench_power, "powerdown": bench_powerdown,
             "powerdown_float": bench_powerdown_float, "compression": bench_compression,
             "pd_switch": bench_pd_switch, "gain_cell": bench_gain_cell}
 COMMANDS.update({name: lambda folder, name=name: bench_passive(name, folder) for name in PASSIVES})

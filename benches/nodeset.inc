@@ -11,3 +11,4 @@
 + v(xdut.xpd.disable)=0 v(xdut.xpd.enable)={vdd} v(xdut.xpd.header_gate)=0
 + v(xdut.xpd.header_on)={vdd} v(xdut.xpd.pulldown_gate)=0 v(xdut.xpd.clamp_gate)=0
 + v(xdut.xpd.dummy_off)={vdd} v(xdut.xpd.dummy_top)=1.3 v(xdut.xpd.dummy_middle)=0 v(xdut.xpd.vb1_low)=0
++ v(xdut.xpd.release)={vdd} v(xdut.xpd.hold)=0 v(xdut.xpd.vccs_up)={vdd} v(xdut.xpd.pass_gate)=0

@@ -17,6 +17,10 @@ XMPO iref_ok iref_low vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 XMNM iref_missing iref_ok vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMPM iref_missing iref_ok vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 XMNK iref vcc vss vss sg13_hv_nmos w=0.3u l=20u ng=1 m=1            ; about 2.5 uA pin pull-down, 1.3 percent of iref
+* The weak XMPS lets iref_low lag a rising vcc, which would read as a reference present and
+* turn the header on for a moment. Coupling iref_low to vcc keeps the missing state until the
+* sense has settled.
+XMCI vcc iref_low vcc vcc sg13_hv_pmos w=4u l=4u ng=1 m=1           ; about 80 fF, four times the node's own
 
 * enable logic
 XMNA enable_raw pd_buffered vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1    ; nor of pd and a missing iref, pMOS doubled for the stack
@@ -57,12 +61,33 @@ XMPG clamp_middle enable vcc vcc sg13_hv_pmos w=0.5u l=5u ng=1 m=1
 XMPV clamp_gate vccs clamp_middle vcc sg13_hv_pmos w=0.5u l=5u ng=1 m=1
 XMC2 vb2 clamp_gate vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1
 
+* bias release once vccs is up
+* While vcc itself ramps up, the header follows it, and cells running at their full current
+* from a low vccs saturate (forward Vbc 0.45 V below about 1.7, 1.9 and 2.1 V of vccs at
+* fast_hot, typical and slow_cold). The pin stands at about 1.6, 1.8 and 2.0 V on the dummy,
+* so the cells are held off until vccs is above the pin. The pin only drives gates here.
+XMNU vccs vccs compare_tail vss sg13_hv_nmos w=0.5u l=3u ng=1 m=1      ; vccs side of the comparison
+XMNP vccs_up iref compare_tail vss sg13_hv_nmos w=4u l=2u ng=1 m=1     ; 12 times the strength of XMNU, so vccs passes the pin by about 0.2 V first
+XMNT compare_tail iref vss vss sg13_hv_nmos w=0.3u l=20u ng=1 m=1      ; about 1 uA, set by the pin so that it works from the lowest vcc
+XMPR vccs_up disable vcc vcc sg13_hv_pmos w=0.3u l=20u ng=1 m=1        ; about half the tail, off in power-down
+XMPY compare_tail hold vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 m=1       ; hysteresis once released, so the cells' own drop on vccs cannot toggle it
+XMNX hold enable hold_middle vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1     ; nand of the enable and vccs up, nMOS doubled for the stack
+XMNY hold_middle vccs_up vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XMPX hold enable vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XMPZ hold vccs_up vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XMNL release hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMPL release hold vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+
 * reference pass gate and vb1 clamp
 * Both act as soon as pd rises, so the follower lets go of vb1 and the cells turn off
-* before the header does.
-XMT irefm disable iref vcc sg13_hv_pmos w=100u l=0.45u ng=10 m=1   ; 200 uA with 25 to 40 mV drop at the pin level
-XMIG irefm disable vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1      ; holds the follower's gate at ground while off
-XMC1 vb1 disable vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1        ; empties 120 pF behind 100 ohm in a few tens of ns
+* before the header does. The pass gate and the dummy's switch have their n-wells on the pin,
+* which stands above vcc while vcc ramps up, and the pass gate's gate is pulled to the pin
+* until the bias is released, so it stays off with vcc still down.
+XMTU pass_gate release iref iref sg13_hv_pmos w=2u l=0.45u ng=1 m=1  ; off once vcc is above the pin, so it draws nothing while active
+XMTD pass_gate release vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMT irefm pass_gate iref iref sg13_hv_pmos w=100u l=0.45u ng=10 m=1  ; 200 uA with 25 to 40 mV drop at the pin level
+XMIG irefm hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1         ; holds the follower's gate at ground while off
+XMC1 vb1 hold vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1           ; empties 120 pF behind 100 ohm in a few tens of ns
 
 * dummy load for the pin while off
 * The dummy also stays on the pin through wake-up until vb1 is within about 0.1 V of
@@ -71,14 +96,15 @@ XMC1 vb1 disable vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1        ; empties 12
 * nanoseconds.
 XMBT vb1_low vb1 vss vss sg13_hv_nmos w=16u l=2u ng=1 m=1             ; tracks the cells' Vbe over the corners
 XMBU vb1_low vss vcc vcc sg13_hv_pmos w=2.6u l=10u ng=1 m=1             ; 13 uA
-XMNC dummy_off disable vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1       ; nor of power-down and a low vb1
+XMNC dummy_off hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1          ; nor of the hold and a low vb1
 XMNQ dummy_off vb1_low vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMPC dummy_off_middle disable vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+XMPC dummy_off_middle hold vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
 XMPQ dummy_off vb1_low dummy_off_middle vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
-XMDS dummy_top dummy_off iref vcc sg13_hv_pmos w=20u l=0.45u ng=2 m=1   ; 0.1 V drop at 200 uA
+XMDS dummy_top dummy_off iref iref sg13_hv_pmos w=20u l=0.45u ng=2 m=1  ; 0.1 V drop at 200 uA
 * Keep about 1 uA in the stack and short its npn while the dummy is off. The operating
-* point search failed on that npn when it was left to float.
-XMDB dummy_top disable vcc vcc sg13_hv_pmos w=0.3u l=20u ng=1 m=1
+* point search failed on that npn when it was left to float. The feed is an nMOS, because
+* dummy_top stands above vcc while vcc ramps up.
+XMDB vcc dummy_off dummy_top vss sg13_hv_nmos w=0.3u l=20u ng=1 m=1
 XMDD dummy_top dummy_top dummy_middle vss sg13_hv_nmos w=80u l=0.45u ng=8 m=1 ; follower fingers at half its density, with XMDS the pin sits just under its level
 XQD2 dummy_middle dummy_middle vss vss npn13G2 Nx=1                ; one Vbe, as vb1
 XMDZ dummy_middle dummy_off vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
