@@ -580,11 +580,11 @@ def pd_switch_mos(cell, model, x, y, flip, w, l, ng, drain, gate, source, supply
     return result
 
 
-def pd_switch_row(cell, devices, y, flip, supply):
-    """Places a row of devices from x = 0 and returns their stub points, the x extent
+def pd_switch_row(cell, devices, y, flip, supply, start=0.0):
+    """Places a row of devices from x = start and returns their stub points, the x extent
     of each device and the greatest finger width."""
     points, extents = [], []
-    cursor = 0.0
+    cursor = start
     for name, model, drain, gate, source, w, l, ng in devices:
         if model == "npn13G2":
             # diode-connected npn, emitter down to the rail on Metal2
@@ -665,14 +665,22 @@ def draw_pd_switch(layout):
         ("XMNG", nmos, "clamp_gate", "enable", "vss", 1, 0.45, 1),
         ("XMNV", nmos, "clamp_gate", "vccs", "vss", 4, 0.45, 1),
         ("XMC2", nmos, "vb2", "clamp_gate", "vss", 10, 0.45, 2),
-        ("XMC1", nmos, "vb1", "disable", "vss", 10, 0.45, 2),
-        ("XMIG", nmos, "irefm", "disable", "vss", 1, 0.45, 1),
+        ("XMC1", nmos, "vb1", "hold", "vss", 10, 0.45, 2),
+        ("XMIG", nmos, "irefm", "hold", "vss", 1, 0.45, 1),
         ("XMDD", nmos, "dummy_top", "dummy_top", "dummy_middle", 80, 0.45, 8),
         ("XQD2", "npn13G2", "dummy_middle", "dummy_middle", "vss", 0, 0, 0),
         ("XMBT", nmos, "vb1_low", "vb1", "vss", 16, 2, 1),
-        ("XMNC", nmos, "dummy_off", "disable", "vss", 1, 0.45, 1),
+        ("XMNC", nmos, "dummy_off", "hold", "vss", 1, 0.45, 1),
         ("XMNQ", nmos, "dummy_off", "vb1_low", "vss", 1, 0.45, 1),
         ("XMDZ", nmos, "dummy_middle", "dummy_off", "vss", 1, 0.45, 1),
+        ("XMDB", nmos, "vcc", "dummy_off", "dummy_top", 0.3, 20, 1),
+        ("XMNU", nmos, "vccs", "vccs", "compare_tail", 0.5, 3, 1),
+        ("XMNP", nmos, "vccs_up", "iref", "compare_tail", 4, 2, 1),
+        ("XMNT", nmos, "compare_tail", "iref", "vss", 0.3, 20, 1),
+        ("XMNX", nmos, "hold", "enable", "hold_middle", 2, 0.45, 1),
+        ("XMNY", nmos, "hold_middle", "vccs_up", "vss", 2, 0.45, 1),
+        ("XMNL", nmos, "release", "hold", "vss", 1, 0.45, 1),
+        ("XMTD", nmos, "pass_gate", "release", "vss", 1, 0.45, 1),
     ]
     upper_row = [
         ("XMPU", pmos, "pd", "vss", "vcc", 0.3, 1, 1),
@@ -691,12 +699,22 @@ def draw_pd_switch(layout):
         ("XMPF", pmos, "pulldown_gate", "header_on", "pulldown_middle", 2, 0.45, 1),
         ("XMPG", pmos, "clamp_middle", "enable", "vcc", 0.5, 5, 1),
         ("XMPV", pmos, "clamp_gate", "vccs", "clamp_middle", 0.5, 5, 1),
-        ("XMT", pmos, "irefm", "disable", "iref", 100, 0.45, 10),
         ("XMBU", pmos, "vb1_low", "vss", "vcc", 2.6, 10, 1),
-        ("XMPC", pmos, "dummy_off_middle", "disable", "vcc", 4, 0.45, 1),
+        ("XMPC", pmos, "dummy_off_middle", "hold", "vcc", 4, 0.45, 1),
         ("XMPQ", pmos, "dummy_off", "vb1_low", "dummy_off_middle", 4, 0.45, 1),
+        ("XMCI", pmos, "vcc", "iref_low", "vcc", 4, 4, 1),
+        ("XMPR", pmos, "vccs_up", "disable", "vcc", 0.3, 20, 1),
+        ("XMPY", pmos, "compare_tail", "hold", "vcc", 0.5, 20, 1),
+        ("XMPX", pmos, "hold", "enable", "vcc", 2, 0.45, 1),
+        ("XMPZ", pmos, "hold", "vccs_up", "vcc", 2, 0.45, 1),
+        ("XMPL", pmos, "release", "hold", "vcc", 2, 0.45, 1),
+    ]
+
+    # pMOS on the reference pin, in an n-well of their own on the pin
+    pin_row = [
+        ("XMTU", pmos, "pass_gate", "release", "iref", 2, 0.45, 1),
+        ("XMT", pmos, "irefm", "pass_gate", "iref", 100, 0.45, 10),
         ("XMDS", pmos, "dummy_top", "dummy_off", "iref", 20, 0.45, 2),
-        ("XMDB", pmos, "dummy_top", "disable", "vcc", 0.3, 20, 1),
     ]
 
     # channel tracks, bottom up
@@ -705,7 +723,9 @@ def draw_pd_switch(layout):
         "iref_missing", "enable_raw", "nor_middle", "disable", "enable",
         "vb1", "vb2", "irefm", "header_on",
         "pulldown_gate", "pulldown_middle", "clamp_gate", "clamp_middle",
-        "vb1_low", "dummy_off", "dummy_off_middle", "dummy_top", "dummy_middle", "header_drive", "header_gate", "vccs", "vcc",
+        "vb1_low", "dummy_off", "dummy_off_middle", "dummy_top", "dummy_middle",
+        "compare_tail", "vccs_up", "hold_middle", "hold", "release", "pass_gate",
+        "header_drive", "header_gate", "vccs", "vcc",
     ]
 
     # lower row with the ground rail below
@@ -729,6 +749,13 @@ def draw_pd_switch(layout):
                            drain_out=False)
     header_strips, _, header_gate_x, _, header_right = pd_switch_terminals(0.45, 180)
     east = max([extent[2] for extent in lower_extents + upper_extents] + [header_right]) + 1.5
+
+    # pin row east of the supply well, which stops at east + 4, facing down like the upper row
+    pin_start = east + 8.0
+    pin_points, pin_extents, pin_widest = pd_switch_row(top, pin_row, upper_base, True, "iref", pin_start)
+    pin_right = pin_extents[-1][2]
+    if min(y for _, _, y, _ in pin_points) < channel_top + 1.0:
+        raise RuntimeError("the pin row reaches into the channel")
 
     # strap the header's drain strips onto a wide Metal3 vccs bus
     bus = header_base + 20.0 - 1.2
@@ -757,7 +784,7 @@ def draw_pd_switch(layout):
     ends = {}
     for net, xs in pd_switch_stubs(top, lower_points, heights, "Metal4").items():
         ends.setdefault(net, []).extend(xs)
-    for net, xs in pd_switch_stubs(top, upper_points, heights, "Metal2").items():
+    for net, xs in pd_switch_stubs(top, upper_points + pin_points, heights, "Metal2").items():
         ends.setdefault(net, []).extend(xs)
     for net, (x, _) in risers.items():
         ends[net].append(x)
@@ -766,7 +793,7 @@ def draw_pd_switch(layout):
 
     # tie the vss and vcc tracks to their rails west of the rows
     supply = upper_base + 1.2 + rail / 2
-    ties = {"vss": (-2.0, ground), "vcc": (-3.0, supply)}
+    ties = {"vss": (-2.0, ground), "vcc": (-3.0, supply), "iref": (pin_right + 1.0, supply)}
     for net, (x, height) in ties.items():
         rect(top, "Metal4", x - 0.3, min(heights[net], height), x + 0.3, max(heights[net], height))
         pd_switch_stack(top, "Metal3", "Metal4", x, heights[net], 2, 1)
@@ -786,6 +813,9 @@ def draw_pd_switch(layout):
     rect(top, "Metal1", -4.0, upper_base + 1.2, east + 3.5, upper_base + 1.2 + rail)
     for index in range(int((east - 4.0) // 8.0) + 1):
         place(top, tap(layout, "ntap1", w=4.0, l=1.0), index * 8.0, supply - 0.5)
+    rect(top, "Metal1", pin_start - 1.0, upper_base + 1.2, pin_right + 1.5, upper_base + 1.2 + rail)
+    for index in range(int((pin_right - pin_start - 4.0) // 8.0) + 1):
+        place(top, tap(layout, "ntap1", w=4.0, l=1.0), pin_start + index * 8.0, supply - 0.5)
 
     # TopMetal1 straps over the header, fed from the middle
     # All 18 mA of the macro cross the header. The Metal1 rail and the Metal3 bus alone,
@@ -818,6 +848,8 @@ def draw_pd_switch(layout):
     rect(top, "NWell", -0.8, upper_base - upper_widest - 1.0, east + 4.0, crest + 1.5)
     pd_switch_oxide(top, -0.5, upper_base - upper_widest - 0.8, upper_right + 0.3, upper_base + 0.62)
     pd_switch_oxide(top, -0.62, header_base - 0.62, header_right, header_base + 20.8)
+    rect(top, "NWell", pin_start - 0.8, upper_base - pin_widest - 1.0, pin_right + 2.5, supply + rail / 2 + 1.0)
+    pd_switch_oxide(top, pin_start - 0.5, upper_base - pin_widest - 0.8, pin_right + 0.3, upper_base + 0.62)
     for name, left, right in lower_extents:
         if name.startswith(("XQ", "XR")):
             continue
