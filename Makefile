@@ -5,17 +5,20 @@ PYTHON := $(VENV)/bin/python
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3))
 SIGNOFF ?= signoff
 CONFIG := signoff/sage_ladder.toml
+comma := ,
+space := $(empty) $(empty)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise power powerdown powerdown_float wake entry stress stress_sequence stress_iref_lost power_up bias_loop compression model
 JOBS ?= $(shell nproc)
 CROSSINGS := sparam noise wake entry stress stress_sequence stress_iref_lost
 SWEEP_CORNERS := typical slow_cold fast_hot
 CORNER ?= typical
+POWER_UP_CASES := ramp=10u reference=0 pd_level=2.625
 
 # benches that run Python find the project's environment first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv benches sizing layout layout-png placement-png crossings sweep-frequency sweep-bias datasheet test pytest signoff clean
+.PHONY: all venv benches sizing layout layout-png placement-png crossings power-up-cases sweep-frequency sweep-bias datasheet test pytest signoff clean
 
 all: venv sizing layout benches
 
@@ -59,6 +62,15 @@ crossings: venv layout
 	  --out build/signoff/crossing_fast_low || status=1; \
 	$(SIGNOFF) sim $(CONFIG) $(CROSSINGS) --corner slow_cold --at vdd=2.625 --samples 0 -j $(JOBS) \
 	  --out build/signoff/crossing_slow_high || status=1; \
+	exit $$status
+
+# vcc ramps of 10 us, with no reference current and with pd driven high, at the three corners; outside CI
+power-up-cases: venv layout
+	@status=0; \
+	for case in $(POWER_UP_CASES); do \
+	  $(SIGNOFF) sim $(CONFIG) power_up --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) --at $$case --samples 0 -j $(JOBS) \
+	    --out build/signoff/power_up_$${case%%=*} || status=1; \
+	done; \
 	exit $$status
 
 # model sweeps at three corners, recorded in doc/; outside CI

@@ -372,6 +372,58 @@ def test_lost_reference_that_never_settles_fails():
         measure.lost_reference_settled(time, np.zeros(11), np.full(11, 2.6), np.full(11, 2.58), 1.3)
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_mos_junction_forward_picks_the_worst_device_in_either_order(order):
+    vectors = {"time": np.array([0.0, 10e-9, 20e-9]),
+               "d1": np.array([0.0, -0.2, 0.5]), "s1": np.zeros(3), "b1": np.zeros(3),
+               "d2": np.array([1.0, 1.0, 1.0]), "s2": np.array([1.8, 2.5, 1.8]), "w2": np.array([1.0, 2.0, 2.5]),
+               "d3": np.full(3, 0.9), "s3": np.full(3, 0.5), "w3": np.full(3, 0.5)}
+    nmos = [("m1", "d1", "g", "s1", "b1")]
+    pmos = [("m2", "d2", "g", "s2", "w2"), ("m3", "d3", "g", "s3", "w3")][::-1 if order else 1]
+    # the pMOS source 0.8 V above its well at the start outweighs the other drain 0.4 V above its well
+    assert measure.mos_junction_forward(vectors, nmos, pmos) == (pytest.approx(0.8), "m2")
+    # from 10 ns on, the pMOS sources are at most 0.5 V over their wells and the nMOS drain wins
+    vectors["d1"][1] = -0.6
+    assert measure.mos_junction_forward(vectors, nmos, pmos, start=10e-9) == (pytest.approx(0.6), "m1")
+
+
+def test_mos_junction_forward_keeps_the_sign_of_each_kind():
+    vectors = {"time": np.array([0.0, 1e-9]), "d": np.array([0.3, 0.3]), "s": np.array([0.1, 0.1])}
+    # a body on ground under a drain and source above it is reverse-biased for an nMOS
+    assert measure.mos_junction_forward(vectors, [("m", "d", "g", "s", "0")], [])[0] == pytest.approx(-0.1)
+    # the same terminals over a grounded well are forward-biased for a pMOS
+    assert measure.mos_junction_forward(vectors, [], [("m", "d", "g", "s", "0")])[0] == pytest.approx(0.3)
+
+
+def test_mos_junction_forward_fails_on_missing_input():
+    vectors = {"time": np.array([0.0, 1e-9]), "d": np.ones(2), "s": np.ones(2)}
+    with pytest.raises(MeasureError, match="no vector"):
+        measure.mos_junction_forward(vectors, [("m", "d", "g", "s", "w")], [])
+    with pytest.raises(MeasureError, match="no MOS"):
+        measure.mos_junction_forward(vectors, [], [])
+    with pytest.raises(MeasureError, match="fewer than two"):
+        measure.mos_junction_forward(vectors, [("m", "d", "g", "s", "0")], [], start=2e-9)
+
+
+def test_power_up_settles_when_every_level_stays_within_tolerance():
+    time = np.linspace(0.0, 3e-6, 31)
+    supply = np.minimum(time / 1e-6, 1.0) * 2.5
+    bias = np.where(time < 1.5e-6, 0.5, 0.87)
+    assert measure.power_up_settled(time, [supply], 1e-6) == pytest.approx(1e-6)
+    # the bias steps at 1.5 us, so the state settles at that sample and not before
+    assert measure.power_up_settled(time, [supply, bias], 1e-6) == pytest.approx(1.5e-6)
+    assert measure.power_up_settled(time, [bias, supply], 1e-6) == pytest.approx(1.5e-6)
+
+
+def test_power_up_that_has_not_settled_fails():
+    time = np.linspace(0.0, 3e-6, 31)
+    late = np.where(time < 2.9e-6, 0.0, 1.0)
+    with pytest.raises(MeasureError, match="before it has settled"):
+        measure.power_up_settled(time, [late], 1e-6)
+    with pytest.raises(MeasureError, match="no waveform"):
+        measure.power_up_settled(time, [], 1e-6)
+
+
 # waveform files
 
 def test_read_table_pairs_complex_columns(tmp_path):
