@@ -66,11 +66,11 @@ XMC2 vb2 clamp_gate vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1
 * from a low vccs saturate (forward Vbc 0.45 V below about 1.7, 1.9 and 2.1 V of vccs at
 * fast_hot, typical and slow_cold). The pin stands at about 1.6, 1.8 and 2.0 V on the dummy,
 * so the cells are held off until vccs is above the pin. The pin only drives gates here.
-XMNU vccs vccs compare_tail vss sg13_hv_nmos w=0.5u l=3u ng=1 m=1      ; vccs side of the comparison
-XMNP vccs_up iref compare_tail vss sg13_hv_nmos w=4u l=2u ng=1 m=1     ; 12 times the strength of XMNU, so vccs passes the pin by about 0.2 V first
-XMNT compare_tail iref vss vss sg13_hv_nmos w=0.3u l=20u ng=1 m=1      ; about 1 uA, set by the pin so that it works from the lowest vcc
-XMPR vccs_up disable vcc vcc sg13_hv_pmos w=0.3u l=20u ng=1 m=1        ; about half the tail, off in power-down
-XMPY compare_tail hold vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 m=1       ; hysteresis once released, so the cells' own drop on vccs cannot toggle it
+XMNU vccs vccs compare_tail vss sg13_hv_nmos w=8u l=3u ng=1 m=1       ; vccs side of the comparison
+XMNP vccs_up iref compare_tail vss sg13_hv_nmos w=16u l=2u ng=1 m=1     ; three times the strength of XMNU, so vccs passes the pin by about 0.15 V first
+XMNT compare_tail iref vss vss sg13_hv_nmos w=1.2u l=4u ng=1 m=1       ; about 20 uA, set by the pin so that it works from the lowest vcc
+XMPR vccs_up disable vcc vcc sg13_hv_pmos w=1.2u l=4u ng=1 m=1         ; about half the tail, off in power-down, lifts vccs_up within a few ns at wake-up
+XMPY compare_tail hold vcc vcc sg13_hv_pmos w=2u l=4u ng=1 m=1       ; hysteresis once released, so the cells' own drop on vccs cannot toggle it
 XMNX hold enable hold_middle vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1     ; nand of the enable and vccs up, nMOS doubled for the stack
 XMNY hold_middle vccs_up vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 XMPX hold enable vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
