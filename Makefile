@@ -6,20 +6,21 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3))
 SIGNOFF ?= signoff
 CONFIG := signoff/sage_ladder.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise power powerdown powerdown_float wake entry stress stress_sequence stress_iref_lost bias_loop compression model
+BENCHES := sparam noise power powerdown powerdown_float wake entry stress stress_sequence stress_iref_lost power_up bias_loop compression model
 JOBS ?= $(shell nproc)
-CROSSINGS := sparam noise wake entry stress stress_sequence stress_iref_lost
+CROSSINGS := sparam noise wake entry stress stress_sequence stress_iref_lost power_up
 SWEEP_CORNERS := typical slow_cold fast_hot
 RATING_BENCHES := sparam power wake stress
 RATING_CURRENTS := 160u 180u 220u 240u
 CORNER ?= typical
 comma := ,
 space := $(empty) $(empty)
+POWER_UP_CASES := ramp=10u reference=0 pd_level=2.625
 
 # benches that run Python find the project's environment first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv benches sizing layout layout-png placement-png crossings ratings sweep-frequency sweep-bias datasheet test pytest signoff clean
+.PHONY: all venv benches sizing layout layout-png placement-png crossings ratings power-up-cases sweep-frequency sweep-bias datasheet test pytest signoff clean
 
 all: venv sizing layout benches
 
@@ -75,6 +76,15 @@ ratings: venv layout
 	  folders="$$folders build/signoff/ratings_$$current"; \
 	done; \
 	$(PYTHON) doc/ratings.py doc/ratings.md $$folders || status=1; \
+	exit $$status
+
+# vcc ramps of 10 us, with no reference current and with pd driven high, at the three corners; outside CI
+power-up-cases: venv layout
+	@status=0; \
+	for case in $(POWER_UP_CASES); do \
+	  $(SIGNOFF) sim $(CONFIG) power_up --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) --at $$case --samples 0 -j $(JOBS) \
+	    --out build/signoff/power_up_$${case%%=*} || status=1; \
+	done; \
 	exit $$status
 
 # model sweeps at three corners, recorded in doc/; outside CI
