@@ -3,10 +3,11 @@ sage-ladder junction stress
 .include supply.inc
 .include transient.inc
 * The operating point with the reference current absent failed at slow_cold without
-* the shunt, as the wake-up deck's did, and at fast_hot with some orderings of the
-* extracted header unless gmin is raised to 100 pS, which moves no junction current that
-* this deck reads.
-.options klu rshunt=1e10 gmin=1e-10
+* the shunt, as the wake-up deck's did, at fast_hot with some orderings of the extracted
+* header unless gmin was raised to 100 pS, and at slow_cold and 2.625 V with the bias
+* release comparator unless gmin is 1 nS, which moves no junction current that this deck
+* reads by more than a few nA.
+.options klu rshunt=1e10 gmin=1e-9
 
 * power-down: low, entry at 400 ns, release at 500 ns
 Vpd pdrive 0 pwl(0 0 400n 0 400.2n {vdd} 500n {vdd} 500.2n 0)
