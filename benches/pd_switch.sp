@@ -67,7 +67,7 @@ Xfloat supply_float pd_open iref_float 0 fixture
 set wr_singlescale
 set wr_vecnames
 save v(xramp.pd) v(xramp.xdut.enable) v(supply_ramp) i(Vmain) v(supply_main) v(xmain.pd) v(xmain.vcc) v(xmain.vccs) v(iref_main) v(xmain.irefm) v(xmain.xdut.clamp_gate) v(xnoref.vccs) v(xfloat.vccs) v(xmain.vb1) v(xmain.vb2)
-tran 0.5n 920n uic
+tran 1n 920n uic
 wrdata pd_switch.txt v(xramp.pd) v(xramp.xdut.enable) v(supply_ramp) i(Vmain) v(supply_main) v(xmain.pd) v(xmain.vcc) v(xmain.vccs) v(iref_main) v(xmain.irefm) v(xmain.xdut.clamp_gate) v(xnoref.vccs) v(xfloat.vccs) v(xmain.vb1) v(xmain.vb2)
 .endc
 .end

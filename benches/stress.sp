@@ -9,8 +9,8 @@ sage-ladder junction stress
 * reads by more than a few nA.
 .options klu rshunt=1e10 gmin=1e-9
 
-* power-down: low, entry at 400 ns, release at 500 ns
-Vpd pdrive 0 pwl(0 0 400n 0 400.2n {vdd} 500n {vdd} 500.2n 0)
+* power-down: low, entry at 300 ns, release at 400 ns
+Vpd pdrive 0 pwl(0 0 300n 0 300.2n {vdd} 400n {vdd} 400.2n 0)
 Rpd pdrive pd 100
 
 * reference current absent until 50 ns, from a source with compliance
@@ -26,12 +26,22 @@ Rl rfout 0 50
 
 XDUT rfin rfout iref vcc pd 0 sage_ladder
 
+* operating point hints for the macro held off by the missing reference
+* The search from scratch failed at slow_cold and 2.625 V on some extractions of pd_switch.
+.nodeset v(xdut.vccs)=0 v(xdut.vb1)=0 v(xdut.vb2)=0 v(xdut.irefm)=0 v(iref)=0
++ v(xdut.xpd.pd_inverted)={vdd} v(xdut.xpd.pd_buffered)=0 v(xdut.xpd.iref_low)={vdd}
++ v(xdut.xpd.iref_ok)=0 v(xdut.xpd.iref_missing)={vdd} v(xdut.xpd.enable_raw)=0
++ v(xdut.xpd.disable)={vdd} v(xdut.xpd.enable)=0 v(xdut.xpd.header_gate)={vdd}
++ v(xdut.xpd.header_on)=0 v(xdut.xpd.pulldown_gate)={vdd} v(xdut.xpd.clamp_gate)={vdd}
++ v(xdut.xpd.hold)={vdd} v(xdut.xpd.release)=0 v(xdut.xpd.dummy_off)=0
+
 .control
 * save the npn13G2 terminals and the measured nets alone
 shell python3 $ROOT/benches/measure.py saves saves.cmd
 source saves.cmd
 save $keep
-tran 20p 620n 0 20p
+* 25 ps steps, 20 a period of the tone, moved the entry and sequence figures by about 1 mV against 20 ps
+tran 25p 520n 0 25p
 write stress.raw
 .endc
 .end

@@ -27,7 +27,8 @@ XDUT rfin rfout iref vcc pd 0 sage_ladder
 shell python3 $ROOT/benches/measure.py saves saves.cmd
 source saves.cmd
 save $keep
-tran 20p 550n 0 20p
+* 25 ps steps, 20 a period of the tone, as in the stress deck
+tran 25p 550n 0 25p
 write stress_sequence.raw
 .endc
 .end

@@ -64,8 +64,8 @@ XWC2 c2 vss cparasitic c=10.93f
 XWC3 c3 vss cparasitic c=10.93f
 XWC4 c4 vss cparasitic c=10.88f
 XWD5 d5 vss cparasitic c=3.12f
-XWVB2 vb2 vss cparasitic c=175.49f
-XWVB1 vb1 vss cparasitic c=95.88f
-XWIREFM irefm vss cparasitic c=66.08f
-XWVCCS vccs vss cparasitic c=36.83f
+XWVB2 vb2 vss cparasitic c=182.19f
+XWVB1 vb1 vss cparasitic c=102.58f
+XWIREFM irefm vss cparasitic c=57.67f
+XWVCCS vccs vss cparasitic c=42.34f
 .ends sage_ladder

@@ -375,3 +375,83 @@ The top level now holds only the coils, the instances and the pins. The plan's t
 m-derived shunt, padding, DC blocks and decoupling are eight leaf cells, each with its own bench
 and row. The DC block's loss at 0.5 GHz is 0.13 dB at typical and 0.15 dB at fast_hot, above the
 plan's 0.1 dB, and its row holds it to 0.2 dB, which the gain margin takes.
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro (commit 0931324) was read again on its netlists, benches and waveforms, extracted
+cells, one corner a run. Its findings lie outside what the rows judged. Each fix below is covered by
+the run named, the CI run of commit @RUN@ unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Run that covers it
+   * - R17
+     - serious
+     - vcc ramped from 0 to 2.625 V in 1 us with the reference already on the pin and pd low: the pin
+       stands up to 0.90 V above vcc (slow_cold), and the p+ junctions of XMT and XMDS, whose n-wells
+       were on vcc, are forward-biased by 0.82, 0.90 and 0.73 V (typical, slow_cold, fast_hot,
+       ``power_up`` on the circuits of commit 0931324). XMDB's drain stood above vcc as well.
+     - XMT and XMDS sit in an n-well of their own on the pin, XMT's gate is pulled to the pin until
+       the bias is released, and XMDB is an nMOS.
+     - ``power_up`` at every corner and 2.625 V, row ``power_up_mos_junction`` (every sg13_hv MOS
+       junction, at most 0.3 V): @MOS@ V at worst.
+   * - R18
+     - serious
+     - In the same ramp a CE device's forward Vbc reaches 0.77, 0.83 and 0.71 V, because the pin
+       drives the follower while vb2 and vccs are still low.
+     - A comparator in pd_switch releases the bias (vb1 clamp, pass gate, dummy) only once vccs
+       stands about 0.15 V above the pin, whose level follows what the cells need. Wake-up waits for
+       it, and takes about 20 ns longer.
+     - ``power_up``, rows ``power_up_cell_vbc`` (at most 0.45 V, @VBC@ V at worst) and
+       ``power_up_vce`` (at most 1.5 V, @VCE@ V). ``wake``: @WAKE@.
+   * - R13
+     - minor, open until now
+     - While vcc powers up with no reference current the enable logic passed through a high state,
+       and vccs rose to 1.34 V at fast_hot (``pd_switch``, ``noiref_vccs_v``).
+     - The weak sense inverter's output is coupled to vcc by a 4 x 4 um pMOS, so it starts in the
+       missing state.
+     - ``pd_switch`` in ``core.toml``, rows ``noref_powerup_vccs`` and ``floating_pd_powerup_vccs``
+       (at most 0.1 V): @NOREF@.
+   * - R19
+     - serious, small in size
+     - ``sparam`` swept ``dec 100`` from 10 MHz, so its last point in the band was 11.749 GHz, and
+       ``noise`` swept ``dec 50`` from 1 GHz, so its first was 2.089 GHz. S22 at 11.995 GHz was
+       -13.57 dB against -13.9 dB printed, and NF at 2.0 GHz 4.959 dB against 4.94 dB (fast_hot).
+     - ``sparam`` adds a sweep of 0.5 to 12 GHz in 62.5 MHz steps, ``noise`` runs from 1 to 13 GHz in
+       250 MHz steps, and the measurement refuses a band whose edges are not on its grid. A sweep of
+       10 MHz steps at typical gave the same figures within 0.01 ps of group delay.
+     - ``sparam`` and ``noise`` at every corner: S22 @S22@ dB, NF @NF@ dB at worst.
+   * - R20
+     - serious
+     - The top level had no wire load and the coils no capacitance, about 25 fF a line node, and the
+       padding had been trimmed without them (S21 10.59 dB and group delay variation 28.4 ps at
+       slow_cold in a what-if).
+     - A ``cparasitic`` on each top-level net from the placement's wire lengths on TopMetal2, the
+       coil model with its oxide capacitance half at each end, and the padding trimmed again to 71,
+       176 and 14 fF. The 50 pH cell-ground case is kept as a what-if beside the cascode-base one.
+     - Every row at every corner: S21 @S21@ dB least, flatness @FLAT@ dB, group delay variation
+       @GD@ ps at typical. The what-ifs are in the README.
+   * - R21
+     - serious
+     - CI spent 121 core-minutes, most of it in transients of the extracted macro that saved every
+       node (12 GB), and 10 minutes in the stretch compression row.
+     - The transients save only the npn13G2 terminals and their measured nets, run at SPICE's default
+       reltol of 1e-3 and take 25 ps steps where the -14 dBm tone sets them. The quiet transients
+       take longer steps, and compression is one run of stepped power. Design failures ("Saving
+       fewer nodes did not shorten the transients") gives the profile behind it.
+     - ``time bash .ci/run`` on a clean clone: @CI@.
+
+Changes after the review
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+pd_switch gained the bias release and the pin's own well, and grew from 13,961 to 21,402 um2. A
+planted slip of the top level's wiring, ``cell_tap_swap``, which puts the third cell's collector on
+the second tap, now fails ``model_band_agreement`` at every corner, while every other row still
+holds. R14, the macro's MIM area, stays open.

@@ -118,7 +118,7 @@ def _placement_wires():
     """Wire load of each net at the typical corner, from the placement (make placement-png)."""
     return {"b0": 1.25e-15, "g1": 12.51e-15, "g2": 12.98e-15, "g3": 12.98e-15, "g4": 12.57e-15,
             "gm": 25.16e-15, "gmx": 7.21e-15, "d0": 13.10e-15, "c1": 10.28e-15, "c2": 10.93e-15,
-            "c3": 10.93e-15, "c4": 10.88e-15, "d5": 3.12e-15, "vb1": 95.88e-15, "vccs": 36.83e-15}
+            "c3": 10.93e-15, "c4": 10.88e-15, "d5": 3.12e-15, "vb1": 102.58e-15, "vccs": 42.34e-15}
 
 
 @dataclass

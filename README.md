@@ -268,10 +268,10 @@ the kit's Magic extraction rules (TopMetal2 to substrate and to TopMetal1).
 | d0 | 93 | 13.1 |
 | c1 to c4 | 118 to 127 | 10.3 to 10.9 |
 | d5 | 33 | 3.1 |
-| vb2 | 1,708 | 175 |
-| vb1 | 991 | 96 |
-| irefm | 793 | 66 |
-| vccs | 408 | 37 |
+| vb2 | 1,714 | 182 |
+| vb1 | 997 | 103 |
+| irefm | 701 | 58 |
+| vccs | 408 | 42 |
 
 The nets from the macro's pins are not placed and carry no load. Each coil's capacitance to the
 substrate is the TopMetal2 area of its track (3.233 aF/um2) and the fringe of its outer and inner
