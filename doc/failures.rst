@@ -398,3 +398,72 @@ added, extracted cells), under its 0.5 dB limit, because the line
 spreads a local error over its four cells. The third cell's collector netlisted on the second tap
 moves it to 1.05 dB at typical, and to 0.82 to 1.05 dB over the three corners with the wire loads, and it is the planted fault
 ``cell_tap_swap``.
+
+Wire loads on the old padding
+-----------------------------
+
+With the wire loads and the coils' capacitance added and the padding left as it was, each tap
+carried 31 to 39 fF too much. S21 fell to 10.86 dB and the group delay variation rose to 21.8 ps at
+typical, over the stretch row's 20 ps (``sparam``, extracted cells, before the padding was trimmed
+again). Cutting each padding by its own tap's added load was not enough either (S21 11.47 dB,
+flatness 1.07 dB, 16.7 ps), because the line ends carry load that no tap padding takes back: 36 fF
+on gm and 21 fF on d0. Padding every tap to exactly 255 fF left the group delay 1 ps worse. The
+base taps now sit at 232 fF, the collector taps at 262 fF and the end taps carry 14 fF of padding,
+which gave S21 11.65 dB, flatness 0.92 dB and 15.05 ps at typical.
+
+Band sweeps joined on a shared point
+------------------------------------
+
+The first measurement that joined the in-band linear sweep of ``sparam`` to its logarithmic sweep
+kept the lower of two nearly equal frequencies, not the point of the table given first, so the
+group delay could be taken across two runs. Its test with the tables in both orders caught it, and
+the point of the first table is now kept.
+
+Bias release on a divider of vccs
+---------------------------------
+
+The first hold on the cells at power-up released them once a divider of vccs turned an nMOS on. It
+released at 2.50, 2.14 and 1.76 V of vccs (slow_cold, typical, fast_hot, ``power_up`` on the
+schematic), a spread of 17 percent against a window of about 11 percent, so slow_cold at 2.375 V
+never released, and a trim for it gave 0.505 V of forward Vbc at fast_hot. vccs is now compared
+with the reference pin, whose level follows what the cells need. The comparator first had a strength
+ratio of 12, whose offset grew from 0.15 V at 1 uA to 0.4 V at 20 uA, and slow_cold at 2.375 V again
+never released. A ratio of 3 fixed it. At 1 uA its output took about 75 ns to rise at wake-up, and
+``wake`` at typical read 88.5 ns, so it now runs at about 20 uA.
+
+Wake-up later with the bias release
+-----------------------------------
+
+vb1 now charges only once vccs is up, where it charged alongside it before, so wake-up takes about
+20 ns longer: 66.5 ns at typical and 79 ns at slow_cold, against 45 and 55.5 ns before (``wake``,
+extracted cells). Both stay within the specification's 100 ns. The output's baseline settles later
+again, at 86 ns at slow_cold.
+
+Three junctions on the pin
+--------------------------
+
+The review named the pass gate and the dummy's switch, whose p+ junctions on the pin were
+forward-biased into the vcc well. The dummy's 1 uA keeper was a third, since its drain (dummy_top)
+stands above vcc while vcc ramps up, and it is now an nMOS. Moving the pass gate's well alone would
+have left its gate at 0 V with vcc down, so the pin would have fed vb1 and lifted vccs above vcc
+into the header's own junction. This was reasoned from the circuit and not simulated. The pass
+gate's gate is now pulled to the pin until the bias is released.
+
+Stress operating point at slow_cold and 2.625 V
+-----------------------------------------------
+
+With the bias release in pd_switch, ``stress`` at slow_cold and 2.625 V, which starts with the
+reference absent, found no operating point (gmin and source stepping failed). gmin at 1 nS let
+source stepping finish on one extraction but not on the next, so the deck now gives hints for the
+macro held off by the missing reference, which converge at once at every corner.
+
+CI over its budget after the first cuts
+---------------------------------------
+
+With only the nodes saved, the default reltol, the quiet transients on longer steps and the stepped
+compression run, ``.ci/run`` on a clean clone took 12 min 49 s and 85 core-minutes (commit 630233b),
+over the 80 aimed for. The ``pd_switch`` block bench, whose four fixtures each hold an extracted
+pd_switch with its resistance, took 12 minutes a corner at 0.1 ns steps and reltol 1e-4. It now takes
+1 ns steps at the default reltol, with its figures within 0.1 ns and 1 mV. The stress run's steady
+stretch before power-down entry was shortened by 100 ns, and the stress, sequence and entry runs take
+25 ps steps, 20 a period of the 2 GHz tone.
