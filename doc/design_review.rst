@@ -419,6 +419,26 @@ the run named, the CI run of commit @RUN@ unless the row says otherwise.
        missing state.
      - ``pd_switch`` in ``core.toml``, rows ``noref_powerup_vccs`` and ``floating_pd_powerup_vccs``
        (at most 0.1 V): @NOREF@.
+   * - R22
+     - serious
+     - Found in this work, by ``make power-up-cases``. pd driven to 2.625 V before vcc rises
+       forward-biases the drain of the pd pull-up (XMPU, whose n-well is on vcc) by 2.61 V in the
+       models at every corner, the same latch-up trigger as R17. The 10 us vcc ramp and the ramp
+       with no reference current hold every power-up row (cell forward Vbc 0.42 V at worst, at
+       fast_hot, with the 10 us ramp).
+     - Not fixed. The pull-up needs a path with no p+ junction on the pin, for example an rppd
+       pull-up or a well switched to the higher of vcc and pd. Until then pd must not be driven
+       above vcc while vcc is down.
+     - ``make power-up-cases`` (outside CI), figures in the README.
+   * - R23
+     - minor
+     - Found in this work. At the -14 dBm tone, the largest input, the CB devices of cell 4 are
+       forward-biased by 0.50 V at the collector swing's trough at slow_cold and 2.625 V
+       (``stress_sequence``, printed as ``cell_vbc_fwd_max_v``, under no row). The same run on the
+       circuits before the bias release gave 0.50 V too. The project's 0.45 V rule is judged with the
+       -20 dBm tone and at the operating point.
+     - Not fixed. The collector-emitter rule of the specification holds there (1.41 V).
+     - ``stress_sequence`` at every corner prints the figure.
    * - R19
      - serious, small in size
      - ``sparam`` swept ``dec 100`` from 10 MHz, so its last point in the band was 11.749 GHz, and

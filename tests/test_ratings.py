@@ -31,6 +31,12 @@ def test_ratings_name_the_currents_where_every_row_holds(tmp_path):
         assert lines[2] == "| S21 | at least 9 dB | 8.9 at slow_cold (missed) | 11.2 at slow_cold |"
 
 
+def test_a_missed_stretch_row_does_not_narrow_the_rating(tmp_path):
+    first = write_run(tmp_path, "180u", [("S21", "11.0", "typical", "met"), ("GD", "23.4", "slow_cold", "missed (stretch)")])
+    second = write_run(tmp_path, "220u", [("S21", "8.9", "slow_cold", "missed"), ("GD", "15.0", "typical", "met (stretch)")])
+    assert ratings.ratings([first, second])[1] == [180.0]
+
+
 def test_ratings_fail_on_a_missing_or_garbled_table(tmp_path):
     good = write_run(tmp_path, "200u", [("S21", "11.0", "typical", "met")])
     with pytest.raises(ValueError, match="missing"):

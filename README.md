@@ -108,34 +108,47 @@ The datasheet (doc/datasheet.md) gives every row with its least, typical and gre
 
 ### Crossings
 
-`make crossings` runs sparam, noise, wake, entry, stress, stress_sequence and stress_iref_lost at
-fast_hot with 2.375 V and at slow_cold with 2.625 V, outside CI. The figures below are from that run
-on 2026-12-23, with the circuits and drawing of commit ba9c0b9 and the wake deck of the commit after
-it, extracted cells. They were not run again after the passives were drawn.
+`make crossings` runs sparam, noise, wake, entry, power_up, stress, stress_sequence and
+stress_iref_lost at fast_hot with 2.375 V and at slow_cold with 2.625 V, outside CI. The figures below
+are from that run on 2026-12-24, on commit 3288a57, extracted cells.
 
 | Figure | fast_hot, 2.375 V | slow_cold, 2.625 V |
 |---|---|---|
-| S21 least / flatness | 11.91 dB / 0.52 dB | 11.13 dB / 1.99 dB |
-| S11 / S22 greatest | -11.1 dB / -13.9 dB | -11.0 dB / -12.3 dB |
-| mu least | 1.0078 | 1.0132 |
-| Group delay variation | 7.8 ps | 23.1 ps |
-| Noise figure, greatest | 5.06 dB | 3.84 dB |
-| Wake-up | 37 ns | 54.5 ns |
-| Forward Vbc through wake-up / entry | 0.28 V / 0.28 V | 0.34 V / 0.34 V |
+| S21 least / flatness | 11.90 dB / 0.45 dB | 11.16 dB / 1.97 dB |
+| S11 / S22 greatest | -11.2 dB / -13.4 dB | -11.2 dB / -12.7 dB |
+| mu least | 1.0079 | 1.0132 |
+| Group delay variation | 8.8 ps | 23.0 ps |
+| Noise figure, greatest | 4.97 dB | 3.70 dB |
+| Wake-up / baseline settled | 57 ns / 60.5 ns | 78 ns / 81.5 ns |
+| Forward Vbc through wake-up / entry / power-up | 0.28 / 0.28 / 0.30 V | 0.33 / 0.34 / 0.23 V |
 | Least Vce of a cell device | 0.68 V | 0.75 V |
-| Greatest npn13G2 Vce in stress / stress_sequence / stress_iref_lost | 1.25 / 1.25 / 1.22 V | 1.44 / 1.44 / 1.40 V |
+| Greatest npn13G2 Vce in stress / stress_sequence / stress_iref_lost / power_up | 1.22 / 1.22 / 1.22 / 1.01 V | 1.41 / 1.41 / 1.40 / 1.26 V |
+| Greatest MOS junction forward bias through power-up | 0.016 V | 0.017 V |
 
 Every row holds at both crossings. The group delay variation is judged at typical only, and is
-23.1 ps at the slow crossing.
+23.0 ps at the slow crossing.
+At the -14 dBm tone of `stress_sequence` the cell devices' forward Vbc reaches 0.43 and 0.49 V,
+which no row judges (Design review, R23).
 
-### Cascode base inductance
+### What-if inductances
 
-A capacitance-only extraction sees no wiring inductance. The what-if case
-tests/cases/cascode_base_inductance.patch puts the parameter lcas in series with each cell's cascode
-base. Applied to a copy of commit ba9c0b9, `sparam` on the extracted cells gives a least mu above
-1 GHz of 1.075, 1.078 and 1.074 with 0.5 nH (typical, slow_cold, fast_hot), and 1.093, 1.097 and
-1.092 with 1 nH (`--at lcas=1n`), near 24 GHz. The least over the whole sweep stays at 10 MHz, and S21
-moves by 0.1 dB or less.
+A capacitance-only extraction sees no wiring inductance, so two cases are kept as patches in
+tests/cases/ and run by hand on a copy. tests/cases/cascode_base_inductance.patch puts the parameter
+lcas in series with each cell's cascode base, and tests/cases/cell_ground_inductance.patch puts 50 pH
+in series with each cell's ground at the top level. The figures below are from `sparam` at typical
+on the extracted cells of the wire-load commit ddb7dbc (before the bias release in pd_switch, which
+the small-signal path does not see). The other corners were not run.
+
+| Case | S21 least | Flatness | mu least, whole sweep | mu least above 1 GHz |
+|---|---|---|---|---|
+| none | 11.65 dB | 0.92 dB | 1.0103 at 10 MHz | 1.084 at 60 GHz |
+| 0.5 nH in each cascode base | 11.79 dB | 0.78 dB | 1.0103 at 10 MHz | 1.036 at 24.5 GHz |
+| 1 nH in each cascode base | 11.80 dB | 0.77 dB | 1.0103 at 10 MHz | 1.043 at 24.5 GHz |
+| 50 pH in each cell's ground | 11.02 dB | 1.55 dB | 1.0103 at 10 MHz | 1.062 at 25.7 GHz |
+
+The padding trimmed for the wire loads halved the margin of mu above 1 GHz with a cascode-base
+inductance (1.075 and 1.093 before, at typical). A cell ground of 50 pH costs 0.6 dB of S21 and of
+flatness, so each cell's emitter ground must be drawn short and wide when the macro is placed.
 
 ## Use
 
@@ -147,10 +160,8 @@ make test
 `make` builds a Python environment from requirements.txt in build/venv, prints the line sizing, draws
 the leaf cells into build/gds/ and runs every amplifier bench at the typical corner on them in
 one `signoff sim` with a job a core, the model bench included, printing their figures. A row missed
-at typical is reported and the run goes on, and a bench that gives no figure stops it. On a clean clone
-of commit 803d94c with an empty HOME, `make` took 10 min 47 s on 8 cores on 2026-12-23, every row met
-at typical. The Python environment and the longest benches (`stress_iref_lost`, `compression`) set
-that time, so the 6 minutes aimed for are not reached. `make test` runs the Python tests and then `signoff run` on every configuration in
+at typical is reported and the run goes on, and a bench that gives no figure stops it. @MAKE@
+`make test` runs the Python tests and then `signoff run` on every configuration in
 signoff/. `.ci/run` installs what these need (make, rsync and Python's venv module where they are
 missing) and calls `make test`.
 
@@ -158,7 +169,9 @@ These targets run outside CI:
 
 | Target | What it does |
 |---|---|
-| `make crossings` | the stress, wake and small-signal benches at fast_hot with 2.375 V and at slow_cold with 2.625 V |
+| `make crossings` | the stress, wake, power-up and small-signal benches at fast_hot with 2.375 V and at slow_cold with 2.625 V |
+| `make ratings` | sparam, power, wake and stress at the three corners with the reference current at 160, 180, 220 and 240 uA, into doc/ratings.md |
+| `make power-up-cases` | the power_up bench at the three corners with a 10 us vcc ramp, with no reference current and with pd driven high before vcc |
 | `make sweep-frequency` | the line model's S21 and noise figure from 0.1 to 30 GHz at the three corners, into doc/sweep_frequency.csv and .png |
 | `make sweep-bias` | the model's S21 and noise figure at 6 GHz with the cell current from half to twice its design value, into doc/sweep_bias.csv and .png |
 | `make datasheet` | the datasheet (doc/datasheet.md) from its template, with its tables and curves, from the last whole sign-off run, and Touchstone files of the extracted core under build/touchstone/ |
@@ -297,21 +310,31 @@ the line through its 800 ohm feed, and on fast vccs edges its 8 pF bypass to vcc
 leaves the line's AC termination at 47 ohm, and the termination resistor was not raised for it,
 because each ohm costs 16 mV of headroom at slow_cold.
 
-### Power-down sequence
+### Power-up, wake-up and power-down
 
-When pd falls, the clamps and the reference pass gate let go and the header's gate discharges through
-6 kohm, so vccs ramps in 9 to 11 ns (10 to 90 percent, `pd_switch` block bench in the CI run of
-commit 4f5710d). The dummy load holds the reference pin near its level until
-vb1 is within about 0.1 V of its own, and the mirror then takes over. When pd rises, the pass gate
-cuts the follower from the pin and vb1 is clamped at once, so the cells turn off before the header,
-whose gate charges through the same resistor. vccs is pulled down once the header is off, vb2 rides
-down on its bypass, and the vb2 clamp closes once vccs is below the nMOS threshold. The header is
-enabled only while pd is low and the iref pin is above about 1.25 V, so a missing reference current
-keeps the macro off.
+The header is enabled only while pd is low and the iref pin is above about 1.25 V, so a missing
+reference current keeps the macro off. While vcc itself powers up, the sense starts in the missing
+state, because its weak output is coupled to vcc, so the header stays off until the sense has
+settled. The bias is released only once vccs stands about 0.15 V above the reference pin. The pin
+sits at one gate voltage over a Vbe (about 1.65, 1.8 and 1.95 V at fast_hot, typical and slow_cold),
+which follows what the cells need of vccs to stay out of saturation. Until then vb1 is clamped, the
+follower's gate is held at ground and the pass gate is off. A vcc ramp with the reference already on
+the pin therefore leaves the cells off until vccs is up. The pass gate and the dummy's switch sit in
+an n-well of their own on the pin, which stands above vcc while vcc ramps up, so no junction of the
+pin is forward-biased into the vcc well.
 
-The header carries the macro's 18 mA between two TopMetal1 straps fed from their middle. The drop
-across it is 50.0 to 51.5 mV over the corners at its full current (`pd_switch` block bench, capacitance and wire resistance
-extracted, row `header_drop`, CI run of commit 4f5710d).
+When pd falls, the header's gate discharges through 6 kohm, so vccs ramps in about 9 ns (10 to 90
+percent, `pd_switch` block bench at typical in the CI run named under Results). The comparator then
+releases the bias, and the dummy load holds the reference pin near its level until vb1 is within
+about 0.1 V of its own, when the mirror takes over. vb1 charges after vccs, not beside it, so
+wake-up takes about 20 ns longer than it did before the release was added. When pd rises, the pass
+gate cuts the follower from the pin and vb1 is clamped at once, so the cells turn off before the
+header, whose gate charges through the same resistor. vccs is pulled down once the header is off,
+vb2 rides down on its bypass, and the vb2 clamp closes once vccs is below the nMOS threshold.
+
+The header carries the macro's 18 mA between two TopMetal1 straps fed from their middle. Its drop at
+full current is held by the row `header_drop` of the `pd_switch` block bench, extracted with
+capacitance and wire resistance.
 
 ## Operating point
 
