@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 CROSSINGS := sparam noise wake entry stress stress_sequence stress_iref_lost power_up
 SWEEP_CORNERS := typical slow_cold fast_hot
 RATING_BENCHES := sparam power wake stress
-RATING_CURRENTS := 160u 180u 220u 240u
+RATING_CURRENTS := 160u 180u 200u 220u 240u
 CORNER ?= typical
 comma := ,
 space := $(empty) $(empty)
@@ -66,7 +66,7 @@ crossings: venv layout
 	  --out build/signoff/crossing_slow_high || status=1; \
 	exit $$status
 
-# every row of the rating benches at 20 and 10 percent off the rated 200 uA, recorded in doc/; outside CI
+# every row of the rating benches from 20 percent under to 20 percent over 200 uA, recorded in doc/; outside CI
 ratings: venv layout
 	@status=0; folders=""; \
 	for current in $(RATING_CURRENTS); do \

@@ -439,6 +439,15 @@ the run named, the CI run of commit @RUN@ unless the row says otherwise.
        -20 dBm tone and at the operating point.
      - Not fixed. The collector-emitter rule of the specification holds there (1.41 V).
      - ``stress_sequence`` at every corner prints the figure.
+   * - R24
+     - minor
+     - Found in this work, by ``make ratings``. With the reference current 10 percent high (220 uA)
+       the cell devices are forward-biased by 0.50 V through wake-up at slow_cold (``wake``,
+       ``cell_vbc_fwd_max_v``), and at 240 uA the least Vce at the operating point falls to 0.52 V.
+       Every row holds from 160 to 200 uA.
+     - Not fixed. The reference current is rated from 160 to 200 uA. More headroom at slow_cold would
+       come from the header's drop or the collector termination's.
+     - ``make ratings`` (outside CI), doc/ratings.md.
    * - R19
      - serious, small in size
      - ``sparam`` swept ``dec 100`` from 10 MHz, so its last point in the band was 11.749 GHz, and

@@ -14,7 +14,7 @@ rfin -Cdc--Lb/2-+--Lb--+--Lb--+--Lb--+-(1+m)Lb/2-+-Rb- vb1f (30 pF)
                 |      |      |      |
 vccs -Rc--Lc/2--+--Lc--+--Lc--+--Lc--+-Lc/2-+-Cdc- rfout
       d0 -800 ohm- vb2 (8 pF to vccs)        +- 150 ohm, 25 fF - vss
-vcc --[pd_switch: header with RC gate, clamps, iref pass and dummy]-- vccs --[bias_mirror]-- vb1, vb2
+vcc --[pd_switch: header with RC gate, bias release, clamps, iref pass, dummy]-- vccs --[bias_mirror]-- vb1, vb2
 ```
 
 ## Results
@@ -170,7 +170,7 @@ These targets run outside CI:
 | Target | What it does |
 |---|---|
 | `make crossings` | the stress, wake, power-up and small-signal benches at fast_hot with 2.375 V and at slow_cold with 2.625 V |
-| `make ratings` | sparam, power, wake and stress at the three corners with the reference current at 160, 180, 220 and 240 uA, into doc/ratings.md |
+| `make ratings` | sparam, power, wake and stress at the three corners with the reference current at 160 to 240 uA in 20 uA steps, into doc/ratings.md |
 | `make power-up-cases` | the power_up bench at the three corners with a 10 us vcc ramp, with no reference current and with pd driven high before vcc |
 | `make sweep-frequency` | the line model's S21 and noise figure from 0.1 to 30 GHz at the three corners, into doc/sweep_frequency.csv and .png |
 | `make sweep-bias` | the model's S21 and noise figure at 6 GHz with the cell current from half to twice its design value, into doc/sweep_bias.csv and .png |
@@ -215,7 +215,7 @@ below (the CI run named under Results).
 |---|---|---|---|
 | gain_cell | circuits/gain_cell.spice | 20 CE npn13G2 at 0.2 mA, each with a 270 ohm rppd ballast, 4 CB npn13G2, a 10 + 10 kohm divider from the collector to the cascode node, cascode base decoupling behind 25 ohm, output snubber | 4,757 |
 | bias_mirror | circuits/bias_mirror.spice | reference device and ballast drawn as a CE device of a cell, sg13_hv cascode on vb2, 12.4 kohm base feed, sg13_hv nMOS follower with a 1 mA bleed, vb2 from one Vbe over 490 ohm, fed by 470 ohm from vccs | 4,498 |
-| pd_switch | circuits/pd_switch.spice | pd buffer with pull-up, reference sense at 1.25 V, pMOS header with a 6 kohm gate resistor and TopMetal1 straps, vccs pull-down, vb1 and vb2 clamps, reference pass gate, dummy load released on vb1 | 13,961 |
+| pd_switch | circuits/pd_switch.spice | pd buffer with pull-up, reference sense at 1.25 V, pMOS header with a 6 kohm gate resistor and TopMetal1 straps, vccs pull-down, bias release on vccs against the pin, vb1 and vb2 clamps, reference pass gate and dummy switch in an n-well on the pin, dummy load released on vb1 | 21,402 |
 | base_termination | circuits/base_termination.spice | 50 ohm rppd to vb1f, 30 pF from vb1f to vss, 100 ohm feed from vb1, the m-derived shunt's 76 fF MIM | 27,278 |
 | collector_termination | circuits/collector_termination.spice | 50 ohm rppd from vccs to d0, drawn as the base termination's, 800 ohm vb2 feed from d0, 8 pF from vb2 to vccs | 7,661 |
 | dc_block | circuits/dc_block.spice | 20 pF in three MIMs, used at rfin and rfout | 14,557 |
@@ -229,9 +229,9 @@ below (the CI run named under Results).
 
 ### Area
 
-The drawn core (four gain cells, bias_mirror and pd_switch) takes 37,487 um2, and the 20 cell
-instances take 191,547 um2. The macro with its coils fits in 1,103 x 455 um (0.50 mm2), as placed by
-`make placement-png` (doc/plot_placement.py), which reads the cells' GDS and places them and the
+The drawn core (four gain cells, bias_mirror and pd_switch) takes 44,929 um2, and the 20 cell
+instances take 198,615 um2. The macro with its coils fits in 1,096 x 455 um (0.50 mm2), as placed by
+`make placement-png` (doc/plot_placement.py, run on commit 3288a57), which reads the cells' GDS and places them and the
 coil sites without wires. The coils are octagons of two turns, 5 um track and 2 um gap, whose outer
 diameters (96.6 um for a section coil, 63.4 um for a half coil, 83.8 um at the base line's end and
 65.8 um in the m-derived arm) come from the modified Wheeler formula in model/sizing.py. Coils are
@@ -239,7 +239,7 @@ kept half the larger diameter apart, edge to edge, because the line model has no
 A filament estimate of two section coils, worked by hand while the rule was chosen and not a script
 of the project, gave a coupling factor of 0.8 percent at that gap. Cells are kept a
 quarter of a coil's diameter from it, so that their metal lowers its Q little, and 10 um from each
-other for the wires. The decoupling (88,682 um2) is the largest cell. The macro holds 139,137 um2 of
+other for the wires. The decoupling (88,682 um2) is the largest cell. The macro holds 138,859 um2 of
 MIM (the same script), which Design review (R14) compares with the kit's recommendation for a whole
 chip.
 

@@ -14,7 +14,7 @@ rfin -Cdc--Lb/2-+--Lb--+--Lb--+--Lb--+-(1+m)Lb/2-+-Rb- vb1f (30 pF)
                 |      |      |      |
 vccs -Rc--Lc/2--+--Lc--+--Lc--+--Lc--+-Lc/2-+-Cdc- rfout
       d0 -800 ohm- vb2 (8 pF to vccs)        +- 150 ohm, 25 fF - vss
-vcc --[pd_switch: header with RC gate, clamps, iref pass and dummy]-- vccs --[bias_mirror]-- vb1, vb2
+vcc --[pd_switch: header with RC gate, bias release, clamps, iref pass, dummy]-- vccs --[bias_mirror]-- vb1, vb2
 ```
 
 The coils are not drawn. They are modelled as lumped inductors with the series loss of a Q of 10 at
@@ -41,12 +41,14 @@ OpenROAD flow.
 | Junction temperature | -40 to 85 C | corners simulated |
 | Collector-emitter voltage of any npn13G2 | 1.5 V | rule of the specification |
 | Reverse base-emitter voltage of any npn13G2 | 1.0 V | rule of the project |
-| Reference current | 200 uA | the only value simulated |
+| Reference current | 160 to 200 uA | every row of sparam, power, wake and stress holds there at every corner (`make ratings`, doc/ratings.md); at 220 uA the cells saturate through wake-up at slow_cold |
 | Capacitance on the iref pin | 20 pF | the only value simulated |
+| vcc ramp at power-up | 1 to 10 us from 0 V, with the reference current up or absent | `power_up` at every corner (1 us, in CI) and `make power-up-cases` (10 us, no reference) |
+| pd while vcc is down | not above vcc | pd driven high before vcc forward-biases the pd pull-up's drain into the vcc well (Design review, R22) |
 | RF input power | -14 dBm | largest level simulated (in `stress`) |
 | pd edge | 100 ns, 10 to 90 percent of vcc | slowest edge simulated on the macro (`stress_sequence`) |
 
-No other reference current or pin capacitance was simulated, so none is rated. The pd buffer was
+No other pin capacitance was simulated, so none is rated. The pd buffer was
 also driven with 300 ns edges in the `pd_switch` block bench, which gives its switching levels
 below.
 
@@ -65,7 +67,7 @@ the collector line, and vb2 follows the line, so the CE and CB devices share vcc
 | pd low (on) | 0 V, driven through 100 ohm, edges of 200 ps to 100 ns |
 | pd high (off) | vcc, driven the same way, or left open on a pad of about 1 pF |
 | pd switching levels | {pd_levels} |
-| Reference current | 200 uA into iref from a source of its own, with up to 20 pF on the pin |
+| Reference current | 160 to 200 uA into iref from a source of its own (200 uA nominal), with up to 20 pF on the pin |
 
 ## Results
 
@@ -141,10 +143,17 @@ and the header opens only after the sense trips, which the `stress_iref_lost` be
 `settled_ns` (hundreds of nanoseconds to over 2 us). The macro is safe in that state (row
 `vce_iref_lost`), but draws its bias current until then.
 
-**Wake-up.** When pd falls, the clamps and the pass gate let go, and the header's gate discharges
-through 6 kohm, which ramps vccs in 9 to 11 ns (10 to 90 percent, `pd_switch` block bench). The dummy load holds the pin until vb1 is within
-about 0.1 V of its level, and the mirror then takes vb1 the rest of the way. The output tone is within
-1 dB of its final level within the `wake_time` row's figures.
+**Power-up.** While vcc ramps up, the reference sense starts in the missing state, and the bias is
+released only once vccs stands about 0.15 V above the iref pin, so the cells never run from a low
+vccs. The pass gate and the dummy's switch sit in an n-well on the pin, so a pin that stands above a
+rising vcc forward-biases no junction. The `power_up` rows hold this through a 1 us ramp at every
+corner. Do not drive pd above vcc while vcc is down (Design review, R22).
+
+**Wake-up.** When pd falls, the header's gate discharges through 6 kohm, which ramps vccs in about
+9 ns (10 to 90 percent, `pd_switch` block bench). Once vccs passes the pin the clamps and the pass
+gate let go. The dummy load holds the pin until vb1 is within about 0.1 V of its level, and the
+mirror then takes vb1 the rest of the way. The output tone is within 1 dB of its final level within
+the `wake_time` row's figures, and its baseline within the `wake_baseline` row's.
 
 **Power-down entry.** When pd rises, the pass gate cuts the follower from the pin and vb1 is clamped at
 once, so the cells turn off first. The header's gate charges through the same 6 kohm, and vccs falls
