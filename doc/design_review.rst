@@ -381,7 +381,7 @@ Review of the signed-off macro
 
 The signed-off macro (commit 0931324) was read again on its netlists, benches and waveforms, extracted
 cells, one corner a run. Its findings lie outside what the rows judged. Each fix below is covered by
-the run named, the CI run of commit @RUN@ unless the row says otherwise.
+the run named, the CI run of commit f372259 unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -401,7 +401,7 @@ the run named, the CI run of commit @RUN@ unless the row says otherwise.
      - XMT and XMDS sit in an n-well of their own on the pin, XMT's gate is pulled to the pin until
        the bias is released, and XMDB is an nMOS.
      - ``power_up`` at every corner and 2.625 V, row ``power_up_mos_junction`` (every sg13_hv MOS
-       junction, at most 0.3 V): @MOS@ V at worst.
+       junction, at most 0.3 V): 0.017 V at worst.
    * - R18
      - serious
      - In the same ramp a CE device's forward Vbc reaches 0.77, 0.83 and 0.71 V, because the pin
@@ -409,8 +409,9 @@ the run named, the CI run of commit @RUN@ unless the row says otherwise.
      - A comparator in pd_switch releases the bias (vb1 clamp, pass gate, dummy) only once vccs
        stands about 0.15 V above the pin, whose level follows what the cells need. Wake-up waits for
        it, and takes about 20 ns longer.
-     - ``power_up``, rows ``power_up_cell_vbc`` (at most 0.45 V, @VBC@ V at worst) and
-       ``power_up_vce`` (at most 1.5 V, @VCE@ V). ``wake``: @WAKE@.
+     - ``power_up``, rows ``power_up_cell_vbc`` (at most 0.45 V, 0.29 V at worst) and
+       ``power_up_vce`` (at most 1.5 V, 1.26 V). ``wake``: wake-up in 66.5 and 79 ns at typical
+       and slow_cold (45 and 55.5 ns before), row ``wake_time``.
    * - R13
      - minor, open until now
      - While vcc powers up with no reference current the enable logic passed through a high state,
@@ -418,7 +419,7 @@ the run named, the CI run of commit @RUN@ unless the row says otherwise.
      - The weak sense inverter's output is coupled to vcc by a 4 x 4 um pMOS, so it starts in the
        missing state.
      - ``pd_switch`` in ``core.toml``, rows ``noref_powerup_vccs`` and ``floating_pd_powerup_vccs``
-       (at most 0.1 V): @NOREF@.
+       (at most 0.1 V): 0.011 to 0.012 V at every corner, against 1.34 V at fast_hot before.
    * - R22
      - serious
      - Found in this work, by ``make power-up-cases``. pd driven to 2.625 V before vcc rises
@@ -456,7 +457,7 @@ the run named, the CI run of commit @RUN@ unless the row says otherwise.
      - ``sparam`` adds a sweep of 0.5 to 12 GHz in 62.5 MHz steps, ``noise`` runs from 1 to 13 GHz in
        250 MHz steps, and the measurement refuses a band whose edges are not on its grid. A sweep of
        10 MHz steps at typical gave the same figures within 0.01 ps of group delay.
-     - ``sparam`` and ``noise`` at every corner: S22 @S22@ dB, NF @NF@ dB at worst.
+     - ``sparam`` and ``noise`` at every corner: S22 -12.74 dB, NF 4.97 dB at worst.
    * - R20
      - serious
      - The top level had no wire load and the coils no capacitance, about 25 fF a line node, and the
@@ -465,8 +466,8 @@ the run named, the CI run of commit @RUN@ unless the row says otherwise.
      - A ``cparasitic`` on each top-level net from the placement's wire lengths on TopMetal2, the
        coil model with its oxide capacitance half at each end, and the padding trimmed again to 71,
        176 and 14 fF. The 50 pH cell-ground case is kept as a what-if beside the cascode-base one.
-     - Every row at every corner: S21 @S21@ dB least, flatness @FLAT@ dB, group delay variation
-       @GD@ ps at typical. The what-ifs are in the README.
+     - Every row at every corner: S21 11.14 dB least, flatness 1.99 dB, group delay variation
+       15.1 ps at typical. The what-ifs are in the README.
    * - R21
      - serious
      - CI spent 121 core-minutes, most of it in transients of the extracted macro that saved every
@@ -475,7 +476,7 @@ the run named, the CI run of commit @RUN@ unless the row says otherwise.
        reltol of 1e-3 and take 25 ps steps where the -14 dBm tone sets them. The quiet transients
        take longer steps, and compression is one run of stepped power. Design failures ("Saving
        fewer nodes did not shorten the transients") gives the profile behind it.
-     - ``time bash .ci/run`` on a clean clone: @CI@.
+     - ``time bash .ci/run`` on a clean clone: 11 min 30 s and 76.0 core-minutes of user and system time for commit f372259 on 8 cores, against 121 core-minutes for commit 0931324.
 
 Changes after the review
 ~~~~~~~~~~~~~~~~~~~~~~~~

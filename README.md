@@ -20,86 +20,120 @@ vcc --[pd_switch: header with RC gate, bias release, clamps, iref pass, dummy]--
 ## Results
 
 Every figure below is from the run `signoff run signoff/sage_ladder.toml` inside `.ci/run` on a clean
-clone of commit 4f5710d with an empty HOME (2026-12-23), which ended SIGNOFF PASS. Every cell of the
+clone of commit f372259 with an empty HOME (2026-12-24), which ended SIGNOFF PASS. Every cell of the
 macro is extracted from its drawing and sits under the lumped coils, modelled with a Q of 10 at
-10 GHz. The pd_switch cell is extracted with its capacitance and wire resistance, every other cell
-with its capacitance. Worst is the worst of the typical, slow_cold and fast_hot corners that the row is
-judged at. The compression point, which the specification asks of the schematic, is also taken on the
-extracted cells.
+10 GHz and their oxide capacitance, with the top level's estimated wire loads. The pd_switch cell is
+extracted with its capacitance and wire resistance, every other cell with its capacitance. Worst is
+the worst of the typical, slow_cold and fast_hot corners that the row is judged at. The compression
+point, which the specification asks of the schematic, is also taken on the extracted cells.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
-| S21, least from 0.5 to 12 GHz | at least 9 dB | 11.61 dB | 11.08 dB (slow_cold) | met |
-| S21 flatness | at most 3 dB (plus or minus 1.5 dB) | 0.95 dB | 2.04 dB (slow_cold) | met |
-| S11 | at most -8 dB | -11.2 dB | -11.05 dB (slow_cold) | met |
-| S22 | at most -8 dB | -12.8 dB | -12.4 dB (slow_cold) | met |
-| Noise figure, 2 to 12 GHz | at most 5.5 dB | 4.37 dB | 4.94 dB (fast_hot) | met |
+| S21, least from 0.5 to 12 GHz | at least 9 dB | 11.65 dB | 11.14 dB (slow_cold) | met |
+| S21 flatness | at most 3 dB (plus or minus 1.5 dB) | 0.92 dB | 1.99 dB (slow_cold) | met |
+| S11 | at most -8 dB | -11.35 dB | -11.20 dB (slow_cold) | met |
+| S22 | at most -8 dB | -12.82 dB | -12.74 dB (slow_cold) | met |
+| Noise figure, 2 to 12 GHz | at most 5.5 dB | 4.40 dB | 4.97 dB (fast_hot) | met |
 | Stability factor mu, 10 MHz to 60 GHz | above 1 | 1.0103 | 1.0078 (fast_hot) | met |
-| Active power | at most 60 mW | 47.2 mW | 50.2 mW (mismatch sample) | met |
-| Power-down current at 2.625 V, 85 C, fast | at most 10 uA | | 0.21 uA | met |
-| Wake-up to within 1 dB of the 2 GHz tone | at most 100 ns | 45 ns | 55.5 ns (slow_cold) | met |
-| Collector-emitter voltage of any npn13G2 at 2.625 V | at most 1.5 V | 1.39 V | 1.44 V (slow_cold) | met |
-| Settled 2 GHz tone gain after wake-up | at least 9 dB | 12.25 dB | 11.90 dB (fast_hot) | met |
-| Phase margin of the bias loop | at least 45 deg | 92.4 deg | 91.4 deg (slow_cold) | met |
-| Model against transistors, S21 at 6 GHz | at most 1 dB | 0.14 dB | 0.14 dB (typical) | met |
-| S21 least, 16 mismatch samples | at least 9 dB | | 11.29 dB | met |
-| S21 flatness, 16 mismatch samples | at most 3 dB | | 0.99 dB | met |
+| Active power | at most 60 mW | 47.3 mW | 50.2 mW (mismatch sample) | met |
+| Power-down current at 2.625 V, 85 C, fast | at most 10 uA | | 0.26 uA | met |
+| Wake-up to within 1 dB of the 2 GHz tone | at most 100 ns | 66.5 ns | 79 ns (slow_cold) | met |
+| Collector-emitter voltage of any npn13G2 at 2.625 V | at most 1.5 V | 1.36 V | 1.41 V (slow_cold) | met |
+| Settled 2 GHz tone gain after wake-up | at least 9 dB | 12.21 dB | 11.86 dB (fast_hot) | met |
+| Phase margin of the bias loop | at least 45 deg | 93.8 deg | 93.6 deg (slow_cold) | met |
+| Model against transistors, S21 at 6 GHz | at most 1 dB | 0.15 dB | 0.15 dB (typical) | met |
+| S21 least, 16 mismatch samples | at least 9 dB | | 11.38 dB | met |
+| S21 flatness, 16 mismatch samples | at most 3 dB | | 0.95 dB | met |
 | Active power, 16 mismatch samples | at most 60 mW | | 50.2 mW | met |
-| Input 1 dB compression at 6 GHz (stretch) | at least -14 dBm | -7.30 dBm | | met |
-| Group delay variation, 1 to 12 GHz (stretch) | at most 20 ps | 15.2 ps | | met |
+| Input 1 dB compression at 6 GHz (stretch) | at least -14 dBm | -7.42 dBm | | met |
+| Group delay variation, 1 to 12 GHz (stretch) | at most 20 ps | 15.1 ps | | met |
 
-The project adds rows of its own to the same configuration.
+Every band figure has 0.5, 2 and 12 GHz (and 1 GHz for the group delay) on its grid. The project
+adds rows of its own to the same configuration.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
 | Model against transistors, S21 from 0.5 to 12 GHz | at most 0.5 dB | 0.15 dB | 0.16 dB (slow_cold) | met |
-| Model against transistors, noise figure at 6 GHz | at most 0.2 dB | 0.03 dB | 0.03 dB (fast_hot) | met |
+| Model against transistors, noise figure at 6 GHz | at most 0.2 dB | 0.02 dB | 0.02 dB (fast_hot) | met |
 | npn13G2 collector-emitter voltage with the reference current lost while active, until settled, 2.625 V | at most 1.5 V | 1.35 V | 1.40 V (slow_cold) | met |
-| npn13G2 collector-emitter voltage through a 20 ns pd pulse and 100 ns pd edges, 2.625 V | at most 1.5 V | 1.39 V | 1.44 V (slow_cold) | met |
+| npn13G2 collector-emitter voltage through a 20 ns pd pulse and 100 ns pd edges, 2.625 V | at most 1.5 V | 1.36 V | 1.41 V (slow_cold) | met |
 | Reverse base-emitter voltage through power-down entry and wake-up, 2.625 V | at most 1.0 V | 0.07 V | 0.07 V | met |
 | Greatest forward Vbc of the cell devices through power-down entry | at most 0.45 V | 0.31 V | 0.42 V (slow_cold) | met |
 | Least voltage on a cell device's terminal in power-down | at least -0.1 V | -0.03 V | -0.03 V | met |
-| Supply current with pd floating, fast_hot | at most 10 uA | | 0.41 uA | met |
+| Supply current with pd floating, fast_hot | at most 10 uA | | 0.47 uA | met |
 | Least Vce of the cell devices before swing | at least 0.55 V | 0.72 V | 0.59 V (slow_cold) | met |
 | Greatest forward Vbc of the cell devices | at most 0.45 V | 0.16 V | 0.28 V (slow_cold) | met |
-| Greatest forward Vbc of the cell devices through wake-up | at most 0.45 V | 0.31 V | 0.42 V (slow_cold) | met |
+| Greatest forward Vbc of the cell devices through wake-up | at most 0.45 V | 0.30 V | 0.42 V (slow_cold) | met |
+| Output baseline within 10 percent of the tone's amplitude after wake-up | at most 100 ns | 70 ns | 86 ns (slow_cold) | met |
+| Forward bias of any MOS junction through a 1 us vcc ramp, 2.625 V | at most 0.3 V | 0.015 V | 0.017 V (slow_cold) | met |
+| Forward Vbc of the cell devices through the same ramp | at most 0.45 V | 0.25 V | 0.29 V (fast_hot) | met |
+| npn13G2 collector-emitter voltage through the same ramp | at most 1.5 V | 1.14 V | 1.26 V (slow_cold) | met |
 
 Each cell holds one row in `signoff run signoff/core.toml` of the same CI run, on its own block bench
-and extracted, which also ended SIGNOFF PASS.
+and extracted, which also ended SIGNOFF PASS. pd_switch holds two more.
 
 | Cell | Row | Limit | Least | Greatest |
 |---|---|---|---|---|
 | gain_cell | transconductance at 1 GHz | at least 38 mS | 44.9 mS | 45.0 mS |
 | bias_mirror | cells' current from 200 uA | 14.4 to 17.6 mA | 16.26 mA | 16.32 mA |
-| pd_switch | drop across the header at full current | at most 60 mV | 50.0 mV | 51.5 mV |
+| pd_switch | drop across the header at full current | at most 60 mV | 50.1 mV | 51.6 mV |
+| pd_switch | vccs through a 20 ns vcc power-up with no reference current | at most 0.1 V | 0.011 V | 0.012 V |
+| pd_switch | vccs through a 20 ns vcc power-up with pd open | at most 0.1 V | 0.011 V | 0.012 V |
 | base_termination | resistance at 1 GHz | 45 to 55 ohm | 45.7 ohm | 54.2 ohm |
 | collector_termination | resistance at 1 GHz, beside the vb2 feed | 42.3 to 51.7 ohm | 43.0 ohm | 51.2 ohm |
-| base_padding | capacitance at 6 GHz | 123 to 157 fF | 125.9 fF | 153.1 fF |
-| collector_padding | capacitance at 6 GHz | 184 to 234 fF | 189.1 fF | 230.0 fF |
-| end_padding | capacitance at 6 GHz | 70 to 90 fF | 72.0 fF | 87.4 fF |
+| base_padding | capacitance at 6 GHz | 63.8 to 81.2 fF | 65.6 fF | 79.5 fF |
+| collector_padding | capacitance at 6 GHz | 157.3 to 200.1 fF | 161.2 fF | 196.1 fF |
+| end_padding | capacitance at 6 GHz | 12.5 to 15.9 fF | 12.9 fF | 15.5 fF |
 | output_loss | conductance at 60 GHz | at least 3 mS | 4.54 mS | 4.69 mS |
 | supply_decoupling | vccs capacitance at 0.5 GHz | at least 85 pF | 89.5 pF | 109.3 pF |
 | dc_block | loss between 50 ohm ports at 0.5 GHz | at most 0.2 dB | 0.106 dB | 0.153 dB |
 
-The planted faults `header_gate_phase`, `pd_pullup_removed` and `collector_padding_width` are caught
-in the same run, and `gain_cell_ballast_length` in `signoff run signoff/core.toml`. signoff/pending
-lists no row.
+The planted faults `header_gate_phase`, `pd_pullup_removed`, `collector_padding_width` and
+`cell_tap_swap` are caught in the same run, and `gain_cell_ballast_length` in `signoff run
+signoff/core.toml`. `cell_tap_swap` nets the third cell's collector on the second tap, a slip that
+only the line model sees: it fails `model_band_agreement` (0.82 to 1.05 dB over the corners, in a
+`signoff sim` of the fault by hand) while the amplifier's own rows still hold. signoff/pending lists
+no row.
 
 The least mu over the sweep is at its first point, 10 MHz, where the output DC block is a nearly
-lossless series capacitor. In the same run, above 1 GHz mu is at least 1.089 (typical), 1.090
-(slow_cold) and 1.086 (fast_hot), each at the top of the sweep, against 1.115, 1.098 and 1.132 before
-the passives were drawn, since the output DC block's top plate now sits on the line's end.
+lossless series capacitor. In the same run, above 1 GHz mu is at least 1.084 (typical), 1.083
+(slow_cold) and 1.084 (fast_hot), each at the top of the sweep.
 
 The reference current lost while active leaves the macro safe until the pin sense trips, which the
-`stress_iref_lost` bench of the same run gives as `settled_ns`: 746 ns (typical), 2.34 us (slow_cold)
-and 280 ns (fast_hot).
+`stress_iref_lost` bench of the same run gives as `settled_ns`: 939 ns (typical), 2.12 us (slow_cold)
+and 430 ns (fast_hot).
 
 The margins aimed for before drawing (S21 at least 9.5 dB, flatness at most 2.5 dB, noise figure at
 most 5.2 dB) hold at every corner. Of the targets set after the drawn core, these are missed: every
-npn13G2 at most 1.4 V with the cells off at 2.625 V (1.44 V at slow_cold, at wake-up), wake-up within
-35 ns (45 and 55.5 ns at typical and slow_cold), pd_switch in half its former 18,053 um2 (now
-13,961 um2), at most 49 mW of active power in every mismatch sample (50.2 mW), and mu of 1.05 at
-the 10 MHz end of the sweep.
+npn13G2 at most 1.4 V with the cells off at 2.625 V (1.41 V at slow_cold), wake-up within 35 ns
+(66.5 and 79 ns at typical and slow_cold, later than before because the bias now waits for vccs),
+pd_switch in half its former 18,053 um2 (now 21,402 um2 with the bias release and the pin's own
+well), at most 49 mW of active power in every mismatch sample (50.2 mW), and mu of 1.05 at the
+10 MHz end of the sweep.
+
+### Ratings
+
+`make ratings` runs sparam, power, wake and stress at the three corners with the reference current
+from 160 to 240 uA. In its run on commit 3288a57 (2026-12-24, the 200 uA point on commit f372259 with
+the same circuits), every row of those benches holds from 160 to 200 uA, which the datasheet rates.
+At 220 uA the cell devices are forward-biased by 0.50 V through wake-up at slow_cold, and at 240 uA
+the least Vce at the operating point is 0.52 V (Design review, R24). doc/ratings.md gives every row at
+every current.
+
+### Power-up cases
+
+`make power-up-cases` runs the `power_up` bench at the three corners and 2.625 V with a 10 us vcc
+ramp, with no reference current, and with pd driven to 2.625 V before vcc rises. Its run on commit
+3288a57 (2026-12-24, extracted cells) gave these worst figures.
+
+| Case | MOS junction forward bias | Cell forward Vbc | npn13G2 Vce |
+|---|---|---|---|
+| 10 us ramp | 0.033 V | 0.42 V (fast_hot) | 1.23 V |
+| no reference current | 0.035 V | 0.000 V | 0.04 V |
+| pd driven high | 2.61 V (pd pull-up, every corner) | 0.000 V | 0.88 V |
+
+The pd-high case misses the 0.3 V junction rule (Design review, R22), so pd must not be driven above
+vcc while vcc is down.
 
 ![S-parameters at the three corners](doc/datasheet_sparam.png)
 
@@ -160,7 +194,9 @@ make test
 `make` builds a Python environment from requirements.txt in build/venv, prints the line sizing, draws
 the leaf cells into build/gds/ and runs every amplifier bench at the typical corner on them in
 one `signoff sim` with a job a core, the model bench included, printing their figures. A row missed
-at typical is reported and the run goes on, and a bench that gives no figure stops it. @MAKE@
+at typical is reported and the run goes on, and a bench that gives no figure stops it. On a clean clone
+of commit f372259 with an empty HOME, `make` took 4 min 18 s on 8 cores (19.8 core-minutes) on
+2026-12-24, every row met at typical, inside the 6 minutes aimed for.
 `make test` runs the Python tests and then `signoff run` on every configuration in
 signoff/. `.ci/run` installs what these need (make, rsync and Python's venv module where they are
 missing) and calls `make test`.
@@ -184,14 +220,15 @@ of the specification over the corners and mismatch, ngspice 45, a Python with KL
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which CI prints at the end.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, 2026-12-23) took 19 min 12 s on 8
-cores for commit 4f5710d, whose run gives the results table, 23 min 32 s for commit 5fd2e52,
-which changed only the documents, the datasheet script and a default of the line model, and 21 min
-46 s for commit 68e6231, whose model bench reads its tables with the benches' reader and whose
-placement script also prints the MIM area. Both ended SIGNOFF PASS in both configurations. `make test` runs the drawn cells'
-configuration in the background beside the amplifier's and prints its log when both have ended. The
-run of commit 9489a00, with the two configurations one after the other, took 28 min 9 s and failed
-on the `stress` deck's operating point at fast_hot, which commit 4f5710d fixed.
+The whole CI run (`time bash .ci/run` on a clean clone with an empty HOME, on 8 cores) took
+11 min 30 s for commit f372259 (2026-12-24), whose run gives the results table, and 76.0 core-minutes
+of user and system time (75 min 20 s and 41 s). That is inside the 80 core-minutes set for the
+single-ended macro, and leaves about 74 of the 150 core-minutes of CI for the differential variant.
+On a machine of two cores that count comes to about 40 minutes (estimated, not run). Both configurations ended SIGNOFF PASS. Commit 0931324 had spent about 121
+core-minutes in 18 min 6 s. The transients of the extracted macro set most of the cost, and Design
+failures ("Saving fewer nodes did not shorten the transients", "CI over its budget after the first
+cuts") says where it went. `make test` runs the drawn cells' configuration in the background beside
+the amplifier's and prints its log when both have ended.
 
 ## Pins
 
@@ -358,7 +395,8 @@ simulates every extracted passive cell alone and places each where the design pu
 the top level shows as a disagreement. The model then gives S21 over the band and the noise figure at
 6 GHz beside the whole transistor amplifier's, and the rows `model_agreement` (S21 at 6 GHz, at most
 1 dB), `model_band_agreement` (S21 from 0.5 to 12 GHz, at most 0.5 dB) and `model_noise_agreement`
-(noise figure at 6 GHz, at most 0.2 dB) hold the differences.
+(noise figure at 6 GHz, at most 0.2 dB) hold the differences. The model carries the same wire loads
+and coil capacitance as the top level, and a test holds its wire table to the netlist's.
 
 Two gaps of an earlier model were closed. Its S21 fell up to 2 dB short of the transistors below
 0.5 GHz, because it took vb1f and vccs to ground through their bypasses alone, where the circuit
@@ -374,5 +412,13 @@ noise figure by about 0.2 dB. At typical it was 4.51 dB in the CI run of commit 
 ## Open items
 
 signoff/pending lists no row. Design review keeps the findings of the reviews with their runs, and
-Design failures each failure met with its cause and fix. The mirror's mismatch (design review R11)
-and the thermal coupling of the hot devices (R12) are not fixed.
+Design failures each failure met with its cause and fix. These stay open:
+
+- pd driven above vcc while vcc is down forward-biases the pd pull-up's drain (R22), so the receiver
+  must keep pd at or below vcc through power-up.
+- At the -14 dBm tone the CB devices of cell 4 reach 0.50 V of forward Vbc at slow_cold and 2.625 V,
+  which no row judges (R23).
+- A reference current above 200 uA saturates the cells through wake-up at slow_cold (R24).
+- The macro's MIM area (R14), the mirror's mismatch (R11) and the thermal coupling of the hot
+  devices (R12).
+- The what-if inductances were run at typical only.
