@@ -467,3 +467,10 @@ pd_switch with its resistance, took 12 minutes a corner at 0.1 ns steps and relt
 1 ns steps at the default reltol, with its figures within 0.1 ns and 1 mV. The stress run's steady
 stretch before power-down entry was shortened by 100 ns, and the stress, sequence and entry runs take
 25 ps steps, 20 a period of the 2 GHz tone.
+
+Bias sweep past its time-out
+----------------------------
+
+``make sweep-bias`` at typical had not finished its seven bias points after the bench's 20 minutes,
+on the macro with the larger pd_switch and the wire loads and beside the ratings run on the same
+cores. The bench now has 40 minutes a corner.
