@@ -99,6 +99,11 @@ The least mu over the sweep is at its first point, 10 MHz, where the output DC b
 lossless series capacitor. In the same run, above 1 GHz mu is at least 1.084 (typical), 1.083
 (slow_cold) and 1.084 (fast_hot), each at the top of the sweep.
 
+The `compression` bench is now one transient whose input power steps from -30 to -4 dBm, 1.5 ns a
+step. On the circuits of commit 0931324 it gave -7.29 dBm against -7.30 dBm from the twelve separate
+runs it replaced, in 2 min 13 s against 11 min 47 s at typical (`signoff sim` by hand). The -7.42 dBm
+above includes the wire loads and the trimmed padding.
+
 The reference current lost while active leaves the macro safe until the pin sense trips, which the
 `stress_iref_lost` bench of the same run gives as `settled_ns`: 939 ns (typical), 2.12 us (slow_cold)
 and 430 ns (fast_hot).
