@@ -416,7 +416,8 @@ noise figure by about 0.2 dB. At typical it was 4.51 dB in the CI run of commit 
 
 ## Open items
 
-signoff/pending lists no row. Design review keeps the findings of the reviews with their runs, and
+signoff/pending lists no row of either configuration, and names the differential variant, which is
+not built yet. Design review keeps the findings of the reviews with their runs, and
 Design failures each failure met with its cause and fix. These stay open:
 
 - pd driven above vcc while vcc is down forward-biases the pd pull-up's drain (R22), so the receiver
