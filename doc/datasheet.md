@@ -15,7 +15,7 @@ rfin -Cdc--Lb/2-+--Lb--+--Lb--+--Lb--+-(1+m)Lb/2-+-Rb- vb1f (30 pF)
                 |      |      |      |
 vccs -Rc--Lc/2--+--Lc--+--Lc--+--Lc--+-Lc/2-+-Cdc- rfout
       d0 -800 ohm- vb2 (8 pF to vccs)        +- 150 ohm, 25 fF - vss
-vcc --[pd_switch: header with RC gate, clamps, iref pass and dummy]-- vccs --[bias_mirror]-- vb1, vb2
+vcc --[pd_switch: header with RC gate, bias release, clamps, iref pass, dummy]-- vccs --[bias_mirror]-- vb1, vb2
 ```
 
 The coils are not drawn. They are modelled as lumped inductors with the series loss of a Q of 10 at
@@ -42,12 +42,14 @@ OpenROAD flow.
 | Junction temperature | -40 to 85 C | corners simulated |
 | Collector-emitter voltage of any npn13G2 | 1.5 V | rule of the specification |
 | Reverse base-emitter voltage of any npn13G2 | 1.0 V | rule of the project |
-| Reference current | 200 uA | the only value simulated |
+| Reference current | 160 to 200 uA | every row of sparam, power, wake and stress holds there at every corner (`make ratings`, doc/ratings.md); at 220 uA the cells saturate through wake-up at slow_cold |
 | Capacitance on the iref pin | 20 pF | the only value simulated |
+| vcc ramp at power-up | 1 to 10 us from 0 V, with the reference current up or absent | `power_up` at every corner (1 us, in CI) and `make power-up-cases` (10 us, no reference) |
+| pd while vcc is down | not above vcc | pd driven high before vcc forward-biases the pd pull-up's drain into the vcc well (Design review, R22) |
 | RF input power | -14 dBm | largest level simulated (in `stress`) |
 | pd edge | 100 ns, 10 to 90 percent of vcc | slowest edge simulated on the macro (`stress_sequence`) |
 
-No other reference current or pin capacitance was simulated, so none is rated. The pd buffer was
+No other pin capacitance was simulated, so none is rated. The pd buffer was
 also driven with 300 ns edges in the `pd_switch` block bench, which gives its switching levels
 below.
 
@@ -65,12 +67,12 @@ the collector line, and vb2 follows the line, so the CE and CB devices share vcc
 | Temperature | -40 to 85 C |
 | pd low (on) | 0 V, driven through 100 ohm, edges of 200 ps to 100 ns |
 | pd high (off) | vcc, driven the same way, or left open on a pad of about 1 pF |
-| pd switching levels | 1.10 V falling and 1.18 V rising at typical; 1.03 V falling and 1.11 V rising at slow_cold; 1.17 V falling and 1.24 V rising at fast_hot (`pd_switch` block bench, 300 ns edges) |
-| Reference current | 200 uA into iref from a source of its own, with up to 20 pF on the pin |
+| pd switching levels | 1.10 V falling and 1.17 V rising at typical; 1.03 V falling and 1.11 V rising at slow_cold; 1.17 V falling and 1.24 V rising at fast_hot (`pd_switch` block bench, 300 ns edges) |
+| Reference current | 160 to 200 uA into iref from a source of its own (200 uA nominal), with up to 20 pF on the pin |
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sage_ladder.toml` (signoff 1.6c) on 2026-12-23, commit 4f5710d, whose verdict was PASS. Every cell of the macro is
+Every figure below comes from `signoff run signoff/sage_ladder.toml` (signoff 1.6c) on 2026-12-24, commit f372259, whose verdict was PASS. Every cell of the macro is
 extracted from its drawing (capacitance, and wire resistance for pd_switch) under the lumped coils.
 Least and greatest run over the corners and the mismatch samples that each row is judged at. The
 compression point, which the specification gives on the schematic, is taken on the extracted cells
@@ -78,36 +80,40 @@ here.
 
 | Row | Limit | Unit | Least | Typical | Greatest | Where judged | Source |
 |---|---|---|---|---|---|---|---|
-| S21, least from 0.5 to 12 GHz | at least 9.0 | dB | 11.08 | 11.61 | 11.89 | fast_hot, slow_cold, typical | extraction |
-| S21 greatest less least from 0.5 to 12 GHz (plus or minus 1.5 dB) | at most 3.0 | dB | 0.4151 | 0.9523 | 2.042 | fast_hot, slow_cold, typical | extraction |
-| S11, greatest from 0.5 to 12 GHz | at most -8.0 | dB | -11.22 | -11.22 | -11.05 | fast_hot, slow_cold, typical | extraction |
-| S22, greatest from 0.5 to 12 GHz | at most -8.0 | dB | -13.85 | -12.8 | -12.36 | fast_hot, slow_cold, typical | extraction |
-| Noise figure from .noise with every termination noisy, greatest from 2 to 12 GHz | at most 5.5 | dB | 3.685 | 4.371 | 4.936 | fast_hot, slow_cold, typical | extraction |
+| S21, least from 0.5 to 12 GHz | at least 9.0 | dB | 11.14 | 11.65 | 11.89 | fast_hot, slow_cold, typical | extraction |
+| S21 greatest less least from 0.5 to 12 GHz (plus or minus 1.5 dB) | at most 3.0 | dB | 0.4658 | 0.9237 | 1.993 | fast_hot, slow_cold, typical | extraction |
+| S11, greatest from 0.5 to 12 GHz | at most -8.0 | dB | -11.35 | -11.35 | -11.2 | fast_hot, slow_cold, typical | extraction |
+| S22, greatest from 0.5 to 12 GHz | at most -8.0 | dB | -13.38 | -12.82 | -12.74 | fast_hot, slow_cold, typical | extraction |
+| Noise figure from .noise with every termination noisy, greatest from 2 to 12 GHz | at most 5.5 | dB | 3.704 | 4.398 | 4.972 | fast_hot, slow_cold, typical | extraction |
 | Stability factor mu, least from 10 MHz to 60 GHz | at least 1.0 |  | 1.008 | 1.01 | 1.013 | fast_hot, slow_cold, typical | extraction |
-| Active power, settled, from a transient | at most 60.0 | mW | 47.2 | 47.2 | 47.2 | typical | extraction |
-| Supply current in power-down, reference current excluded | at most 10.0 | uA | 0.2137 |  | 0.2137 | fast_hot | extraction |
-| Power-down release until a -20 dBm 2 GHz output tone stays within 1 dB of its final level, 200 ns transient | at most 100.0 | ns | 35 | 45 | 55.5 | fast_hot, slow_cold, typical | extraction |
-| Greatest collector-emitter voltage of any npn13G2 at 2.625 V, signal swing and mode changes included | at most 1.5 | V | 1.354 | 1.391 | 1.44 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
-| Settled transient gain of the 2 GHz tone after wake-up, typical corner | at least 9.0 | dB | 12.25 | 12.25 | 12.25 | typical | extraction |
-| Settled transient gain of the 2 GHz tone after wake-up, every corner | at least 9.0 | dB | 11.9 | 12.25 | 12.57 | fast_hot, slow_cold, typical | extraction |
-| Phase margin of the feedback loop of the bias mirror and its follower | at least 45.0 | deg | 91.4 | 92.35 | 93.76 | fast_hot, slow_cold, typical | extraction |
-| Absolute difference of the lossy-line model and the transistors in S21 at 6 GHz | at most 1.0 | dB | 0.1311 | 0.1373 | 0.1373 | fast_hot, slow_cold, typical | model against extraction |
-| S21 least from 0.5 to 12 GHz in every mismatch sample | at least 9.0 | dB | 11.29 |  | 11.74 | typical, 16 mismatch samples | extraction |
-| S21 flatness in every mismatch sample | at most 3.0 | dB | 0.9401 |  | 0.986 | typical, 16 mismatch samples | extraction |
-| Active power, set by the cell currents, in every mismatch sample | at most 60.0 | mW | 43.96 |  | 50.23 | typical, 16 mismatch samples | extraction |
-| Input 1 dB compression point at 6 GHz (stretch) | at least -14.0 | dBm | -7.304 | -7.304 | -7.304 | typical | extraction |
-| Group delay greatest less least from 1 to 12 GHz (stretch) | at most 20.0 | ps | 15.18 | 15.18 | 15.18 | typical | extraction |
-| Greatest collector-emitter voltage of any npn13G2 at 2.625 V when the reference current is lost while active, until the state has settled (project's own row) | at most 1.5 | V | 1.353 | 1.353 | 1.404 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
-| Greatest collector-emitter voltage of any npn13G2 at 2.625 V through a power-down pulse shorter than a wake-up and through 100 ns pd edges (project's own row) | at most 1.5 | V | 1.363 | 1.391 | 1.439 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
-| Greatest forward base-collector voltage of any cell device from power-down entry to the end of the entry run, tone included (project's own row) | at most 0.45 | V | 0.1935 | 0.3068 | 0.4228 | fast_hot, slow_cold, typical | extraction |
-| Least voltage on any terminal of a cell device from power-down entry to the end of the entry run (project's own row) | at least -0.1 | V | -0.03359 | -0.03359 | -0.03351 | fast_hot, slow_cold, typical | extraction |
-| Greatest absolute difference of the lossy-line model and the transistors in S21 from 0.5 to 12 GHz (project's own row) | at most 0.5 | dB | 0.1404 | 0.1508 | 0.162 | fast_hot, slow_cold, typical | extraction |
-| Absolute difference of the lossy-line model and the transistors in noise figure at 6 GHz (project's own row) | at most 0.2 | dB | 0.02574 | 0.02834 | 0.02985 | fast_hot, slow_cold, typical | extraction |
-| Greatest reverse base-emitter voltage of any npn13G2 at 2.625 V through power-down entry and wake-up (project's own row) | at most 1.0 | V | 0.06742 | 0.06771 | 0.06771 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
-| Supply current with pd left floating, reference current excluded (project's own row) | at most 10.0 | uA | 0.4088 |  | 0.4088 | fast_hot | extraction |
+| Active power, settled, from a transient | at most 60.0 | mW | 47.26 | 47.26 | 47.26 | typical | extraction |
+| Supply current in power-down, reference current excluded | at most 10.0 | uA | 0.2595 |  | 0.2595 | fast_hot | extraction |
+| Power-down release until a -20 dBm 2 GHz output tone stays within 1 dB of its final level, 200 ns transient | at most 100.0 | ns | 54.5 | 66.5 | 79 | fast_hot, slow_cold, typical | extraction |
+| Greatest collector-emitter voltage of any npn13G2 at 2.625 V, signal swing and mode changes included | at most 1.5 | V | 1.343 | 1.355 | 1.408 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
+| Settled transient gain of the 2 GHz tone after wake-up, typical corner | at least 9.0 | dB | 12.21 | 12.21 | 12.21 | typical | extraction |
+| Settled transient gain of the 2 GHz tone after wake-up, every corner | at least 9.0 | dB | 11.86 | 12.21 | 12.52 | fast_hot, slow_cold, typical | extraction |
+| Phase margin of the feedback loop of the bias mirror and its follower | at least 45.0 | deg | 93.64 | 93.78 | 94.08 | fast_hot, slow_cold, typical | extraction |
+| Absolute difference of the lossy-line model and the transistors in S21 at 6 GHz | at most 1.0 | dB | 0.1403 | 0.1455 | 0.1455 | fast_hot, slow_cold, typical | model against extraction |
+| S21 least from 0.5 to 12 GHz in every mismatch sample | at least 9.0 | dB | 11.38 |  | 11.75 | typical, 16 mismatch samples | extraction |
+| S21 flatness in every mismatch sample | at most 3.0 | dB | 0.9165 |  | 0.9507 | typical, 16 mismatch samples | extraction |
+| Active power, set by the cell currents, in every mismatch sample | at most 60.0 | mW | 44.67 |  | 50.16 | typical, 16 mismatch samples | extraction |
+| Input 1 dB compression point at 6 GHz (stretch) | at least -14.0 | dBm | -7.418 | -7.418 | -7.418 | typical | extraction |
+| Group delay greatest less least from 1 to 12 GHz (stretch) | at most 20.0 | ps | 15.05 | 15.05 | 15.05 | typical | extraction |
+| Greatest collector-emitter voltage of any npn13G2 at 2.625 V when the reference current is lost while active, until the state has settled (project's own row) | at most 1.5 | V | 1.329 | 1.353 | 1.403 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
+| Greatest collector-emitter voltage of any npn13G2 at 2.625 V through a power-down pulse shorter than a wake-up and through 100 ns pd edges (project's own row) | at most 1.5 | V | 1.355 | 1.355 | 1.408 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
+| Greatest forward base-collector voltage of any cell device from power-down entry to the end of the entry run, tone included (project's own row) | at most 0.45 | V | 0.1918 | 0.3057 | 0.4212 | fast_hot, slow_cold, typical | extraction |
+| Least voltage on any terminal of a cell device from power-down entry to the end of the entry run (project's own row) | at least -0.1 | V | -0.03378 | -0.03378 | -0.03357 | fast_hot, slow_cold, typical | extraction |
+| Greatest absolute difference of the lossy-line model and the transistors in S21 from 0.5 to 12 GHz (project's own row) | at most 0.5 | dB | 0.1454 | 0.1548 | 0.162 | fast_hot, slow_cold, typical | extraction |
+| Absolute difference of the lossy-line model and the transistors in noise figure at 6 GHz (project's own row) | at most 0.2 | dB | 0.01383 | 0.01673 | 0.0192 | fast_hot, slow_cold, typical | extraction |
+| Greatest reverse base-emitter voltage of any npn13G2 at 2.625 V through power-down entry and wake-up (project's own row) | at most 1.0 | V | 0.06758 | 0.06758 | 0.06803 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
+| Supply current with pd left floating, reference current excluded (project's own row) | at most 10.0 | uA | 0.4678 |  | 0.4678 | fast_hot | extraction |
 | Least collector-emitter voltage of the cell devices at the operating point, before swing (project's own row) | at least 0.55 | V | 0.5939 | 0.7152 | 0.763 | fast_hot, slow_cold, typical | extraction |
-| Greatest forward base-collector voltage of any cell device from power-down release to the end of the wake-up run, tone included (project's own row) | at most 0.45 | V | 0.2004 | 0.3064 | 0.421 | fast_hot, slow_cold, typical | extraction |
-| Greatest forward base-collector voltage of the cell devices at the operating point (project's own row) | at most 0.45 | V | 0.05398 | 0.1631 | 0.2849 | fast_hot, slow_cold, typical | extraction |
+| Greatest forward base-collector voltage of any cell device from power-down release to the end of the wake-up run, tone included (project's own row) | at most 0.45 | V | 0.1911 | 0.3031 | 0.4157 | fast_hot, slow_cold, typical | extraction |
+| Power-down release until the output's mean over each period of the -20 dBm 2 GHz tone stays within 10 percent of the settled tone amplitude from its final level, 200 ns transient (project's own row) | at most 100.0 | ns | 58 | 70 | 86 | fast_hot, slow_cold, typical | extraction |
+| Greatest forward base-collector voltage of the cell devices at the operating point (project's own row) | at most 0.45 | V | 0.05395 | 0.1631 | 0.2849 | fast_hot, slow_cold, typical | extraction |
+| Greatest forward bias of any MOS source or drain junction to its well or substrate while vcc ramps from 0 to 2.625 V in 1 us with the reference current on the pin and pd low, until settled (project's own row) | at most 0.3 | V | 0.0134 | 0.01545 | 0.01691 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
+| Greatest forward base-collector voltage of any cell device through the same vcc ramp, until settled (project's own row) | at most 0.45 | V | 0.2276 | 0.2534 | 0.2872 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
+| Greatest collector-emitter voltage of any npn13G2 through the same vcc ramp, until settled (project's own row) | at most 1.5 | V | 1.016 | 1.136 | 1.261 | fast_hot vdd=2.625, slow_cold vdd=2.625, typical vdd=2.625 | extraction |
 
 A row that is missed stands in signoff/pending, as Design failures describes. The figures of the crossings (fast_hot at 2.375 V, slow_cold at 2.625 V) are in the README.
 
@@ -129,9 +135,9 @@ noise figure above give the model dashed beside the transistors.
 
 | Corner | S21 model (dB) | S21 transistors (dB) | S21 difference at 6 GHz (dB) | Greatest S21 difference, 0.5 to 12 GHz (dB) | NF model (dB) | NF `noise` bench (dB) | NF difference (dB) |
 |---|---|---|---|---|---|---|---|
-| typical | 11.86 | 11.72 | 0.14 | 0.15 | 3.32 | 3.29 | 0.03 |
-| slow_cold | 11.26 | 11.13 | 0.13 | 0.16 | 2.89 | 2.86 | 0.03 |
-| fast_hot | 12.44 | 12.30 | 0.14 | 0.14 | 3.69 | 3.66 | 0.03 |
+| typical | 11.92 | 11.77 | 0.15 | 0.15 | 3.33 | 3.32 | 0.02 |
+| slow_cold | 11.35 | 11.21 | 0.14 | 0.16 | 2.88 | 2.87 | 0.01 |
+| fast_hot | 12.47 | 12.33 | 0.14 | 0.15 | 3.73 | 3.71 | 0.02 |
 
 ![Model against transistors](datasheet_model.png)
 
@@ -151,17 +157,17 @@ only the coils and the cell instances, which you wire in the receiver's layout.
 |---|---|---|---|
 | gain_cell | 4 | 4,757 | 108 |
 | bias_mirror | 1 | 4,497 | 113 |
-| pd_switch | 1 | 13,961 | 897 |
+| pd_switch | 1 | 21,402 | 1072 |
 | base_termination | 1 | 27,278 | 88 |
 | collector_termination | 1 | 7,661 | 105 |
 | dc_block | 2 | 14,557 | 156 |
-| base_padding | 3 | 146 | 2 |
-| collector_padding | 3 | 204 | 3 |
-| end_padding | 2 | 95 | 1 |
+| base_padding | 3 | 88 | 1 |
+| collector_padding | 3 | 179 | 2 |
+| end_padding | 2 | 33 | 1 |
 | output_loss | 1 | 83 | 4 |
 | supply_decoupling | 1 | 88,682 | 265 |
 
-The drawn core (four gain cells, bias_mirror and pd_switch) takes 37,487 um2 and all cell instances 191,547 um2. The macro with its coils takes 1102.7 x 455.3 um (502,068 um2), as placed by doc/plot_placement.py (`make placement-png`).
+The drawn core (four gain cells, bias_mirror and pd_switch) takes 44,929 um2 and all cell instances 198,615 um2. The macro with its coils takes 1096.2 x 455.3 um (499,136 um2), as placed by doc/plot_placement.py (`make placement-png`).
 
 The placement below puts the cells in their order along the two lines, with the coil sites as
 octagons of the outer diameter that the modified Wheeler formula gives for two turns of 5 um track
@@ -191,10 +197,17 @@ and the header opens only after the sense trips, which the `stress_iref_lost` be
 `settled_ns` (hundreds of nanoseconds to over 2 us). The macro is safe in that state (row
 `vce_iref_lost`), but draws its bias current until then.
 
-**Wake-up.** When pd falls, the clamps and the pass gate let go, and the header's gate discharges
-through 6 kohm, which ramps vccs in 9 to 11 ns (10 to 90 percent, `pd_switch` block bench). The dummy load holds the pin until vb1 is within
-about 0.1 V of its level, and the mirror then takes vb1 the rest of the way. The output tone is within
-1 dB of its final level within the `wake_time` row's figures.
+**Power-up.** While vcc ramps up, the reference sense starts in the missing state, and the bias is
+released only once vccs stands about 0.15 V above the iref pin, so the cells never run from a low
+vccs. The pass gate and the dummy's switch sit in an n-well on the pin, so a pin that stands above a
+rising vcc forward-biases no junction. The `power_up` rows hold this through a 1 us ramp at every
+corner. Do not drive pd above vcc while vcc is down (Design review, R22).
+
+**Wake-up.** When pd falls, the header's gate discharges through 6 kohm, which ramps vccs in about
+9 ns (10 to 90 percent, `pd_switch` block bench). Once vccs passes the pin the clamps and the pass
+gate let go. The dummy load holds the pin until vb1 is within about 0.1 V of its level, and the
+mirror then takes vb1 the rest of the way. The output tone is within 1 dB of its final level within
+the `wake_time` row's figures, and its baseline within the `wake_baseline` row's.
 
 **Power-down entry.** When pd rises, the pass gate cuts the follower from the pin and vb1 is clamped at
 once, so the cells turn off first. The header's gate charges through the same 6 kohm, and vccs falls
