@@ -229,7 +229,9 @@ The whole CI run (`time bash .ci/run` on a clean clone with an empty HOME, on 8 
 11 min 30 s for commit f372259 (2026-12-24), whose run gives the results table, and 76.0 core-minutes
 of user and system time (75 min 20 s and 41 s). That is inside the 80 core-minutes set for the
 single-ended macro, and leaves about 74 of the 150 core-minutes of CI for the differential variant.
-On a machine of two cores that count comes to about 40 minutes (estimated, not run). Both configurations ended SIGNOFF PASS. Commit 0931324 had spent about 121
+On a machine of two cores that count comes to about 40 minutes (estimated, not run). A second clean run, of commit dee5f9d with shared/ beside it, which changes only the documents,
+the bias sweep's time-out and the pending list, took 11 min 2 s and 74.0 core-minutes. Both
+configurations ended SIGNOFF PASS in both runs. Commit 0931324 had spent about 121
 core-minutes in 18 min 6 s. The transients of the extracted macro set most of the cost, and Design
 failures ("Saving fewer nodes did not shorten the transients", "CI over its budget after the first
 cuts") says where it went. `make test` runs the drawn cells' configuration in the background beside
