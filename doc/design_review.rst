@@ -473,10 +473,11 @@ the run named, the CI run of commit f372259 unless the row says otherwise.
      - CI spent 121 core-minutes, most of it in transients of the extracted macro that saved every
        node (12 GB), and 10 minutes in the stretch compression row.
      - The transients save only the npn13G2 terminals and their measured nets, run at SPICE's default
-       reltol of 1e-3 and take 25 ps steps where the -14 dBm tone sets them. The quiet transients
+       reltol of 1e-3, and the stress, sequence and entry runs take 25 ps steps. The quiet transients
        take longer steps, and compression is one run of stepped power. Design failures ("Saving
        fewer nodes did not shorten the transients") gives the profile behind it.
-     - ``time bash .ci/run`` on a clean clone: 11 min 30 s and 76.0 core-minutes of user and system time for commit f372259 on 8 cores, against 121 core-minutes for commit 0931324.
+     - ``time bash .ci/run`` on a clean clone: 11 min 30 s and 76.0 core-minutes of user and system
+       time for commit f372259 on 8 cores, against 121 core-minutes for commit 0931324.
 
 Changes after the review
 ~~~~~~~~~~~~~~~~~~~~~~~~
