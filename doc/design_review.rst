@@ -456,7 +456,8 @@ the run named, the CI run of commit f372259 unless the row says otherwise.
        -13.57 dB against -13.9 dB printed, and NF at 2.0 GHz 4.959 dB against 4.94 dB (fast_hot).
      - ``sparam`` adds a sweep of 0.5 to 12 GHz in 62.5 MHz steps, ``noise`` runs from 1 to 13 GHz in
        250 MHz steps, and the measurement refuses a band whose edges are not on its grid. A sweep of
-       10 MHz steps at typical gave the same figures within 0.01 ps of group delay.
+       10 MHz steps at typical (by hand, extracted cells, not kept) gave the same figures within
+       0.01 ps of group delay.
      - ``sparam`` and ``noise`` at every corner: S22 -12.74 dB, NF 4.97 dB at worst.
    * - R20
      - serious

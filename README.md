@@ -296,12 +296,14 @@ chip.
 ![pd_switch](doc/pd_switch_layout.png)
 
 The line values come from `python3 model/sizing.py` (0.637 nH and 255 fF a section). Each tap
-holds the drawn cell's 121 fF input or 47 fF output capacitance (at 6 GHz), its padding with the
+holds the drawn cell's 121 fF input or 47 fF output capacitance (at 6 GHz, `model` bench at typical,
+extracted cell), its padding with the
 padding cell's own 1 to 3 fF of wiring, its wire load and half of each neighbouring coil's
 capacitance. The first base tap and the last collector tap are padded lighter, to take up the DC
 blocks' plates (116 fF on the bottom plate, 20 fF on the top plate) and the load of the line ends.
 
-The padding was set on the `sparam` bench at typical rather than to 255 fF a tap, because the line
+The padding was set on the `sparam` bench at typical (extracted cells, runs by hand on the wire-load
+commits ece299f to ddb7dbc, not kept) rather than to 255 fF a tap, because the line
 ends carry load that no tap padding removes: 36 fF on gm, where the wire to the base termination
 crosses that cell to its port, and 21 fF on d0. At 255 fF on every tap, S21 flatness and S22 were
 as before but the group delay variation rose by 1 ps. The base taps were therefore lightened to
@@ -310,7 +312,8 @@ least as well as before the loads were added.
 
 ### Wire loads and coil capacitance
 
-The top level carries a `cparasitic` on each net that crosses the placement, so the loads follow the
+The top level carries a `cparasitic` on each net that crosses the placement (`make placement-png`
+on commit 3288a57, an estimate from the placement, not an extraction), so the loads follow the
 cap corner. `make placement-png` prints each net's wire length and load. A wire is taken as TopMetal2,
 5 um wide, from the nearest edge of a coil or of the shape under a cell's port label to the other
 end, at 78.5 aF/um over the substrate and 154.3 aF/um over a cell. These are the nominal figures of
