@@ -449,6 +449,12 @@ the run named, the CI run of commit f372259 unless the row says otherwise.
      - Not fixed. The reference current is rated from 160 to 200 uA. More headroom at slow_cold would
        come from the header's drop or the collector termination's.
      - ``make ratings`` (outside CI), doc/ratings.md.
+   * - R25
+     - minor
+     - At the slow process and 85 C, outside the corners, S21 is lowest, and 160 uA with 100 ns pd
+       edges misses wake-up. A stiffer supply raises group delay variation.
+     - Not fixed, documented.
+     - Not run by the project.
    * - R19
      - serious, small in size
      - ``sparam`` swept ``dec 100`` from 10 MHz, so its last point in the band was 11.749 GHz, and

@@ -24,8 +24,10 @@ clone of commit f372259 with an empty HOME (2026-12-24), which ended SIGNOFF PAS
 macro is extracted from its drawing and sits under the lumped coils, modelled with a Q of 10 at
 10 GHz and their oxide capacitance, with the top level's estimated wire loads. The pd_switch cell is
 extracted with its capacitance and wire resistance, every other cell with its capacitance. Worst is
-the worst of the typical, slow_cold and fast_hot corners that the row is judged at. The compression
-point, which the specification asks of the schematic, is also taken on the extracted cells.
+the worst of the typical, slow_cold and fast_hot corners that the row is judged at. S21 is lowest at
+the slow process and 85 C, a crossing that these corners leave out (Design review, R25). The
+compression point, which the specification asks of the schematic, is also taken on the extracted
+cells.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
@@ -48,8 +50,10 @@ point, which the specification asks of the schematic, is also taken on the extra
 | Input 1 dB compression at 6 GHz (stretch) | at least -14 dBm | -7.42 dBm | | met |
 | Group delay variation, 1 to 12 GHz (stretch) | at most 20 ps | 15.1 ps | | met |
 
-Every band figure has 0.5, 2 and 12 GHz (and 1 GHz for the group delay) on its grid. The project
-adds rows of its own to the same configuration.
+Every band figure has 0.5, 2 and 12 GHz (and 1 GHz for the group delay) on its grid. The
+small-signal figures are taken with 0.5 ohm and 0.5 nH of supply grid. A stiffer supply raises the
+group delay at 1 GHz, and so its variation. The project adds rows of its own to the same
+configuration.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
@@ -120,7 +124,9 @@ well), at most 49 mW of active power in every mismatch sample (50.2 mW), and mu 
 
 `make ratings` runs sparam, power, wake and stress at the three corners with the reference current
 from 160 to 240 uA. In its run on commit 3288a57 (2026-12-24, the 200 uA point on commit f372259 with
-the same circuits), every row of those benches holds from 160 to 200 uA, which the datasheet rates.
+the same circuits), every row of those benches holds from 160 to 200 uA at those corners, which the
+datasheet rates. At the slow process and 85 C, which they leave out, 160 uA with a 100 ns pd edge
+fails the wake-up row (Design review, R25).
 At 220 uA the cell devices are forward-biased by 0.50 V through wake-up at slow_cold, and at 240 uA
 the least Vce at the operating point is 0.52 V (Design review, R24). doc/ratings.md gives every row at
 every current.
@@ -374,7 +380,9 @@ When pd falls, the header's gate discharges through 6 kohm, so vccs ramps in abo
 percent, `pd_switch` block bench at typical in the CI run named under Results). The comparator then
 releases the bias, and the dummy load holds the reference pin near its level until vb1 is within
 about 0.1 V of its own, when the mirror takes over. vb1 charges after vccs, not beside it, so
-wake-up takes about 20 ns longer than it did before the release was added. When pd rises, the pass
+wake-up takes about 20 ns longer than it did before the release was added. The wake-up figures are
+timed from the start of a 200 ps pd edge, so they also hold timed from pd crossing half of vcc. A
+slower edge lengthens wake-up from either point (Design review, R25). When pd rises, the pass
 gate cuts the follower from the pin and vb1 is clamped at once, so the cells turn off before the
 header, whose gate charges through the same resistor. vccs is pulled down once the header is off,
 vb2 rides down on its bypass, and the vb2 clamp closes once vccs is below the nMOS threshold.
@@ -430,6 +438,8 @@ Design failures each failure met with its cause and fix. These stay open:
 - At the -14 dBm tone the CB devices of cell 4 reach 0.50 V of forward Vbc at slow_cold and 2.625 V,
   which no row judges (R23).
 - A reference current above 200 uA saturates the cells through wake-up at slow_cold (R24).
+- The slow process at 85 C, which the corners leave out, gives the least S21 and the slowest wake-up
+  (R25).
 - The macro's MIM area (R14), the mirror's mismatch (R11) and the thermal coupling of the hot
   devices (R12).
 - The what-if inductances were run at typical only.

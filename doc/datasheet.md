@@ -42,7 +42,7 @@ OpenROAD flow.
 | Junction temperature | -40 to 85 C | corners simulated |
 | Collector-emitter voltage of any npn13G2 | 1.5 V | rule of the specification |
 | Reverse base-emitter voltage of any npn13G2 | 1.0 V | rule of the project |
-| Reference current | 160 to 200 uA | every row of sparam, power, wake and stress holds there at every corner (`make ratings`, doc/ratings.md); at 220 uA the cells saturate through wake-up at slow_cold |
+| Reference current | 160 to 200 uA | every row of sparam, power, wake and stress holds there at typical, slow_cold and fast_hot (`make ratings`, doc/ratings.md); at the slow process and 85 C, 160 uA with a 100 ns pd edge fails the wake-up row (Design review, R25); at 220 uA the cells saturate through wake-up at slow_cold |
 | Capacitance on the iref pin | 20 pF | the only value simulated |
 | vcc ramp at power-up | 1 to 10 us from 0 V, with the reference current up or absent | `power_up` at every corner (1 us, in CI) and `make power-up-cases` (10 us, no reference) |
 | pd while vcc is down | not above vcc | pd driven high before vcc forward-biases the pd pull-up's drain into the vcc well (Design review, R22) |
@@ -74,9 +74,11 @@ the collector line, and vb2 follows the line, so the CE and CB devices share vcc
 
 Every figure below comes from `signoff run signoff/sage_ladder.toml` (signoff 1.6c) on 2026-12-24, commit f372259, whose verdict was PASS. Every cell of the macro is
 extracted from its drawing (capacitance, and wire resistance for pd_switch) under the lumped coils.
-Least and greatest run over the corners and the mismatch samples that each row is judged at. The
-compression point, which the specification gives on the schematic, is taken on the extracted cells
-here.
+Least and greatest run over the corners and the mismatch samples that each row is judged at. S21 is
+lowest at the slow process and 85 C, a crossing that these corners leave out (Design review, R25).
+The small-signal figures are taken with 0.5 ohm and 0.5 nH of supply grid. A stiffer supply raises
+the group delay at 1 GHz, and so its variation. The compression point, which the specification gives
+on the schematic, is taken on the extracted cells here.
 
 | Row | Limit | Unit | Least | Typical | Greatest | Where judged | Source |
 |---|---|---|---|---|---|---|---|
@@ -207,7 +209,9 @@ corner. Do not drive pd above vcc while vcc is down (Design review, R22).
 9 ns (10 to 90 percent, `pd_switch` block bench). Once vccs passes the pin the clamps and the pass
 gate let go. The dummy load holds the pin until vb1 is within about 0.1 V of its level, and the
 mirror then takes vb1 the rest of the way. The output tone is within 1 dB of its final level within
-the `wake_time` row's figures, and its baseline within the `wake_baseline` row's.
+the `wake_time` row's figures, and its baseline within the `wake_baseline` row's. These figures are
+timed from the start of a 200 ps pd edge, so they also hold timed from pd crossing half of vcc. A
+slower edge lengthens wake-up from either point (Design review, R25).
 
 **Power-down entry.** When pd rises, the pass gate cuts the follower from the pin and vb1 is clamped at
 once, so the cells turn off first. The header's gate charges through the same 6 kohm, and vccs falls
