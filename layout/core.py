@@ -387,13 +387,11 @@ def draw_bias_mirror(layout):
     # The row below reaches 20 um, to y = 7.5, which leaves the tops of the cascode and the follower
     # and all of the mirror node's device beyond the kit's latch-up rule LU.b. This row, fed from
     # the emitter of the dummy at 9 um on Metal2 in the gap between the two devices, reaches them all.
-    tie_row = 17.2
-    for index in range(4):
-        place(top, tap(layout, "ptap1", w=6.0, l=0.6), 1.0 + index * 6.6, tie_row)
-    rect(top, "Metal1", 0.9, tie_row - 0.1, 26.9, tie_row + 0.7)
+    tie_row = 17.5
+    substrate_ties(top, 0.9, 26.9, tie_row)
     rect(top, "Metal2", 9.3, 0.0, 10.9, 0.77)
-    rect(top, "Metal2", 10.3, 0.0, 10.9, tie_row + 0.3)
-    bias_mirror_stack(top, "Metal1", "Metal2", 10.6, tie_row + 0.3, 1, 1)
+    rect(top, "Metal2", 10.3, 0.0, 10.9, tie_row)
+    bias_mirror_stack(top, "Metal1", "Metal2", 10.6, tie_row, 1, 1)
 
     # draw the buses
     spans = {"vb2": (4.8, 36.5), "vccs": (12.6, 24.0), "vb1": (13.8, 29.9), "iref": (1.6, 35.0)}
