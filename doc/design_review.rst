@@ -455,6 +455,15 @@ the run named, the CI run of commit f372259 unless the row says otherwise.
        edges misses wake-up. A stiffer supply raises group delay variation.
      - Not fixed, documented.
      - Not run by the project.
+   * - R26
+     - minor
+     - In ``bias_mirror`` the mirror node's nMOS, and the tops of the cascode and the follower, lay
+       more than 20 um from a contacted substrate tie, against the kit's latch-up rule LU.b.
+     - Fixed by a second row of ties above the MOS devices (Design failures, "Bias mirror beyond
+       the reach of its substrate ties").
+     - The kit's run_drc.py without density rules, and a KLayout reading of LU.b with contacted
+       ties only, on every cell of commit 7818e01 (outside CI): clean. The DRC of ``signoff run
+       signoff/core.toml`` in CI passed the cell before the fix and so does not stand for LU.b.
    * - R19
      - serious, small in size
      - ``sparam`` swept ``dec 100`` from 10 MHz, so its last point in the band was 11.749 GHz, and

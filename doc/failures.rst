@@ -474,3 +474,13 @@ Bias sweep past its time-out
 ``make sweep-bias`` at typical had not finished its seven bias points after the bench's 20 minutes,
 on the macro with the larger pd_switch and the wire loads and beside the ratings run on the same
 cores. The bench now has 40 minutes a corner.
+
+Bias mirror beyond the reach of its substrate ties
+--------------------------------------------------
+
+The mirror node's nMOS in ``bias_mirror`` lay about 35 um from the only contacted substrate ties,
+under the ground bus, and the top 8.5 um of the cascode and the follower lay beyond 20 um of them,
+against the kit's latch-up rule LU.b. The sign-off DRC and the kit's rule deck passed the cell, as
+the deck takes the npn13G2's contactless pSD ring for a tie. A second row of ties now runs above
+the MOS devices, fed on Metal2 from a dummy's emitter; the runs that show it are under Blocks in
+the README and in the design review, R26.

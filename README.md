@@ -260,17 +260,18 @@ Every block is a leaf cell drawn by `layout/core.py` (`make layout`, into build/
 fixed npn13G2 and its PCells, except the coils and the top level. Every cell is clean in DRC and LVS
 and holds a row of its own in `signoff run signoff/core.toml`, whose `area_um2` figures give the areas
 below (the CI run named under Results).
-The kit's own rule deck (its run_drc.py with the density rules left out, run on every cell with KLayout
-on 2026-12-25, outside CI) is clean on every cell too, but it takes any pSD Activ in PWell for a
-substrate tie, the npn13G2's contactless ring included. Read with contacted ties only, the kit's
-latch-up rule LU.b also holds in every cell: no part of an N+ Activ outside NWell lies more than 20 um
-from a contacted ptap1. That reading was run with KLayout on the same cells, outside the project's
-checks and CI. The bias mirror meets it with a second row of ties above its MOS devices, fed on Metal2
-from a dummy's emitter, inside the cell's outline, so its area is unchanged. The results table's run
-was drawn without that row. With it, the bias_mirror block bench at typical (`signoff sim
-signoff/core.toml bias_mirror --corner typical`, extracted cell) moved by less than 0.1 percent: vb1's
-wake-up from 14.829 to 14.842 ns, the loop's unity-gain frequency from 72.865 to 72.837 MHz and its
-phase margin from 71.273 to 71.266 degrees, with its other figures unchanged as the bench prints them.
+The kit's own rule deck (its run_drc.py with the density rules left out, run with KLayout on every cell
+of commit 7818e01 on 2026-12-25, outside CI) is clean on every cell too, but it takes any pSD Activ in
+PWell for a substrate tie, the npn13G2's contactless ring included. Read with contacted ties only, the
+kit's latch-up rule LU.b also holds in every cell: no part of an N+ Activ outside NWell lies more than
+20 um from a contacted ptap1. That reading was run with a KLayout script on the same cells, outside the
+project's checks and CI. The bias mirror meets it with a second row of ties above its MOS devices, fed
+on Metal2 from a dummy's emitter, inside the cell's outline, so its area is unchanged. The results
+table's run was drawn without that row. With it, the bias_mirror block bench at typical (`signoff sim
+signoff/core.toml bias_mirror --corner typical`, extracted cell, commit e08309b against 7818e01) moved
+by at most 0.11 percent: vb1's wake-up from 14.829 to 14.845 ns, the loop's unity-gain frequency from
+72.865 to 72.831 MHz and its phase margin from 71.273 to 71.264 degrees, with its other figures
+unchanged as the bench prints them.
 
 | Block | File | Contents | Area (um2) |
 |---|---|---|---|

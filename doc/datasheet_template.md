@@ -115,14 +115,15 @@ Every cell of the macro is drawn by layout/core.py and is clean in DRC and LVS
 (`signoff run signoff/core.toml`, in the same `make signoff` as the results). The top level holds
 only the coils and the cell instances, which you wire in the receiver's layout.
 
-The kit's own rule deck (run_drc.py, density rules left out, run with KLayout on every cell on
-2026-12-25, outside CI) is clean on every cell. It takes any pSD Activ in PWell for a substrate tie,
-the npn13G2's contactless ring included; read with contacted ties only, its latch-up rule LU.b holds
-in every cell too (a KLayout reading run on the same cells, outside the project's checks): no part
-of an N+ Activ outside NWell lies more than 20 um from a contacted ptap1. The bias mirror has a
-second row of ties above its MOS devices for it, inside its outline. The run that gives the results
-was drawn without that row; with it, the bias_mirror block bench at typical (extracted cell) moved
-by less than 0.1 percent.
+The kit's own rule deck (run_drc.py, density rules left out, run with KLayout on every cell of
+commit 7818e01 on 2026-12-25, outside CI) is clean on every cell. It takes any pSD Activ in PWell
+for a substrate tie, the npn13G2's contactless ring included; read with contacted ties only, its
+latch-up rule LU.b holds in every cell too (a KLayout script run on the same cells, outside the
+project's checks): no part of an N+ Activ outside NWell lies more than 20 um from a contacted ptap1.
+The bias mirror has a second row of ties above its MOS devices for it, inside its outline. The run
+that gives the results was drawn without that row; with it, the bias_mirror block bench at typical
+(`signoff sim signoff/core.toml bias_mirror --corner typical`, extracted cell, commit e08309b
+against 7818e01) moved by at most 0.11 percent, in vb1's wake-up (14.829 to 14.845 ns).
 
 {areas}
 
